@@ -7,7 +7,7 @@ NETLIST := build/netlist
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEM_HOME := $(abspath build/xschem-home)
 
-.PHONY: all netlist logic test sim-tt signoff clean
+.PHONY: all netlist test sim-tt signoff clean
 
 all: netlist logic
 
@@ -18,6 +18,10 @@ $(NETLIST)/%.spice: xschem/%.sch xschemrc
 	@mkdir -p $(NETLIST) $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory' -o $(NETLIST) $<
 	@test -s $@
+
+# the project's own tests
+test:
+	tclsh tests/run.tcl
 
 clean:
 	rm -rf build

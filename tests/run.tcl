@@ -1,0 +1,63 @@
+#!/usr/bin/env tclsh
+# Tests of the project's own measurements. Prints "N passed, N failed".
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root meas modulator_dc.tcl]
+set cases [file join $root tests cases modulator_dc]
+
+set passed 0
+set failed 0
+
+proc report {name ok detail} {
+    global passed failed
+    if {$ok} {
+        incr passed
+        puts "pass  $name"
+    } else {
+        incr failed
+        puts "FAIL  $name: $detail"
+    }
+}
+
+proc near {name got want tolerance} {
+    report $name [expr {abs($got - $want) <= $tolerance}] "got $got, want $want"
+}
+
+# runs the script as CI does, and gives its exit code and output
+proc run_script {vdd arguments} {
+    global root env
+    set env(SIGNOFF_VDD) $vdd
+    set status [catch {exec tclsh [file join $root meas modulator_dc.tcl] {*}$arguments 2>@1} output]
+    return [list $status $output]
+}
+
+# mean of codes 3 to 12 and its error against the input
+set frames [modulator_dc::read_frames [file join $cases mean.txt] 1.8]
+near mean_code [modulator_dc::mean_code $frames] 9.5 1e-9
+near error_positive [modulator_dc::error_pct_fs 9.5 0.150] [expr {100.0 / 120.0}] 1e-9
+near error_negative [modulator_dc::error_pct_fs 9.0 0.150] -2.5 1e-9
+lassign [run_script 1.8 [list 0.150 [file join $cases mean.txt]]] status output
+report script_prints_error [expr {$status == 0 && [regexp {(?n)^error_pct_fs = 0\.8333$} $output]}] $output
+
+# loop checks: planted X1, X2 and code faults of known size
+foreach {file vdd x1 x2 code} {
+    loop.txt          1.8  3.0 5.0 0.5
+    loop_reversed.txt 1.8  3.0 5.0 0.5
+    loop_low_supply.txt 1.62 7.0 5.0 0.4444444444
+} {
+    set frames [modulator_dc::read_frames [file join $cases $file] $vdd]
+    near "x1_step $file" [modulator_dc::x1_step_error_mv $frames $vdd] $x1 1e-6
+    near "x2_step $file" [modulator_dc::x2_step_error_mv $frames] $x2 1e-6
+    near "code_error $file" [modulator_dc::code_error_lsb $frames $vdd] $code 1e-6
+}
+
+# inputs that must fail
+foreach file {garbled.txt truncated.txt mid_level.txt out_of_order.txt short_row.txt no_such_file.txt} {
+    lassign [run_script 1.8 [list 0.150 [file join $cases $file]]] status output
+    report "rejects $file" [expr {$status != 0}] "exit $status: $output"
+}
+lassign [run_script nokit [list 0.150 [file join $cases mean.txt]]] status output
+report "rejects a supply that is no number" [expr {$status != 0}] "exit $status: $output"
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
