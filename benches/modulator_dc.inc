@@ -33,7 +33,7 @@ ccode1 code1 0 5f
 ccode0 code0 0 5f
 cvalid valid 0 5f
 
-.save v(valid) v(code3) v(code2) v(code1) v(code0)
+.save v(vdd) v(clk) v(valid) v(code3) v(code2) v(code1) v(code0)
 .save v(xdut.xanalog.csp) v(xdut.xanalog.csn) v(xdut.xanalog.x1p) v(xdut.xanalog.x1n)
 .save v(xdut.xanalog.x2p) v(xdut.xanalog.x2n) v(xdut.xanalog.vcm)
 .tran 1n {t_stop} 0 5n
@@ -68,9 +68,15 @@ while n <= 12
   meas tran b2 find v(code2) at=$&t_code
   meas tran b1 find v(code1) at=$&t_code
   meas tran b0 find v(code0) at=$&t_code
-  meas tran u find v(xdut.xanalog.csp,xdut.xanalog.csn) at=$&t_sample
-  meas tran x1 find v(xdut.xanalog.x1p,xdut.xanalog.x1n) at=$&t_sample
-  meas tran x2 find v(xdut.xanalog.x2p,xdut.xanalog.x2n) at=$&t_sample
+  meas tran csp find v(xdut.xanalog.csp) at=$&t_sample
+  meas tran csn find v(xdut.xanalog.csn) at=$&t_sample
+  meas tran x1p find v(xdut.xanalog.x1p) at=$&t_sample
+  meas tran x1n find v(xdut.xanalog.x1n) at=$&t_sample
+  meas tran x2p find v(xdut.xanalog.x2p) at=$&t_sample
+  meas tran x2n find v(xdut.xanalog.x2n) at=$&t_sample
+  let u = csp - csn
+  let x1 = x1p - x1n
+  let x2 = x2p - x2n
   echo "$&n $&t_valid $&b3 $&b2 $&b1 $&b0 $&u $&x1 $&x2" >> frames.txt
   let n = n + 1
 end
