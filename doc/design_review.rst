@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed twice before any circuit was drawn, by reading the
+specification, the plan and the locked limits; no simulation was run in
+either review. Each finding below is a concrete failing case worked through
+the plan, the fix that went into the design, and the bench or run that now
+covers it. Figures are schematic-level and name the run that made them; a
+finding that is not covered yet says so.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The feedback DAC's top plates were never reset, so the first integrator
+       took the change of the code instead of the code. From reset at +150 mV
+       the ideal loop ran to codes 15 and a mean 34 % FS off.
+     - high
+     - The DAC top plates and the right plate of Cs are one node, reset to
+       vcmi in phi1e.
+     - ``int1_step`` (two equal codes move X1 by equal steps, row
+       ``int1_equal_steps``) and ``modulator_fast`` at tt.
+   * - R2
+     - Reset stopped the CMFB refresh and put the OTA1 input at vcm, so the
+       OTAs were off their operating point while codes were counted.
+     - high
+     - Asynchronous clear of the logic; integrators held with their outputs
+       shorted and OTA inputs on vcmi; CMFB refresh caps on vcm and the bias
+       during reset; four warm-up frames after a release taken at e0.
+     - ``modulator_fast`` prints both output common modes at the end of
+       warm-up; ``ota1_startup`` and ``ota2_startup`` from either rail in each
+       mode.
+   * - R3
+     - Switches to vcm, the SAR references and the Cs left plate sat at or
+       below threshold at ss, 1.62 V, 0 °C; a 40 kΩ Cs-to-vcm switch leaves
+       Cs 10.6 % short.
+     - high
+     - Transmission gates sized at ss_cold for Ron·C at most a fifth of the
+       phase; Cs-to-vcm at most 5 kΩ.
+     - ``switch_ron`` at ss_cold (row ``switch_ron_cs``).
+   * - R4
+     - The AC and noise benches had no operating point with the switches held,
+       so .op was singular at every corner.
+     - medium
+     - DC levels from a clocked transient, held through bench-only 1 GH
+       inductors; loop gain by Tian's method in each mode, slow-mode figures
+       under their own names.
+     - ``ota1_ac`` and ``ota2_ac`` at every corner, ``mode`` 0 and 1.
+   * - R5
+     - Full scale is ratiometric to VDD; at 1.62 V the DAC spans 1.08 Vppd and
+       the ideal loop reads +1.5 % FS at +150 mV.
+     - medium
+     - Kept rail-referenced. DC error is judged against the nominal 1.2 Vppd,
+       so the ratiometric part counts in full; the datasheet states full scale
+       against VDD.
+     - ``modulator_fast`` at ss_cold, ss_hot and ff_hot. The model's SNDR at
+       1.62 V is not shown yet, since the model is not built.
+   * - R6
+     - Cdac/Cs moved with the capacitor corner by up to 5 %, and the 10-code
+       mean moves in 0.67 % FS steps, so a few mV of offset cost a step.
+     - medium
+     - Cs and Ci built of the same 22.2 fF units as the DAC; systematic
+       input-referred offset held to 3 mV.
+     - ``modulator_fast`` at every corner; ``ota1_ac`` prints OTA1's offset
+       (row ``ota1_offset``).
+   * - R7
+     - The simulation-time budget counted 300 transistors where the plan has
+       about 900, and the power bench about 4,000.
+     - medium
+     - One run of each bench timed before the CI list was fixed, and each
+       bench's ``minutes`` set from it.
+     - The CI log's wall time, recorded in the README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - With the switch from X2 to the adder never closing, Y = U + 2·X1, the
+       loop oscillates with no second-order shaping, and the mean of codes 3
+       to 12 is still only 0.8 % FS off, so the DC row passes with a dead
+       second integrator.
+     - high
+     - The DC run records U, X1, X2 and the code of every conversion and
+       checks each code against U + 2·X1 + X2 and each integrator's step
+       against its input.
+     - rows ``loop_code_error``, ``loop_x1_step`` and ``loop_x2_step`` on
+       ``modulator_fast`` at every corner.
+   * - S2
+     - Phase margin taken only in the loaded, integrating state passes while
+       the hold state, with Cs, the DAC, Cs2 and the adder disconnected, has
+       about 52°.
+     - high
+     - The loop benches run the OTA in every switch state of the frame and
+       report the lowest margin and the lowest loaded bandwidth.
+     - ``ota1_ac`` and ``ota2_ac``.
+   * - S3
+     - With no drawn quantizer core, the comparator offset row is judged on a
+       schematic, and wiring parasitics on the adder weights go unseen.
+     - high
+     - The core (adder array, bootstrapped switches, comparator) is one
+       subcircuit, ``quantizer_core``, from the first cut on, so it can be
+       drawn and extracted without regrouping the hierarchy.
+     - Not covered yet: the layout, its configuration of kind analog and the
+       extracted ``comparator_offset`` run are open in signoff/pending.
