@@ -3,6 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas modulator_dc.tcl]
+source [file join $root benches power.tcl]
 set cases [file join $root tests cases modulator_dc]
 
 set passed 0
@@ -58,6 +59,22 @@ foreach file {garbled.txt truncated.txt mid_level.txt out_of_order.txt short_row
 }
 lassign [run_script nokit [list 0.150 [file join $cases mean.txt]]] status output
 report "rejects a supply that is no number" [expr {$status != 0}] "exit $status: $output"
+
+# power: the logic's share in each mode, and the figures of a log
+lassign [logic_share 10.0 0.1] fast slow
+near logic_share_fast $fast 10.0 1e-9
+near logic_share_slow $slow 2.575 1e-9
+set power_cases [file join $root tests cases power]
+set channel [open [file join $power_cases analog_fast.log]]
+set text [read $channel]
+close $channel
+near power_figure [dict get [figures $text analog_uw] analog_uw] 63.0 1e-9
+foreach file {failed_measure.log no_figure.log} {
+    set channel [open [file join $power_cases $file]]
+    set text [read $channel]
+    close $channel
+    report "power rejects $file" [catch {figures $text analog_uw}] "accepted"
+}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,11 +1,8 @@
-thumod power, fast and slow mode
-* total supply power over two conversion frames after warm-up, with the logic as kit cells
+* analog part with the logic in d_cosim: supply power over two conversion frames after warm-up
 * the input sits at +150 mV DC; the 1 uA bias current is drawn from the same supply
 
-.include ../spice/thumod_gates.sp
 .options num_threads=1
-.param mode=0 vdiff=0.15 tclk={mode ? 500n : 125n} frame={8 * tclk}
-.param t_release=6u
+.param vdiff=0.15 tclk={mode ? 500n : 125n} frame={8 * tclk} t_release=6u
 
 * supply ramp and bias
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -26,7 +23,7 @@ rrst rst_source rst_n 1k
 vslow slow_source 0 {mode * vdd}
 rslow slow_source slow 1k
 
-xdut vdd vss inp inn ibias clk rst_n slow code3 code2 code1 code0 valid thumod_gates
+xdut vdd vss inp inn ibias clk rst_n slow code3 code2 code1 code0 valid thumod
 
 * output loads, a logic input each
 ccode3 code3 0 5f
@@ -40,17 +37,9 @@ cvalid valid 0 5f
 
 .control
 run
-meas tran fast_from when v(valid)=0.8 rise=1
-let fast_to = fast_from + 2u
-meas tran fast_current avg i(vdd) from=$&fast_from to=$&fast_to
-let fast_uw = -1e6 * fast_current * v(vdd)[length(v(vdd)) - 1]
-print fast_uw
-alterparam mode=1
-reset
-run
-meas tran slow_from when v(valid)=0.8 rise=1
-let slow_to = slow_from + 8u
-meas tran slow_current avg i(vdd) from=$&slow_from to=$&slow_to
-let slow_uw = -1e6 * slow_current * v(vdd)[length(v(vdd)) - 1]
-print slow_uw
+meas tran window_from when v(valid)=0.8 rise=1
+meas tran window_to when v(valid)=0.8 rise=3
+meas tran supply_current avg i(vdd) from=$&window_from to=$&window_to
+let analog_uw = -1e6 * supply_current * v(vdd)[length(v(vdd)) - 1]
+print analog_uw
 .endc

@@ -1,0 +1,123 @@
+#!/usr/bin/env tclsh
+# Total supply power in each mode: the analog part with its logic in d_cosim, plus the logic alone as kit cells.
+#
+# The whole modulator with the logic at transistor level ran past 30 minutes for the two modes, so the
+# logic's share comes from a run of its own, in fast mode: its energy per frame sets its share in slow
+# mode, where the same frame runs four times slower, and its current with the clock stopped is added
+# as leakage.
+
+proc need {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $env($name)
+}
+
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spit {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# the assemblies, with the logic's paths made local to the run folder
+proc copy_assemblies {root folder} {
+    file mkdir [file join $folder spice]
+    foreach path [glob [file join $root spice *.sp]] {
+        set text [slurp $path]
+        set text [string map [list {$ROOT/build/logic/thumod_ctrl.vvp} ./thumod_ctrl.vvp \
+            ../build/logic/ [file join $root build logic]/] $text]
+        spit [file join $folder spice [file tail $path]] $text
+    }
+    set logic [file join $root build logic thumod_ctrl.vvp]
+    if {![file exists $logic]} {
+        error "no $logic: run make logic"
+    }
+    file delete [file join $folder thumod_ctrl.vvp]
+    file link -symbolic [file join $folder thumod_ctrl.vvp] $logic
+}
+
+# runs one deck and returns its printed figures
+proc simulate {folder name lines wanted} {
+    set deck [file join $folder $name.sp]
+    spit $deck "thumod power, $name\n[join $lines \n]\n.end\n"
+    set log [file join $folder $name.log]
+    if {[catch {exec ngspice -b $deck >$log 2>@1} message]} {
+        error "ngspice failed on $name: $message; see $log"
+    }
+    if {[catch {figures [slurp $log] $wanted} found]} {
+        error "$name: $found; see $log"
+    }
+    return $found
+}
+
+# the wanted figures of an ngspice log, which must hold no error
+proc figures {text wanted} {
+    foreach pattern {{(?n)^\s*Error\M.*$} {(?n)^.*Timestep too small.*$} {(?n)^.*simulation\(s\) aborted.*$} {(?n)^.*failed!$}} {
+        if {[regexp $pattern $text line]} {
+            error $line
+        }
+    }
+    set found {}
+    foreach figure $wanted {
+        if {![regexp "(?n)^$figure\\s*=\\s*(\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
+            error "no $figure printed"
+        }
+        dict set found $figure $value
+    }
+    return $found
+}
+
+# the logic's share in each mode, from its energy per frame and its idle power
+proc logic_share {energy_pj idle_uw} {
+    set fast_frame_us 1.0
+    set slow_frame_us 4.0
+    set fast [expr {$energy_pj / $fast_frame_us}]
+    set slow [expr {($energy_pj - $idle_uw * $fast_frame_us) / $slow_frame_us + $idle_uw}]
+    return [list $fast $slow]
+}
+
+proc main {} {
+    global env
+    set root [pwd]
+    set folder [need SIGNOFF_DIR]
+    set header [need SIGNOFF_HEADER]
+    set netlist [need SIGNOFF_NETLIST]
+    set cells [file join $env(PDK_ROOT) $env(PDK) libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+
+    copy_assemblies $root $folder
+    cd $folder
+
+    foreach {mode name} {0 fast 1 slow} {
+        set analog($name) [dict get [simulate $folder analog_$name [list \
+            ".include $header" ".include $netlist" ".include spice/thumod.sp" ".param mode=$mode" \
+            [slurp [file join $root benches power_analog.inc]]] analog_uw] analog_uw]
+    }
+
+    # the kit's cells after the netlist, which already defines the switch drivers' own
+    set logic [simulate $folder logic [list \
+        ".include $header" ".include $netlist" ".include $cells" ".include spice/control_gates.sp" \
+        [slurp [file join $root benches power_logic.inc]]] {frame_energy_pj idle_uw}]
+    lassign [logic_share [dict get $logic frame_energy_pj] [dict get $logic idle_uw]] logic_fast logic_slow
+
+    puts [format "analog_fast_uw = %.4f" $analog(fast)]
+    puts [format "analog_slow_uw = %.4f" $analog(slow)]
+    puts [format "logic_fast_uw = %.4f" $logic_fast]
+    puts [format "logic_slow_uw = %.4f" $logic_slow]
+    puts [format "fast_uw = %.4f" [expr {$analog(fast) + $logic_fast}]]
+    puts [format "slow_uw = %.4f" [expr {$analog(slow) + $logic_slow}]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch main message]} {
+        puts stderr "power: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,88 @@
+# thumod
+
+thumod is a second-order feed-forward sigma-delta modulator IP for wearable EMG and ECG sensing on SKY130 (sky130A). Its 4-bit SAR quantizer's capacitor array is also the passive feed-forward adder, so the loop needs no summing amplifier. It converts 10 kHz at 1 MS/s from an 8 MHz clock (fast mode) or 2.5 kHz at 250 kS/s from 2 MHz with the bias divided by four (slow mode), both at OSR 50, with 1.2 Vppd full scale from 1.8 V ± 10 % over 0 to 85 °C.
+
+```
+             +------------------- feed-forward: U on 4C ------------------------+
+             |                                                                  |
+ inp/inn ----+--[bootstrap]--> Cs --> (int1: OTA1, Ci) --X1--+--> (int2: OTA2) --X2--+
+                                ^                            |                  |    |
+                                |                            +-- 2·X1 on 8C ----+    |
+                                |                                               v    v
+                         15-unit DAC <---- DWA <---- thumod_ctrl <---- comparator <-- adder array
+                         (rail to rail)           (SAR, frame, reset)  (StrongARM)   Y = U + 2·X1 + X2
+```
+
+Key features:
+- Passive adder: the SAR array samples U on 4C, X1 on 8C and X2 on 2C + C + C, so the residue on its top plates is the feed-forward sum.
+- Two switched-capacitor integrators with single-stage folded-cascode OTAs and switched-capacitor common-mode feedback; both OTAs and the CMFB follow one mode-switched bias mirror.
+- Bootstrapped input switches shared by the first integrator's Cs and the adder's U sub-array.
+- 15-element unit feedback DAC, selected by data-weighted averaging, with Cs and Ci built of the same 22.2 fF units.
+- One logic block, `thumod_ctrl`, in synthesisable SystemVerilog on sky130_fd_sc_hd: an 8-clock frame on both clock edges, the SAR register, the DWA pointer, reset and warm-up.
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+```verilog
+module thumod (
+    inout  vdd, vss,          // 1.8 V supply
+    input  inp, inn,          // input, common mode VDD/2, 1.2 Vppd full scale at 1.8 V
+    input  ibias,             // 1 uA sunk by a diode-connected NMOS
+    input  clk,               // 8 MHz fast, 2 MHz slow, 50 % duty
+    input  rst_n,             // asynchronous reset, active low
+    input  slow,              // 0 fast mode, 1 slow mode
+    output [3:0] code,        // quantizer code, level (code - 7.5) x 80 mV at 1.8 V
+    output valid              // one clock high per frame, code valid from here to the next
+);
+```
+
+Full scale is ratiometric to VDD, since the feedback DAC switches between the rails and the adder's references come from a resistor ladder across the supply. Block ports, the frame and every control net are in [doc/blocks.md](doc/blocks.md).
+
+## Sign-off
+
+The project needs the `signoff` command (`signoff help`), which judges every figure against the specification's limits in `signoff/thumod.limits.toml`. Only a last line of SIGNOFF PASS is signed off. Everything that is not met or not built yet is listed, with its reason, in [signoff/pending](signoff/pending), which CI prints.
+
+## Set-up
+
+With the kit under `PDK_ROOT` and the tools of this machine kind on the path, the main bench at the typical corner runs with
+
+```
+make all && signoff sim signoff/thumod.toml modulator_fast --corner tt
+```
+
+and the project's own tests with
+
+```
+make test
+```
+
+CI (`.ci/run`) installs its packages, builds everything from source with an empty HOME, runs `make test`, and then `signoff run` on every configuration in `signoff/`. CI_TIME
+
+| target | what it does |
+|---|---|
+| `all` | leaf netlists from xschem, the logic for d_cosim, and the logic as kit cells |
+| `netlist` | `build/netlist/CELL.spice` from each `xschem/CELL.sch` |
+| `logic` | `thumod_ctrl` compiled for ngspice's d_cosim (Icarus) |
+| `logic-gates` | `thumod_ctrl` synthesised to sky130_fd_sc_hd cells, written as SPICE for the power bench |
+| `logic-reset` | Icarus reset test: no output unknown after reset |
+| `logic-flow` | the stock OpenROAD flow on `thumod_ctrl`, with slack at the slow and fast corners |
+| `test` | tests of the project's own measurement scripts |
+| `clean` | removes `build/` |
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `xschem/` | leaf schematics |
+| `spice/` | the top, the integrators, the quantizer core and the control assemblies |
+| `rtl/`, `synth/`, `flow/` | the logic, its synthesis script and its flow set-up |
+| `benches/` | one ngspice deck a bench |
+| `meas/` | measurement scripts in Tcl |
+| `signoff/` | `thumod.toml`, the locked limits and the pending list |
+| `doc/` | block contract, design review, design notes |
+| `tests/` | tests of the measurement scripts, with `cases/` written here |
+
+The loop follows "A 22.4 µW 80 dB SNDR ΣΔ Modulator with Passive Analog Adder and SAR Quantizer for EMG Application" (Chen et al.), Section II, moved to 1.8 V and a synchronous eight-clock frame.
