@@ -19,5 +19,14 @@ $(NETLIST)/%.spice: xschem/%.sch xschemrc
 	HOME=$(XSCHEM_HOME) xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory' -o $(NETLIST) $<
 	@test -s $@
 
+# conversion logic for ngspice's d_cosim (Icarus)
+LOGIC := build/logic
+
+logic: $(LOGIC)/thumod_ctrl.vvp
+
+$(LOGIC)/thumod_ctrl.vvp: rtl/thumod_ctrl.sv
+	@mkdir -p $(LOGIC)
+	iverilog -g2012 -Wall -o $@ $<
+
 clean:
 	rm -rf build

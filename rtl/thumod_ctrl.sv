@@ -1,0 +1,229 @@
+// thumod conversion control: frame phases, the SAR register and the data-weighted DAC selection.
+// A counter on the rising edge of clk marks the eight clocks of a frame, and every control net is
+// recomputed on both edges from it. A net that moves on one kind of edge comes straight from a flop;
+// one that moves on both is the XOR of a rising-edge flop and a falling-edge flop, which never change
+// together, so no output glitches. After reset four warm-up frames run with rsti high; then each frame
+// converts, and the DAC selects the result's thermometer code rotated from the pointer, which advances.
+
+`timescale 1ns / 1ps
+
+module thumod_ctrl (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        q,
+    output logic        phi1,
+    output logic        phi1e,
+    output logic        hold,
+    output logic        strobe,
+    output logic        phi2b,
+    output logic        phi2,
+    output logic        phi2d,
+    output logic        cma,
+    output logic        cmb,
+    output logic        rsti,
+    output logic [2:0]  up,
+    output logic [2:0]  dn,
+    output logic [2:0]  mid,
+    output logic [14:0] dac_up,
+    output logic [14:0] dac_dn,
+    output logic [3:0]  code,
+    output logic        valid
+);
+
+  localparam int WARMUP_FRAMES = 4;
+
+  typedef struct packed {
+    logic phi1, phi1e, hold, strobe, phi2b, phi2, phi2d, cma, cmb;
+  } phases_t;
+
+  // Levels after edge e of a frame (e0 rising, e15 falling)
+  function automatic phases_t phases_after(input logic [3:0] e);
+    phases_t p;
+    p.phi1   = e >= 1 && e <= 3;
+    p.phi1e  = e == 1 || e == 2;
+    p.hold   = e >= 5 && e <= 12;
+    p.strobe = e == 6 || e == 8 || e == 10 || e == 12;
+    p.phi2b  = e >= 5 && e <= 14;
+    p.phi2   = e >= 13;
+    p.phi2d  = e >= 14;
+    p.cma    = e >= 1 && e <= 3;
+    p.cmb    = e >= 6 && e <= 11;
+    return p;
+  endfunction
+
+  // Levels before the first frame: only cma is high
+  function automatic phases_t idle_phases();
+    phases_t p;
+    p     = '0;
+    p.cma = 1'b1;
+    return p;
+  endfunction
+
+  // Edge at which sub-array b takes its decision: e7 for b = 2, e9 for 1, e11 for 0
+  function automatic logic [3:0] decision_edge(input int b);
+    return 4'(7 + 2 * (2 - b));
+  endfunction
+
+  // Reset release, frame count and warm-up
+  logic [1:0] release_sync;
+  logic       running;
+  logic [2:0] cycle;
+  logic [2:0] warmup;
+  logic       go;
+  logic [2:0] cycle_next;
+  logic [3:0] rise_edge, fall_edge;
+  logic       converting;
+
+  assign go         = release_sync[1];
+  assign cycle_next = cycle + 3'd1;
+  assign rise_edge  = {cycle_next, 1'b0};
+  assign fall_edge  = {cycle, 1'b1};
+  assign converting = warmup == 3'(WARMUP_FRAMES);
+
+  logic [2:0] warmup_next;
+  assign warmup_next = go && running && rise_edge == 4'd0 && !converting ? warmup + 3'd1 : warmup;
+
+  // SAR register and DWA pointer
+  logic [3:0]  decision;
+  logic [3:0]  pointer;
+  logic [14:0] selection;
+  logic [3:0]  pointer_next;
+
+  logic [15:0] ones;
+  logic [29:0] rotated;
+  logic [4:0]  sum;
+
+  assign ones         = (16'd1 << decision) - 16'd1;
+  assign rotated      = {ones[14:0], ones[14:0]} << pointer;
+  assign selection    = rotated[29:15];
+  assign sum          = {1'b0, pointer} + {1'b0, decision};
+  assign pointer_next = sum >= 5'd15 ? 4'(sum - 5'd15) : sum[3:0];
+
+  // Levels wanted after the coming rising edge and after the present falling edge
+  phases_t rise_want, fall_want;
+  logic [2:0] up_rise, dn_rise, up_fall, dn_fall;
+
+  always_comb begin
+    rise_want = go ? phases_after(rise_edge) : idle_phases();
+    fall_want = running ? phases_after(fall_edge) : idle_phases();
+    for (int b = 0; b < 3; b++) begin
+      up_rise[b] = go && rise_edge > decision_edge(b) && decision[b + 1];
+      dn_rise[b] = go && rise_edge > decision_edge(b) && !decision[b + 1];
+      if (running && fall_edge == decision_edge(b)) begin
+        up_fall[b] = q;
+        dn_fall[b] = !q;
+      end else begin
+        up_fall[b] = running && fall_edge > decision_edge(b) && decision[b + 1];
+        dn_fall[b] = running && fall_edge > decision_edge(b) && !decision[b + 1];
+      end
+    end
+  end
+
+  // Rising-edge halves of the nets that move on both edges, and their falling-edge halves
+  logic phi1_r, strobe_r, phi2_r, cma_r;
+  logic phi1_f, strobe_f, phi2_f, cma_f;
+  logic [2:0] up_r, dn_r, up_f, dn_f;
+
+  assign phi1   = phi1_r ^ phi1_f;
+  assign strobe = strobe_r ^ strobe_f;
+  assign phi2   = phi2_r ^ phi2_f;
+  assign cma    = cma_r ^ cma_f;
+  assign up     = up_r ^ up_f;
+  assign dn     = dn_r ^ dn_f;
+
+  // Rising edges
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      release_sync <= '0;
+      running      <= 1'b0;
+      cycle        <= 3'd7;
+      warmup       <= '0;
+      pointer      <= '0;
+      phi2d        <= 1'b0;
+      cmb          <= 1'b0;
+      rsti         <= 1'b1;
+      dac_up       <= '0;
+      dac_dn       <= '0;
+      code         <= '0;
+      valid        <= 1'b0;
+      phi1_r       <= 1'b0;
+      strobe_r     <= 1'b0;
+      phi2_r       <= 1'b0;
+      cma_r        <= 1'b1;
+      up_r         <= '0;
+      dn_r         <= '0;
+    end else begin
+      release_sync <= {release_sync[0], 1'b1};
+      if (go) begin
+        running <= 1'b1;
+        cycle   <= cycle_next;
+      end
+      warmup <= warmup_next;
+
+      phi2d <= rise_want.phi2d;
+      cmb   <= rise_want.cmb;
+      rsti  <= warmup_next != 3'(WARMUP_FRAMES);
+
+      if (go && rise_edge == 4'd14) begin
+        dac_up <= selection;
+        dac_dn <= ~selection;
+      end else begin
+        dac_up <= '0;
+        dac_dn <= '0;
+      end
+
+      valid <= go && converting && rise_edge == 4'd14;
+      if (go && converting && rise_edge == 4'd14) begin
+        code    <= decision;
+        pointer <= pointer_next;
+      end
+
+      phi1_r   <= rise_want.phi1 ^ phi1_f;
+      strobe_r <= rise_want.strobe ^ strobe_f;
+      phi2_r   <= rise_want.phi2 ^ phi2_f;
+      cma_r    <= rise_want.cma ^ cma_f;
+      up_r     <= up_rise ^ up_f;
+      dn_r     <= dn_rise ^ dn_f;
+    end
+  end
+
+  // Falling edges
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      decision <= '0;
+      phi1e    <= 1'b0;
+      hold     <= 1'b0;
+      phi2b    <= 1'b0;
+      mid      <= '0;
+      phi1_f   <= 1'b0;
+      strobe_f <= 1'b0;
+      phi2_f   <= 1'b0;
+      cma_f    <= 1'b0;
+      up_f     <= '0;
+      dn_f     <= '0;
+    end else begin
+      if (running)
+        case (fall_edge)
+          4'd7:  decision[3] <= q;
+          4'd9:  decision[2] <= q;
+          4'd11: decision[1] <= q;
+          4'd13: decision[0] <= q;
+          default: ;
+        endcase
+
+      phi1e <= fall_want.phi1e;
+      hold  <= fall_want.hold;
+      phi2b <= fall_want.phi2b;
+      for (int b = 0; b < 3; b++)
+        mid[b] <= running && fall_edge >= 4'd5 && fall_edge < decision_edge(b);
+
+      phi1_f   <= fall_want.phi1 ^ phi1_r;
+      strobe_f <= fall_want.strobe ^ strobe_r;
+      phi2_f   <= fall_want.phi2 ^ phi2_r;
+      cma_f    <= fall_want.cma ^ cma_r;
+      up_f     <= up_fall ^ up_r;
+      dn_f     <= dn_fall ^ dn_r;
+    end
+  end
+
+endmodule

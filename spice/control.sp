@@ -1,0 +1,58 @@
+* thumod control: conversion logic in d_cosim, bridges and the switch drivers
+.subckt control vdd vss clk rst_n q phi1 phi1_b phi1e phi1e_b hold hold_b strobe strobe_b phi2b
++ phi2b_b phi2 phi2_b phi2d phi2d_b cma cma_b cmb cmb_b rsti rsti_b up2 up2_b up1 up1_b up0 up0_b
++ dn2 dn2_b dn1 dn1_b dn0 dn0_b mid2 mid2_b mid1 mid1_b mid0 mid0_b dac_up0 dac_up0_b dac_up1
++ dac_up1_b dac_up2 dac_up2_b dac_up3 dac_up3_b dac_up4 dac_up4_b dac_up5 dac_up5_b dac_up6
++ dac_up6_b dac_up7 dac_up7_b dac_up8 dac_up8_b dac_up9 dac_up9_b dac_up10 dac_up10_b dac_up11
++ dac_up11_b dac_up12 dac_up12_b dac_up13 dac_up13_b dac_up14 dac_up14_b dac_dn0 dac_dn0_b dac_dn1
++ dac_dn1_b dac_dn2 dac_dn2_b dac_dn3 dac_dn3_b dac_dn4 dac_dn4_b dac_dn5 dac_dn5_b dac_dn6
++ dac_dn6_b dac_dn7 dac_dn7_b dac_dn8 dac_dn8_b dac_dn9 dac_dn9_b dac_dn10 dac_dn10_b dac_dn11
++ dac_dn11_b dac_dn12 dac_dn12_b dac_dn13 dac_dn13_b dac_dn14 dac_dn14_b code3 code2 code1 code0
++ valid
+
+* clock, reset and decision in
+ain [clk rst_n q] [l_clk l_rst_n l_q] control_in
+.model control_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+
+* conversion logic
+* The outputs follow the module's port order, and each bus comes most significant bit first.
+alogic [l_clk l_rst_n l_q] [l_phi1 l_phi1e l_hold l_strobe l_phi2b l_phi2 l_phi2d l_cma l_cmb l_rsti
++ l_up2 l_up1 l_up0 l_dn2 l_dn1 l_dn0 l_mid2 l_mid1 l_mid0 l_dac_up14 l_dac_up13 l_dac_up12
++ l_dac_up11 l_dac_up10 l_dac_up9 l_dac_up8 l_dac_up7 l_dac_up6 l_dac_up5 l_dac_up4 l_dac_up3
++ l_dac_up2 l_dac_up1 l_dac_up0 l_dac_dn14 l_dac_dn13 l_dac_dn12 l_dac_dn11 l_dac_dn10 l_dac_dn9
++ l_dac_dn8 l_dac_dn7 l_dac_dn6 l_dac_dn5 l_dac_dn4 l_dac_dn3 l_dac_dn2 l_dac_dn1 l_dac_dn0 l_code3
++ l_code2 l_code1 l_code0 l_valid] thumod_logic
+.model thumod_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/thumod_ctrl.vvp"] delay=100p
+
+* logic levels into the switch drivers
+aout [l_phi1 l_phi1e l_hold l_strobe l_phi2b l_phi2 l_phi2d l_cma l_cmb l_rsti l_up2 l_up1 l_up0
++ l_dn2 l_dn1 l_dn0 l_mid2 l_mid1 l_mid0 l_dac_up0 l_dac_up1 l_dac_up2 l_dac_up3 l_dac_up4 l_dac_up5
++ l_dac_up6 l_dac_up7 l_dac_up8 l_dac_up9 l_dac_up10 l_dac_up11 l_dac_up12 l_dac_up13 l_dac_up14
++ l_dac_dn0 l_dac_dn1 l_dac_dn2 l_dac_dn3 l_dac_dn4 l_dac_dn5 l_dac_dn6 l_dac_dn7 l_dac_dn8
++ l_dac_dn9 l_dac_dn10 l_dac_dn11 l_dac_dn12 l_dac_dn13 l_dac_dn14] [d_phi1 d_phi1e d_hold d_strobe
++ d_phi2b d_phi2 d_phi2d d_cma d_cmb d_rsti d_up2 d_up1 d_up0 d_dn2 d_dn1 d_dn0 d_mid2 d_mid1 d_mid0
++ d_dac_up0 d_dac_up1 d_dac_up2 d_dac_up3 d_dac_up4 d_dac_up5 d_dac_up6 d_dac_up7 d_dac_up8
++ d_dac_up9 d_dac_up10 d_dac_up11 d_dac_up12 d_dac_up13 d_dac_up14 d_dac_dn0 d_dac_dn1 d_dac_dn2
++ d_dac_dn3 d_dac_dn4 d_dac_dn5 d_dac_dn6 d_dac_dn7 d_dac_dn8 d_dac_dn9 d_dac_dn10 d_dac_dn11
++ d_dac_dn12 d_dac_dn13 d_dac_dn14] control_out
+.model control_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
+
+* switch drivers
+xdrivers vdd vss d_phi1 d_phi1e d_hold d_strobe d_phi2b d_phi2 d_phi2d d_cma d_cmb d_rsti d_up2
++ d_up1 d_up0 d_dn2 d_dn1 d_dn0 d_mid2 d_mid1 d_mid0 d_dac_up0 d_dac_up1 d_dac_up2 d_dac_up3
++ d_dac_up4 d_dac_up5 d_dac_up6 d_dac_up7 d_dac_up8 d_dac_up9 d_dac_up10 d_dac_up11 d_dac_up12
++ d_dac_up13 d_dac_up14 d_dac_dn0 d_dac_dn1 d_dac_dn2 d_dac_dn3 d_dac_dn4 d_dac_dn5 d_dac_dn6
++ d_dac_dn7 d_dac_dn8 d_dac_dn9 d_dac_dn10 d_dac_dn11 d_dac_dn12 d_dac_dn13 d_dac_dn14 phi1 phi1_b
++ phi1e phi1e_b hold hold_b strobe strobe_b phi2b phi2b_b phi2 phi2_b phi2d phi2d_b cma cma_b cmb
++ cmb_b rsti rsti_b up2 up2_b up1 up1_b up0 up0_b dn2 dn2_b dn1 dn1_b dn0 dn0_b mid2 mid2_b mid1
++ mid1_b mid0 mid0_b dac_up0 dac_up0_b dac_up1 dac_up1_b dac_up2 dac_up2_b dac_up3 dac_up3_b dac_up4
++ dac_up4_b dac_up5 dac_up5_b dac_up6 dac_up6_b dac_up7 dac_up7_b dac_up8 dac_up8_b dac_up9
++ dac_up9_b dac_up10 dac_up10_b dac_up11 dac_up11_b dac_up12 dac_up12_b dac_up13 dac_up13_b dac_up14
++ dac_up14_b dac_dn0 dac_dn0_b dac_dn1 dac_dn1_b dac_dn2 dac_dn2_b dac_dn3 dac_dn3_b dac_dn4
++ dac_dn4_b dac_dn5 dac_dn5_b dac_dn6 dac_dn6_b dac_dn7 dac_dn7_b dac_dn8 dac_dn8_b dac_dn9
++ dac_dn9_b dac_dn10 dac_dn10_b dac_dn11 dac_dn11_b dac_dn12 dac_dn12_b dac_dn13 dac_dn13_b dac_dn14
++ dac_dn14_b switch_drivers
+
+* code and valid out
+acode [l_code3 l_code2 l_code1 l_code0 l_valid] [code3 code2 code1 code0 valid] control_out
+.ends control
