@@ -7,7 +7,7 @@ NETLIST := build/netlist
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEM_HOME := $(abspath build/xschem-home)
 
-.PHONY: all netlist logic test sim-tt signoff clean
+.PHONY: all netlist logic logic-reset test sim-tt signoff clean
 
 all: netlist logic
 
@@ -27,6 +27,14 @@ logic: $(LOGIC)/thumod_ctrl.vvp
 $(LOGIC)/thumod_ctrl.vvp: rtl/thumod_ctrl.sv
 	@mkdir -p $(LOGIC)
 	iverilog -g2012 -Wall -o $@ $<
+
+# reset test in Icarus: no output unknown after reset
+logic-reset: $(LOGIC)/thumod_ctrl_reset.vvp
+	vvp -n $<
+
+$(LOGIC)/thumod_ctrl_reset.vvp: tests/logic/thumod_ctrl_reset.sv rtl/thumod_ctrl.sv
+	@mkdir -p $(LOGIC)
+	iverilog -g2012 -Wall -o $@ $^
 
 clean:
 	rm -rf build
