@@ -7,9 +7,9 @@ NETLIST := build/netlist
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEM_HOME := $(abspath build/xschem-home)
 
-.PHONY: all netlist logic logic-reset test sim-tt signoff clean
+.PHONY: all netlist logic logic-reset logic-gates logic-flow test sim-tt signoff clean
 
-all: netlist logic
+all: netlist logic logic-gates
 
 # leaf netlists from xschem
 netlist: $(LEAVES:%=$(NETLIST)/%.spice)
@@ -35,6 +35,29 @@ logic-reset: $(LOGIC)/thumod_ctrl_reset.vvp
 $(LOGIC)/thumod_ctrl_reset.vvp: tests/logic/thumod_ctrl_reset.sv rtl/thumod_ctrl.sv
 	@mkdir -p $(LOGIC)
 	iverilog -g2012 -Wall -o $@ $^
+
+# synthesised logic as kit cells at transistor level, for the power bench
+KIT_CELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+logic-gates: $(LOGIC)/thumod_ctrl_gates.spice
+
+$(LOGIC)/thumod_ctrl_gates.v: rtl/thumod_ctrl.sv synth/thumod_ctrl.tcl
+	@mkdir -p $(LOGIC)
+	yosys -q -l $(LOGIC)/thumod_ctrl_gates.log -c synth/thumod_ctrl.tcl
+
+$(LOGIC)/thumod_ctrl_gates.spice: $(LOGIC)/thumod_ctrl_gates.v synth/gates_spice.tcl
+	tclsh synth/gates_spice.tcl $< $(KIT_CELLS) $@
+
+# stock OpenROAD flow, then slack at the slow and fast corners and route violations
+FLOW_WORK := $(abspath build/flow)
+FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/thumod_ctrl/base
+
+logic-flow:
+	@mkdir -p $(FLOW_WORK)
+	$(MAKE) -s -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(FLOW_WORK) \
+		THUMOD_ROOT=$(CURDIR) finish > $(FLOW_WORK).log 2>&1 || (tail -40 $(FLOW_WORK).log; exit 1)
+	FLOW_RESULTS=$(FLOW_RESULTS) FLOW_REPORTS=$(FLOW_WORK)/reports/sky130hd/thumod_ctrl/base \
+		openroad -no_init -exit flow/slack.tcl
 
 clean:
 	rm -rf build
