@@ -148,7 +148,7 @@ save vdd clk rst_n q phi1 phi1_b phi1e phi1e_b hold hold_b strobe strobe_b phi2b
 + dac_dn2_b dac_dn3 dac_dn3_b dac_dn4 dac_dn4_b dac_dn5 dac_dn5_b dac_dn6 dac_dn6_b dac_dn7
 + dac_dn7_b dac_dn8 dac_dn8_b dac_dn9 dac_dn9_b dac_dn10 dac_dn10_b dac_dn11 dac_dn11_b dac_dn12
 + dac_dn12_b dac_dn13 dac_dn13_b dac_dn14 dac_dn14_b code3 code2 code1 code0 valid
-tran 0.5n 7.75u
+tran 0.5n 7.75u 0 10n
 let vlevel = v(vdd)[1]
 let low = 0.1 * vlevel
 let high = 0.9 * vlevel

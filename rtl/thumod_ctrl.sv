@@ -1,9 +1,9 @@
 // thumod conversion control: frame phases, the SAR register and the data-weighted DAC selection.
 // A counter on the rising edge of clk marks the eight clocks of a frame, and every control net is
-// recomputed on both edges from it. A net that moves on one kind of edge comes straight from a flop;
-// one that moves on both is the XOR of a rising-edge flop and a falling-edge flop, which never change
-// together, so no output glitches. After reset four warm-up frames run with rsti high; then each frame
-// converts, and the DAC selects the result's thermometer code rotated from the pointer, which advances.
+// recomputed on both edges from it: a net that moves on one kind of edge comes straight from a flop,
+// and one that moves on both is the XOR of a rising-edge and a falling-edge flop, so no output glitches.
+// After reset four warm-up frames run with rsti high, and each later frame converts and drives the DAC
+// with the result's thermometer code rotated from the pointer, which then advances by the code.
 
 `timescale 1ns / 1ps
 
@@ -64,7 +64,9 @@ module thumod_ctrl (
     return 4'(7 + 2 * (2 - b));
   endfunction
 
-  // Reset release, frame count and warm-up
+  // Reset release, frame count and warm-up.
+  // rst_n clears every flop at once; its release passes two flops before the frame starts, and until
+  // then every other flop loads its own reset value, so the release itself needs no timing.
   logic [1:0] release_sync;
   logic       running;
   logic [2:0] cycle;
