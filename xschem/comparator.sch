@@ -1,0 +1,124 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -400 -360 0 0 {name=p3 lab=inp}
+C {devices/ipin.sym} -400 -340 0 0 {name=p4 lab=inn}
+C {devices/ipin.sym} -400 -320 0 0 {name=p5 lab=clk}
+C {devices/ipin.sym} -400 -300 0 0 {name=p6 lab=clk_b}
+C {devices/opin.sym} -400 -280 0 0 {name=p7 lab=q}
+C {devices/opin.sym} -400 -260 0 0 {name=p8 lab=qb}
+T {clk_b is not used: the latch is clocked by clk alone} -400 -200 0 0 0.2 0.2 {}
+T {input pair and tail} -40 -90 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.5 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=xp}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
+T {W/L = 6/0.5: 3.0 um2 for offset sigma under 8 mV} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=M2 L=0.5 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 -30 0 0 {name=l5 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 440 30 0 0 {name=l7 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 440 0 0 0 {name=l8 sig_type=std_logic lab=vss}
+T {W/L = 6/0.5: matched to M1} 480 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 0 {name=M0 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 -30 0 0 {name=l9 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 860 30 0 0 {name=l11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 0 0 0 {name=l12 sig_type=std_logic lab=vss}
+T {W/L = 2/0.15: tail switch, pair in saturation at vcm} 900 -20 0 0 0.2 0.2 {}
+T {regenerative latch} -40 210 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M3 L=0.3 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 270 0 0 {name=l13 sig_type=std_logic lab=outm}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l14 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 20 330 0 0 {name=l15 sig_type=std_logic lab=xp}
+C {devices/lab_pin.sym} 20 300 0 0 {name=l16 sig_type=std_logic lab=vss}
+T {W/L = 2/0.3: cross-coupled NMOS, area for matching} 60 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 300 0 0 {name=M4 L=0.3 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 270 0 0 {name=l17 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 400 300 0 0 {name=l18 sig_type=std_logic lab=outm}
+C {devices/lab_pin.sym} 440 330 0 0 {name=l19 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 440 300 0 0 {name=l20 sig_type=std_logic lab=vss}
+T {W/L = 2/0.3: matched to M3} 480 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 300 0 0 {name=M5 L=0.3 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 330 0 0 {name=l21 sig_type=std_logic lab=outm}
+C {devices/lab_pin.sym} 820 300 0 0 {name=l22 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 860 270 0 0 {name=l23 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 860 300 0 0 {name=l24 sig_type=std_logic lab=vdd}
+T {W/L = 2/0.3: area for matching} 900 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 300 0 0 {name=M6 L=0.3 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 330 0 0 {name=l25 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1240 300 0 0 {name=l26 sig_type=std_logic lab=outm}
+C {devices/lab_pin.sym} 1280 270 0 0 {name=l27 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1280 300 0 0 {name=l28 sig_type=std_logic lab=vdd}
+T {W/L = 2/0.3: matched to M5} 1320 280 0 0 0.2 0.2 {}
+T {precharge while clk is low} -40 530 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 620 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 650 0 0 {name=l29 sig_type=std_logic lab=outm}
+C {devices/lab_pin.sym} -20 620 0 0 {name=l30 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 20 590 0 0 {name=l31 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 620 0 0 {name=l32 sig_type=std_logic lab=vdd}
+T {W/L = 1/0.15: outputs to vdd in under 1 ns} 60 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 620 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 650 0 0 {name=l33 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 400 620 0 0 {name=l34 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 440 590 0 0 {name=l35 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 440 620 0 0 {name=l36 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 840 620 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 650 0 0 {name=l37 sig_type=std_logic lab=xp}
+C {devices/lab_pin.sym} 820 620 0 0 {name=l38 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 860 590 0 0 {name=l39 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 860 620 0 0 {name=l40 sig_type=std_logic lab=vdd}
+T {W/L = 1/0.15: pair drains reset too, no memory} 900 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 620 0 0 {name=M10 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 650 0 0 {name=l41 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 1240 620 0 0 {name=l42 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 1280 590 0 0 {name=l43 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1280 620 0 0 {name=l44 sig_type=std_logic lab=vdd}
+T {NAND set-reset latch: q high when inp is above inn, held through precharge} -40 850 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 940 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 970 0 0 {name=l45 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} -20 940 0 0 {name=l46 sig_type=std_logic lab=outm}
+C {devices/lab_pin.sym} 20 910 0 0 {name=l47 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 940 0 0 {name=l48 sig_type=std_logic lab=vdd}
+T {W/L = 1/0.15: logic-sized, equal load on outm and outp} 60 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 940 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 970 0 0 {name=l49 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 400 940 0 0 {name=l50 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 440 910 0 0 {name=l51 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 440 940 0 0 {name=l52 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 840 940 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 910 0 0 {name=l53 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 820 940 0 0 {name=l54 sig_type=std_logic lab=outm}
+C {devices/lab_pin.sym} 860 970 0 0 {name=l55 sig_type=std_logic lab=sq}
+C {devices/lab_pin.sym} 860 940 0 0 {name=l56 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 940 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 910 0 0 {name=l57 sig_type=std_logic lab=sq}
+C {devices/lab_pin.sym} 1240 940 0 0 {name=l58 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 1280 970 0 0 {name=l59 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 940 0 0 {name=l60 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1130 0 0 {name=l61 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l62 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 20 1070 0 0 {name=l63 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 1100 0 0 {name=l64 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1100 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 1130 0 0 {name=l65 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 400 1100 0 0 {name=l66 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 440 1070 0 0 {name=l67 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 440 1100 0 0 {name=l68 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1100 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 1070 0 0 {name=l69 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 820 1100 0 0 {name=l70 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 860 1130 0 0 {name=l71 sig_type=std_logic lab=sqb}
+C {devices/lab_pin.sym} 860 1100 0 0 {name=l72 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1100 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 1070 0 0 {name=l73 sig_type=std_logic lab=sqb}
+C {devices/lab_pin.sym} 1240 1100 0 0 {name=l74 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 1280 1130 0 0 {name=l75 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 1100 0 0 {name=l76 sig_type=std_logic lab=vss}
