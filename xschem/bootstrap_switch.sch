@@ -44,53 +44,59 @@ C {devices/lab_pin.sym} 820 300 0 0 {name=l16 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 330 0 0 {name=l17 sig_type=std_logic lab=gm}
 C {devices/lab_pin.sym} 860 300 0 0 {name=l18 sig_type=std_logic lab=vss}
 T {W/L = 1/0.15: cascode, keeps M4 under vdd} 900 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 300 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 300 0 0 {name=M4 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 270 0 0 {name=l19 sig_type=std_logic lab=gm}
 C {devices/lab_pin.sym} 1240 300 0 0 {name=l20 sig_type=std_logic lab=phi1_b}
 C {devices/lab_pin.sym} 1280 330 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 300 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {W/L = 1/0.15: g to vss} 1320 280 0 0 0.2 0.2 {}
+T {W/L = 0.42/1: weak, so M3 stays a cascode while g falls} 1320 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 460 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 490 0 0 {name=l23 sig_type=std_logic lab=gm}
+C {devices/lab_pin.sym} -20 460 0 0 {name=l24 sig_type=std_logic lab=phi1_b}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l25 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 460 0 0 {name=l26 sig_type=std_logic lab=vdd}
+T {W/L = 0.42/0.15: gm to vdd in phi1, so M3 holds g - vdd = vin} 60 440 0 0 0.2 0.2 {}
 T {boost in phi1} -40 530 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 620 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 650 0 0 {name=l23 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} -20 620 0 0 {name=l24 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 20 590 0 0 {name=l25 sig_type=std_logic lab=ctop}
-C {devices/lab_pin.sym} 20 620 0 0 {name=l26 sig_type=std_logic lab=ctop}
+C {devices/lab_pin.sym} 20 650 0 0 {name=l27 sig_type=std_logic lab=g}
+C {devices/lab_pin.sym} -20 620 0 0 {name=l28 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 20 590 0 0 {name=l29 sig_type=std_logic lab=ctop}
+C {devices/lab_pin.sym} 20 620 0 0 {name=l30 sig_type=std_logic lab=ctop}
 T {W/L = 2/0.15: ctop onto g; well on ctop} 60 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 620 0 0 {name=M6 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 440 650 0 0 {name=l27 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 400 620 0 0 {name=l28 sig_type=std_logic lab=phi1}
-C {devices/lab_pin.sym} 440 590 0 0 {name=l29 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 440 620 0 0 {name=l30 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 440 650 0 0 {name=l31 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 400 620 0 0 {name=l32 sig_type=std_logic lab=phi1}
+C {devices/lab_pin.sym} 440 590 0 0 {name=l33 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 440 620 0 0 {name=l34 sig_type=std_logic lab=vdd}
 T {W/L = 0.5/0.15: holds M5 off} 480 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 620 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 590 0 0 {name=l31 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 820 620 0 0 {name=l32 sig_type=std_logic lab=phi1}
-C {devices/lab_pin.sym} 860 650 0 0 {name=l33 sig_type=std_logic lab=cbot}
-C {devices/lab_pin.sym} 860 620 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 590 0 0 {name=l35 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 820 620 0 0 {name=l36 sig_type=std_logic lab=phi1}
+C {devices/lab_pin.sym} 860 650 0 0 {name=l37 sig_type=std_logic lab=cbot}
+C {devices/lab_pin.sym} 860 620 0 0 {name=l38 sig_type=std_logic lab=vss}
 T {W/L = 1/0.15: starts M5} 900 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 620 0 0 {name=M8 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 590 0 0 {name=l35 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1240 620 0 0 {name=l36 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 1280 650 0 0 {name=l37 sig_type=std_logic lab=cbot}
-C {devices/lab_pin.sym} 1280 620 0 0 {name=l38 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 590 0 0 {name=l39 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1240 620 0 0 {name=l40 sig_type=std_logic lab=g}
+C {devices/lab_pin.sym} 1280 650 0 0 {name=l41 sig_type=std_logic lab=cbot}
+C {devices/lab_pin.sym} 1280 620 0 0 {name=l42 sig_type=std_logic lab=vss}
 T {W/L = 0.5/0.15: keeps x at vin, M5 gate at vdd below g} 1320 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=M9 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 750 0 0 {name=l39 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} -20 780 0 0 {name=l40 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 20 810 0 0 {name=l41 sig_type=std_logic lab=cbot}
-C {devices/lab_pin.sym} 20 780 0 0 {name=l42 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 750 0 0 {name=l43 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} -20 780 0 0 {name=l44 sig_type=std_logic lab=g}
+C {devices/lab_pin.sym} 20 810 0 0 {name=l45 sig_type=std_logic lab=cbot}
+C {devices/lab_pin.sym} 20 780 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {W/L = 2/0.15: vin onto cbot} 60 760 0 0 0.2 0.2 {}
 T {sampling switches} -40 850 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 940 0 0 {name=M10 L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 910 0 0 {name=l43 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} -20 940 0 0 {name=l44 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 20 970 0 0 {name=l45 sig_type=std_logic lab=cs}
-C {devices/lab_pin.sym} 20 940 0 0 {name=l46 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 910 0 0 {name=l47 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} -20 940 0 0 {name=l48 sig_type=std_logic lab=g}
+C {devices/lab_pin.sym} 20 970 0 0 {name=l49 sig_type=std_logic lab=cs}
+C {devices/lab_pin.sym} 20 940 0 0 {name=l50 sig_type=std_logic lab=vss}
 T {W/L = 3/0.15: 0.4 kOhm, Cs 1 pF settles in 2 ns with 1 kOhm source} 60 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 940 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 440 910 0 0 {name=l47 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 400 940 0 0 {name=l48 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 440 970 0 0 {name=l49 sig_type=std_logic lab=add}
-C {devices/lab_pin.sym} 440 940 0 0 {name=l50 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 910 0 0 {name=l51 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 400 940 0 0 {name=l52 sig_type=std_logic lab=g}
+C {devices/lab_pin.sym} 440 970 0 0 {name=l53 sig_type=std_logic lab=add}
+C {devices/lab_pin.sym} 440 940 0 0 {name=l54 sig_type=std_logic lab=vss}
 T {W/L = 1/0.15: 1.2 kOhm into the 80 fF U sub-array} 480 920 0 0 0.2 0.2 {}

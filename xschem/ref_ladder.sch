@@ -387,22 +387,22 @@ C {devices/lab_pin.sym} 840 1030 0 0 {name=l276 sig_type=std_logic lab=vrefn}
 T {4 pF across: SAR moves draw from vrefp into vrefn} 900 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1000 0 0 {name=C4 model=cap_mim_m3_1 W=25 L=12.84 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 970 0 0 {name=l277 sig_type=std_logic lab=vrefp}
-C {devices/lab_pin.sym} 1260 1030 0 0 {name=l278 sig_type=std_logic lab=vss}
-T {1.2 pF to the rails in ratio 49 : 41} 1320 980 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1260 1030 0 0 {name=l278 sig_type=std_logic lab=vdd}
+T {1.2 pF, 49 : 41 between vdd and vss} 1320 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1160 0 0 {name=C5 model=cap_mim_m3_1 W=25 L=10.72 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1130 0 0 {name=l279 sig_type=std_logic lab=vrefp}
-C {devices/lab_pin.sym} 0 1190 0 0 {name=l280 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 0 1190 0 0 {name=l280 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1160 0 0 {name=C6 model=cap_mim_m3_1 W=25 L=10.72 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1130 0 0 {name=l281 sig_type=std_logic lab=vrefn}
-C {devices/lab_pin.sym} 420 1190 0 0 {name=l282 sig_type=std_logic lab=vss}
-T {1.2 pF to the rails in ratio 41 : 49} 480 1140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 1190 0 0 {name=l282 sig_type=std_logic lab=vdd}
+T {1.2 pF, 41 : 49 between vdd and vss} 480 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1160 0 0 {name=C7 model=cap_mim_m3_1 W=25 L=12.84 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 1130 0 0 {name=l283 sig_type=std_logic lab=vrefn}
-C {devices/lab_pin.sym} 840 1190 0 0 {name=l284 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 840 1190 0 0 {name=l284 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1160 0 0 {name=C8 model=cap_mim_m3_1 W=25 L=18.41 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 1130 0 0 {name=l285 sig_type=std_logic lab=vcmi}
-C {devices/lab_pin.sym} 1260 1190 0 0 {name=l286 sig_type=std_logic lab=vss}
-T {3 pF to the rails in ratio 28 : 62} 1320 1140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1260 1190 0 0 {name=l286 sig_type=std_logic lab=vdd}
+T {3 pF, 28 : 62 between vdd and vss} 1320 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1320 0 0 {name=C9 model=cap_mim_m3_1 W=25 L=40.94 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1290 0 0 {name=l287 sig_type=std_logic lab=vcmi}
-C {devices/lab_pin.sym} 0 1350 0 0 {name=l288 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 0 1350 0 0 {name=l288 sig_type=std_logic lab=vss}
