@@ -377,10 +377,10 @@ while k < ncase
   end
   let k = k + 1
 end
-let gain_v_per_lsb = gain
+let gain_mv_per_lsb = 1000 * gain
 echo "code_errors = $&code_errors"
 echo "threshold_error_lsb = $&threshold_error_lsb"
-echo "gain_mv_per_lsb = $&gain"
+echo "gain_mv_per_lsb = $&gain_mv_per_lsb"
 
 * bootstrapped gate: largest voltage across any device
 let vg = v(xdut.xbootp.g)

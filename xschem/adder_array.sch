@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 20 1070 0 0 {name=l43 sig_type=std_logic lab=topp}
 C {devices/lab_pin.sym} -20 1100 0 0 {name=l44 sig_type=std_logic lab=phi1e}
 C {devices/lab_pin.sym} 20 1130 0 0 {name=l45 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 20 1100 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {Wn/Wp = 3/1: 47 kOhm at ss_cold, 380 fF in 25 ns} 60 1080 0 0 0.2 0.2 {}
+T {Wn/Wp = 3/1: 28 kOhm at ss_cold, 380 fF in 11 ns} 60 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 1100 0 0 {name=MPtopp L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 1130 0 0 {name=l47 sig_type=std_logic lab=topp}
 C {devices/lab_pin.sym} 400 1100 0 0 {name=l48 sig_type=std_logic lab=phi1e_b}
@@ -134,7 +134,7 @@ C {devices/lab_pin.sym} 860 1070 0 0 {name=l51 sig_type=std_logic lab=x1p}
 C {devices/lab_pin.sym} 820 1100 0 0 {name=l52 sig_type=std_logic lab=phi1}
 C {devices/lab_pin.sym} 860 1130 0 0 {name=l53 sig_type=std_logic lab=b2p}
 C {devices/lab_pin.sym} 860 1100 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {Wn/Wp = 2/3: 90 kOhm worst, 170 fF in 37 ns} 900 1080 0 0 0.2 0.2 {}
+T {Wn/Wp = 2/3: 86 kOhm worst at ss_cold, 170 fF in 15 ns} 900 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 1100 0 0 {name=MPx1p L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 1130 0 0 {name=l55 sig_type=std_logic lab=x1p}
 C {devices/lab_pin.sym} 1240 1100 0 0 {name=l56 sig_type=std_logic lab=phi1_b}
@@ -145,7 +145,7 @@ C {devices/lab_pin.sym} 1700 1070 0 0 {name=l59 sig_type=std_logic lab=x2p}
 C {devices/lab_pin.sym} 1660 1100 0 0 {name=l60 sig_type=std_logic lab=phi1}
 C {devices/lab_pin.sym} 1700 1130 0 0 {name=l61 sig_type=std_logic lab=b0p}
 C {devices/lab_pin.sym} 1700 1100 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {Wn/Wp = 1/1.5: 45 fF in 37 ns} 1740 1080 0 0 0.2 0.2 {}
+T {Wn/Wp = 1/1.5: 140 kOhm worst, 45 fF in 6 ns} 1740 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 1100 0 0 {name=MPx2p L=0.15 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1130 0 0 {name=l63 sig_type=std_logic lab=x2p}
 C {devices/lab_pin.sym} 2080 1100 0 0 {name=l64 sig_type=std_logic lab=phi1_b}
@@ -167,7 +167,7 @@ C {devices/lab_pin.sym} 20 1470 0 0 {name=l75 sig_type=std_logic lab=bhp}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l76 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l77 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 20 1500 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {Wn/Wp = 1/1: 130 kOhm at vcm, 45 fF in 12 ns} 60 1480 0 0 0.2 0.2 {}
+T {Wn/Wp = 1/1: 130 kOhm at vcm, 45 fF in 6 ns} 60 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 1500 0 0 {name=MPholdp L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 1530 0 0 {name=l79 sig_type=std_logic lab=bhp}
 C {devices/lab_pin.sym} 400 1500 0 0 {name=l80 sig_type=std_logic lab=hold_b}
@@ -178,7 +178,7 @@ C {devices/lab_pin.sym} 860 1470 0 0 {name=l83 sig_type=std_logic lab=b2p}
 C {devices/lab_pin.sym} 820 1500 0 0 {name=l84 sig_type=std_logic lab=mid2}
 C {devices/lab_pin.sym} 860 1530 0 0 {name=l85 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 860 1500 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {Wn/Wp = 3/1: 47 kOhm at vcm, 170 fF in 12 ns} 900 1480 0 0 0.2 0.2 {}
+T {Wn/Wp = 3/1: 28 kOhm at vcm, 170 fF in 5 ns} 900 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 1500 0 0 {name=MPmid2p L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 1530 0 0 {name=l87 sig_type=std_logic lab=b2p}
 C {devices/lab_pin.sym} 1240 1500 0 0 {name=l88 sig_type=std_logic lab=mid2_b}
@@ -189,7 +189,7 @@ C {devices/lab_pin.sym} 1700 1470 0 0 {name=l91 sig_type=std_logic lab=up_p}
 C {devices/lab_pin.sym} 1660 1500 0 0 {name=l92 sig_type=std_logic lab=mid1}
 C {devices/lab_pin.sym} 1700 1530 0 0 {name=l93 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1700 1500 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {Wn/Wp = 1.5/1: 90 kOhm at vcm} 1740 1480 0 0 0.2 0.2 {}
+T {Wn/Wp = 1.5/1: 70 kOhm at vcm, 88 fF in 6 ns} 1740 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 1500 0 0 {name=MPmid1p L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1530 0 0 {name=l95 sig_type=std_logic lab=up_p}
 C {devices/lab_pin.sym} 2080 1500 0 0 {name=l96 sig_type=std_logic lab=mid1_b}
@@ -211,8 +211,8 @@ C {devices/lab_pin.sym} 20 1870 0 0 {name=l107 sig_type=std_logic lab=b2p}
 C {devices/lab_pin.sym} -20 1900 0 0 {name=l108 sig_type=std_logic lab=up2}
 C {devices/lab_pin.sym} 20 1930 0 0 {name=l109 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 20 1900 0 0 {name=l110 sig_type=std_logic lab=vss}
-T {Wn/Wp = 1/4.5: PMOS carries vrefp at ss_cold: 66 kOhm for the 8C} 60 1880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1900 0 0 {name=MPup2p L=0.15 W=4.5 nf=1 mult=1 ad=1.305 pd=9.58 as=1.305 ps=9.58 nrd=0.0644 nrs=0.0644 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Wn/Wp = 1/10: PMOS carries vrefp: 57 kOhm at ss_cold, 8C in 10 ns} 60 1880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1900 0 0 {name=MPup2p L=0.15 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 1930 0 0 {name=l111 sig_type=std_logic lab=b2p}
 C {devices/lab_pin.sym} 400 1900 0 0 {name=l112 sig_type=std_logic lab=up2_b}
 C {devices/lab_pin.sym} 440 1870 0 0 {name=l113 sig_type=std_logic lab=vrefp}
@@ -222,7 +222,7 @@ C {devices/lab_pin.sym} 860 1870 0 0 {name=l115 sig_type=std_logic lab=b2p}
 C {devices/lab_pin.sym} 820 1900 0 0 {name=l116 sig_type=std_logic lab=dn2}
 C {devices/lab_pin.sym} 860 1930 0 0 {name=l117 sig_type=std_logic lab=vrefn}
 C {devices/lab_pin.sym} 860 1900 0 0 {name=l118 sig_type=std_logic lab=vss}
-T {Wn/Wp = 1/1: NMOS carries vrefn at ss_cold: 31 kOhm} 900 1880 0 0 0.2 0.2 {}
+T {Wn/Wp = 1/1: NMOS carries vrefn: 31 kOhm at ss_cold, 8C in 5 ns} 900 1880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 1900 0 0 {name=MPdn2p L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 1930 0 0 {name=l119 sig_type=std_logic lab=b2p}
 C {devices/lab_pin.sym} 1240 1900 0 0 {name=l120 sig_type=std_logic lab=dn2_b}
@@ -233,18 +233,18 @@ C {devices/lab_pin.sym} 1700 1870 0 0 {name=l123 sig_type=std_logic lab=up_p}
 C {devices/lab_pin.sym} 1660 1900 0 0 {name=l124 sig_type=std_logic lab=up1}
 C {devices/lab_pin.sym} 1700 1930 0 0 {name=l125 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 1700 1900 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {Wn/Wp = 1/2.5} 1740 1880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1900 0 0 {name=MPup1p L=0.15 W=2.5 nf=1 mult=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Wn/Wp = 1/5} 1740 1880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1900 0 0 {name=MPup1p L=0.15 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1930 0 0 {name=l127 sig_type=std_logic lab=up_p}
 C {devices/lab_pin.sym} 2080 1900 0 0 {name=l128 sig_type=std_logic lab=up1_b}
 C {devices/lab_pin.sym} 2120 1870 0 0 {name=l129 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 2120 1900 0 0 {name=l130 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2060 0 0 {name=MNdn1p L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2060 0 0 {name=MNdn1p L=0.15 W=0.55 nf=1 mult=1 ad=0.1595 pd=1.68 as=0.1595 ps=1.68 nrd=0.5273 nrs=0.5273 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2030 0 0 {name=l131 sig_type=std_logic lab=up_p}
 C {devices/lab_pin.sym} -20 2060 0 0 {name=l132 sig_type=std_logic lab=dn1}
 C {devices/lab_pin.sym} 20 2090 0 0 {name=l133 sig_type=std_logic lab=vrefn}
 C {devices/lab_pin.sym} 20 2060 0 0 {name=l134 sig_type=std_logic lab=vss}
-T {Wn/Wp = 1/1} 60 2040 0 0 0.2 0.2 {}
+T {Wn/Wp = 0.55/1} 60 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 2060 0 0 {name=MPdn1p L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 2090 0 0 {name=l135 sig_type=std_logic lab=up_p}
 C {devices/lab_pin.sym} 400 2060 0 0 {name=l136 sig_type=std_logic lab=dn1_b}
@@ -255,18 +255,18 @@ C {devices/lab_pin.sym} 860 2030 0 0 {name=l139 sig_type=std_logic lab=b0p}
 C {devices/lab_pin.sym} 820 2060 0 0 {name=l140 sig_type=std_logic lab=up0}
 C {devices/lab_pin.sym} 860 2090 0 0 {name=l141 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 860 2060 0 0 {name=l142 sig_type=std_logic lab=vss}
-T {Wn/Wp = 1/1.5} 900 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 2060 0 0 {name=MPup0p L=0.15 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Wn/Wp = 1/3.5} 900 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 2060 0 0 {name=MPup0p L=0.15 W=3.5 nf=1 mult=1 ad=1.015 pd=7.58 as=1.015 ps=7.58 nrd=0.0829 nrs=0.0829 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 2090 0 0 {name=l143 sig_type=std_logic lab=b0p}
 C {devices/lab_pin.sym} 1240 2060 0 0 {name=l144 sig_type=std_logic lab=up0_b}
 C {devices/lab_pin.sym} 1280 2030 0 0 {name=l145 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 1280 2060 0 0 {name=l146 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 2060 0 0 {name=MNdn0p L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2060 0 0 {name=MNdn0p L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 2030 0 0 {name=l147 sig_type=std_logic lab=b0p}
 C {devices/lab_pin.sym} 1660 2060 0 0 {name=l148 sig_type=std_logic lab=dn0}
 C {devices/lab_pin.sym} 1700 2090 0 0 {name=l149 sig_type=std_logic lab=vrefn}
 C {devices/lab_pin.sym} 1700 2060 0 0 {name=l150 sig_type=std_logic lab=vss}
-T {Wn/Wp = 1/1} 1740 2040 0 0 0.2 0.2 {}
+T {Wn/Wp = 0.42/1} 1740 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 2060 0 0 {name=MPdn0p L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 2090 0 0 {name=l151 sig_type=std_logic lab=b0p}
 C {devices/lab_pin.sym} 2080 2060 0 0 {name=l152 sig_type=std_logic lab=dn0_b}
@@ -352,7 +352,7 @@ C {devices/lab_pin.sym} 20 2870 0 0 {name=l197 sig_type=std_logic lab=topn}
 C {devices/lab_pin.sym} -20 2900 0 0 {name=l198 sig_type=std_logic lab=phi1e}
 C {devices/lab_pin.sym} 20 2930 0 0 {name=l199 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 20 2900 0 0 {name=l200 sig_type=std_logic lab=vss}
-T {Wn/Wp = 3/1: 47 kOhm at ss_cold, 380 fF in 25 ns} 60 2880 0 0 0.2 0.2 {}
+T {Wn/Wp = 3/1: 28 kOhm at ss_cold, 380 fF in 11 ns} 60 2880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 2900 0 0 {name=MPtopn L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 2930 0 0 {name=l201 sig_type=std_logic lab=topn}
 C {devices/lab_pin.sym} 400 2900 0 0 {name=l202 sig_type=std_logic lab=phi1e_b}
@@ -363,7 +363,7 @@ C {devices/lab_pin.sym} 860 2870 0 0 {name=l205 sig_type=std_logic lab=x1n}
 C {devices/lab_pin.sym} 820 2900 0 0 {name=l206 sig_type=std_logic lab=phi1}
 C {devices/lab_pin.sym} 860 2930 0 0 {name=l207 sig_type=std_logic lab=b2n}
 C {devices/lab_pin.sym} 860 2900 0 0 {name=l208 sig_type=std_logic lab=vss}
-T {Wn/Wp = 2/3: 90 kOhm worst, 170 fF in 37 ns} 900 2880 0 0 0.2 0.2 {}
+T {Wn/Wp = 2/3: 86 kOhm worst at ss_cold, 170 fF in 15 ns} 900 2880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 2900 0 0 {name=MPx1n L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 2930 0 0 {name=l209 sig_type=std_logic lab=x1n}
 C {devices/lab_pin.sym} 1240 2900 0 0 {name=l210 sig_type=std_logic lab=phi1_b}
@@ -374,7 +374,7 @@ C {devices/lab_pin.sym} 1700 2870 0 0 {name=l213 sig_type=std_logic lab=x2n}
 C {devices/lab_pin.sym} 1660 2900 0 0 {name=l214 sig_type=std_logic lab=phi1}
 C {devices/lab_pin.sym} 1700 2930 0 0 {name=l215 sig_type=std_logic lab=b0n}
 C {devices/lab_pin.sym} 1700 2900 0 0 {name=l216 sig_type=std_logic lab=vss}
-T {Wn/Wp = 1/1.5: 45 fF in 37 ns} 1740 2880 0 0 0.2 0.2 {}
+T {Wn/Wp = 1/1.5: 140 kOhm worst, 45 fF in 6 ns} 1740 2880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 2900 0 0 {name=MPx2n L=0.15 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 2930 0 0 {name=l217 sig_type=std_logic lab=x2n}
 C {devices/lab_pin.sym} 2080 2900 0 0 {name=l218 sig_type=std_logic lab=phi1_b}
@@ -396,7 +396,7 @@ C {devices/lab_pin.sym} 20 3270 0 0 {name=l229 sig_type=std_logic lab=bhn}
 C {devices/lab_pin.sym} -20 3300 0 0 {name=l230 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 20 3330 0 0 {name=l231 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 20 3300 0 0 {name=l232 sig_type=std_logic lab=vss}
-T {Wn/Wp = 1/1: 130 kOhm at vcm, 45 fF in 12 ns} 60 3280 0 0 0.2 0.2 {}
+T {Wn/Wp = 1/1: 130 kOhm at vcm, 45 fF in 6 ns} 60 3280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 3300 0 0 {name=MPholdn L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 3330 0 0 {name=l233 sig_type=std_logic lab=bhn}
 C {devices/lab_pin.sym} 400 3300 0 0 {name=l234 sig_type=std_logic lab=hold_b}
@@ -407,7 +407,7 @@ C {devices/lab_pin.sym} 860 3270 0 0 {name=l237 sig_type=std_logic lab=b2n}
 C {devices/lab_pin.sym} 820 3300 0 0 {name=l238 sig_type=std_logic lab=mid2}
 C {devices/lab_pin.sym} 860 3330 0 0 {name=l239 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 860 3300 0 0 {name=l240 sig_type=std_logic lab=vss}
-T {Wn/Wp = 3/1: 47 kOhm at vcm, 170 fF in 12 ns} 900 3280 0 0 0.2 0.2 {}
+T {Wn/Wp = 3/1: 28 kOhm at vcm, 170 fF in 5 ns} 900 3280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 3300 0 0 {name=MPmid2n L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 3330 0 0 {name=l241 sig_type=std_logic lab=b2n}
 C {devices/lab_pin.sym} 1240 3300 0 0 {name=l242 sig_type=std_logic lab=mid2_b}
@@ -418,7 +418,7 @@ C {devices/lab_pin.sym} 1700 3270 0 0 {name=l245 sig_type=std_logic lab=up_n}
 C {devices/lab_pin.sym} 1660 3300 0 0 {name=l246 sig_type=std_logic lab=mid1}
 C {devices/lab_pin.sym} 1700 3330 0 0 {name=l247 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1700 3300 0 0 {name=l248 sig_type=std_logic lab=vss}
-T {Wn/Wp = 1.5/1: 90 kOhm at vcm} 1740 3280 0 0 0.2 0.2 {}
+T {Wn/Wp = 1.5/1: 70 kOhm at vcm, 88 fF in 6 ns} 1740 3280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 3300 0 0 {name=MPmid1n L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 3330 0 0 {name=l249 sig_type=std_logic lab=up_n}
 C {devices/lab_pin.sym} 2080 3300 0 0 {name=l250 sig_type=std_logic lab=mid1_b}
@@ -440,7 +440,7 @@ C {devices/lab_pin.sym} 20 3670 0 0 {name=l261 sig_type=std_logic lab=b2n}
 C {devices/lab_pin.sym} -20 3700 0 0 {name=l262 sig_type=std_logic lab=up2}
 C {devices/lab_pin.sym} 20 3730 0 0 {name=l263 sig_type=std_logic lab=vrefn}
 C {devices/lab_pin.sym} 20 3700 0 0 {name=l264 sig_type=std_logic lab=vss}
-T {Wn/Wp = 1/1: NMOS carries vrefn at ss_cold: 31 kOhm} 60 3680 0 0 0.2 0.2 {}
+T {Wn/Wp = 1/1: NMOS carries vrefn: 31 kOhm at ss_cold, 8C in 5 ns} 60 3680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 3700 0 0 {name=MPup2n L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 3730 0 0 {name=l265 sig_type=std_logic lab=b2n}
 C {devices/lab_pin.sym} 400 3700 0 0 {name=l266 sig_type=std_logic lab=up2_b}
@@ -451,18 +451,18 @@ C {devices/lab_pin.sym} 860 3670 0 0 {name=l269 sig_type=std_logic lab=b2n}
 C {devices/lab_pin.sym} 820 3700 0 0 {name=l270 sig_type=std_logic lab=dn2}
 C {devices/lab_pin.sym} 860 3730 0 0 {name=l271 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 860 3700 0 0 {name=l272 sig_type=std_logic lab=vss}
-T {Wn/Wp = 1/4.5: PMOS carries vrefp at ss_cold: 66 kOhm for the 8C} 900 3680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 3700 0 0 {name=MPdn2n L=0.15 W=4.5 nf=1 mult=1 ad=1.305 pd=9.58 as=1.305 ps=9.58 nrd=0.0644 nrs=0.0644 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Wn/Wp = 1/10: PMOS carries vrefp: 57 kOhm at ss_cold, 8C in 10 ns} 900 3680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 3700 0 0 {name=MPdn2n L=0.15 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 3730 0 0 {name=l273 sig_type=std_logic lab=b2n}
 C {devices/lab_pin.sym} 1240 3700 0 0 {name=l274 sig_type=std_logic lab=dn2_b}
 C {devices/lab_pin.sym} 1280 3670 0 0 {name=l275 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 1280 3700 0 0 {name=l276 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 3700 0 0 {name=MNup1n L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 3700 0 0 {name=MNup1n L=0.15 W=0.55 nf=1 mult=1 ad=0.1595 pd=1.68 as=0.1595 ps=1.68 nrd=0.5273 nrs=0.5273 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 3670 0 0 {name=l277 sig_type=std_logic lab=up_n}
 C {devices/lab_pin.sym} 1660 3700 0 0 {name=l278 sig_type=std_logic lab=up1}
 C {devices/lab_pin.sym} 1700 3730 0 0 {name=l279 sig_type=std_logic lab=vrefn}
 C {devices/lab_pin.sym} 1700 3700 0 0 {name=l280 sig_type=std_logic lab=vss}
-T {Wn/Wp = 1/1} 1740 3680 0 0 0.2 0.2 {}
+T {Wn/Wp = 0.55/1} 1740 3680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 3700 0 0 {name=MPup1n L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 3730 0 0 {name=l281 sig_type=std_logic lab=up_n}
 C {devices/lab_pin.sym} 2080 3700 0 0 {name=l282 sig_type=std_logic lab=up1_b}
@@ -473,18 +473,18 @@ C {devices/lab_pin.sym} 20 3830 0 0 {name=l285 sig_type=std_logic lab=up_n}
 C {devices/lab_pin.sym} -20 3860 0 0 {name=l286 sig_type=std_logic lab=dn1}
 C {devices/lab_pin.sym} 20 3890 0 0 {name=l287 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 20 3860 0 0 {name=l288 sig_type=std_logic lab=vss}
-T {Wn/Wp = 1/2.5} 60 3840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 3860 0 0 {name=MPdn1n L=0.15 W=2.5 nf=1 mult=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Wn/Wp = 1/5} 60 3840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 3860 0 0 {name=MPdn1n L=0.15 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 3890 0 0 {name=l289 sig_type=std_logic lab=up_n}
 C {devices/lab_pin.sym} 400 3860 0 0 {name=l290 sig_type=std_logic lab=dn1_b}
 C {devices/lab_pin.sym} 440 3830 0 0 {name=l291 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 440 3860 0 0 {name=l292 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 840 3860 0 0 {name=MNup0n L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 3860 0 0 {name=MNup0n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 3830 0 0 {name=l293 sig_type=std_logic lab=b0n}
 C {devices/lab_pin.sym} 820 3860 0 0 {name=l294 sig_type=std_logic lab=up0}
 C {devices/lab_pin.sym} 860 3890 0 0 {name=l295 sig_type=std_logic lab=vrefn}
 C {devices/lab_pin.sym} 860 3860 0 0 {name=l296 sig_type=std_logic lab=vss}
-T {Wn/Wp = 1/1} 900 3840 0 0 0.2 0.2 {}
+T {Wn/Wp = 0.42/1} 900 3840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 3860 0 0 {name=MPup0n L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 3890 0 0 {name=l297 sig_type=std_logic lab=b0n}
 C {devices/lab_pin.sym} 1240 3860 0 0 {name=l298 sig_type=std_logic lab=up0_b}
@@ -495,8 +495,8 @@ C {devices/lab_pin.sym} 1700 3830 0 0 {name=l301 sig_type=std_logic lab=b0n}
 C {devices/lab_pin.sym} 1660 3860 0 0 {name=l302 sig_type=std_logic lab=dn0}
 C {devices/lab_pin.sym} 1700 3890 0 0 {name=l303 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 1700 3860 0 0 {name=l304 sig_type=std_logic lab=vss}
-T {Wn/Wp = 1/1.5} 1740 3840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 3860 0 0 {name=MPdn0n L=0.15 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Wn/Wp = 1/3.5} 1740 3840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 3860 0 0 {name=MPdn0n L=0.15 W=3.5 nf=1 mult=1 ad=1.015 pd=7.58 as=1.015 ps=7.58 nrd=0.0829 nrs=0.0829 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 3890 0 0 {name=l305 sig_type=std_logic lab=b0n}
 C {devices/lab_pin.sym} 2080 3860 0 0 {name=l306 sig_type=std_logic lab=dn0_b}
 C {devices/lab_pin.sym} 2120 3830 0 0 {name=l307 sig_type=std_logic lab=vrefp}
