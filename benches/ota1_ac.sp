@@ -218,20 +218,21 @@ i_prp 0 sump dc 0 ac 0
 v_prn gn sumn dc 0 ac 0 180
 i_prn 0 sumn dc 0 ac 0 180
 
-* DC holds for .ac: 1 GH and a source at the transient's level, 1 TOhm while the transient runs
-l_hold_x1p x1p hold_x1p_l 1g
+* DC holds for .ac: 1 GH and a source at the transient's level, set by alter after the transient
+* (a 1 GH inductor in the transient makes the matrix ill-conditioned at small steps)
+l_hold_x1p x1p hold_x1p_l 1p
 r_hold_x1p hold_x1p_l hold_x1p 1e12
 v_hold_x1p hold_x1p 0 dc 0
-l_hold_x1n x1n hold_x1n_l 1g
+l_hold_x1n x1n hold_x1n_l 1p
 r_hold_x1n hold_x1n_l hold_x1n 1e12
 v_hold_x1n hold_x1n 0 dc 0
-l_hold_gp gp hold_gp_l 1g
+l_hold_gp gp hold_gp_l 1p
 r_hold_gp hold_gp_l hold_gp 1e12
 v_hold_gp hold_gp 0 dc 0
-l_hold_gn gn hold_gn_l 1g
+l_hold_gn gn hold_gn_l 1p
 r_hold_gn hold_gn_l hold_gn 1e12
 v_hold_gn hold_gn 0 dc 0
-l_hold_vcmc vcmc hold_vcmc_l 1g
+l_hold_vcmc vcmc hold_vcmc_l 1p
 r_hold_vcmc hold_vcmc_l hold_vcmc 1e12
 v_hold_vcmc hold_vcmc 0 dc 0
 
@@ -322,15 +323,20 @@ meas tran x1n_b find v(x1n) at=$&t_b
 let offset = 1000*abs((x1_b - x1n_b) - (x1_a - x1n_a))/4
 
 * small-signal runs, one state at a time
+alter l_hold_x1p = 1e9
 alter r_hold_x1p = 1
+alter l_hold_x1n = 1e9
 alter r_hold_x1n = 1
+alter l_hold_gp = 1e9
 alter r_hold_gp = 1
+alter l_hold_gn = 1e9
 alter r_hold_gn = 1
+alter l_hold_vcmc = 1e9
 alter r_hold_vcmc = 1
 set pmmin = 1000
 set ugmin = 1e12
 set fcmin = 1e12
-set gainmin = 1000
+set gainmin = 1e9
 
 * state idle
 alter v_phi1 dc = 0
@@ -428,6 +434,8 @@ let av = abs((v(x1p)-v(x1n))/(v(gn)-v(gp)))
 meas ac ugbw_idle when av=1
 meas ac gain_idle find av at=10
 set vplot = $curplot
+set ug_s = "$&ugbw_idle"
+set gain_s = "$&gain_idle"
 alter v_prp acmag = 0
 alter v_prn acmag = 0
 alter i_prp acmag = 1
@@ -440,18 +448,18 @@ let loopmag = abs(loop)
 let loopphase = 180 + 180/pi*cph(loop)
 meas ac fc_idle when loopmag=1
 meas ac pm_idle find loopphase when loopmag=1
-echo "state idle: pm $&pm_idle deg, loop crossover $&fc_idle Hz, ugbw {$vplot}"
+echo "state idle: pm $&pm_idle deg, loop crossover $&fc_idle Hz, ugbw $ug_s Hz"
 if pm_idle < $pmmin
 set pmmin = "$&pm_idle"
 end
 if fc_idle < $fcmin
 set fcmin = "$&fc_idle"
 end
-if {$vplot}.ugbw_idle < $ugmin
-set ugmin = "$&{$vplot}.ugbw_idle"
+if $ug_s < $ugmin
+set ugmin = $ug_s
 end
-if {$vplot}.gain_idle < $gainmin
-set gainmin = "$&{$vplot}.gain_idle"
+if $gain_s < $gainmin
+set gainmin = $gain_s
 end
 
 * state phi1e
@@ -476,6 +484,8 @@ let av = abs((v(x1p)-v(x1n))/(v(gn)-v(gp)))
 meas ac ugbw_phi1e when av=1
 meas ac gain_phi1e find av at=10
 set vplot = $curplot
+set ug_s = "$&ugbw_phi1e"
+set gain_s = "$&gain_phi1e"
 alter v_prp acmag = 0
 alter v_prn acmag = 0
 alter i_prp acmag = 1
@@ -488,18 +498,18 @@ let loopmag = abs(loop)
 let loopphase = 180 + 180/pi*cph(loop)
 meas ac fc_phi1e when loopmag=1
 meas ac pm_phi1e find loopphase when loopmag=1
-echo "state phi1e: pm $&pm_phi1e deg, loop crossover $&fc_phi1e Hz, ugbw {$vplot}"
+echo "state phi1e: pm $&pm_phi1e deg, loop crossover $&fc_phi1e Hz, ugbw $ug_s Hz"
 if pm_phi1e < $pmmin
 set pmmin = "$&pm_phi1e"
 end
 if fc_phi1e < $fcmin
 set fcmin = "$&fc_phi1e"
 end
-if {$vplot}.ugbw_phi1e < $ugmin
-set ugmin = "$&{$vplot}.ugbw_phi1e"
+if $ug_s < $ugmin
+set ugmin = $ug_s
 end
-if {$vplot}.gain_phi1e < $gainmin
-set gainmin = "$&{$vplot}.gain_phi1e"
+if $gain_s < $gainmin
+set gainmin = $gain_s
 end
 
 * state phi1
@@ -520,6 +530,8 @@ let av = abs((v(x1p)-v(x1n))/(v(gn)-v(gp)))
 meas ac ugbw_phi1 when av=1
 meas ac gain_phi1 find av at=10
 set vplot = $curplot
+set ug_s = "$&ugbw_phi1"
+set gain_s = "$&gain_phi1"
 alter v_prp acmag = 0
 alter v_prn acmag = 0
 alter i_prp acmag = 1
@@ -532,18 +544,18 @@ let loopmag = abs(loop)
 let loopphase = 180 + 180/pi*cph(loop)
 meas ac fc_phi1 when loopmag=1
 meas ac pm_phi1 find loopphase when loopmag=1
-echo "state phi1: pm $&pm_phi1 deg, loop crossover $&fc_phi1 Hz, ugbw {$vplot}"
+echo "state phi1: pm $&pm_phi1 deg, loop crossover $&fc_phi1 Hz, ugbw $ug_s Hz"
 if pm_phi1 < $pmmin
 set pmmin = "$&pm_phi1"
 end
 if fc_phi1 < $fcmin
 set fcmin = "$&fc_phi1"
 end
-if {$vplot}.ugbw_phi1 < $ugmin
-set ugmin = "$&{$vplot}.ugbw_phi1"
+if $ug_s < $ugmin
+set ugmin = $ug_s
 end
-if {$vplot}.gain_phi1 < $gainmin
-set gainmin = "$&{$vplot}.gain_phi1"
+if $gain_s < $gainmin
+set gainmin = $gain_s
 end
 
 * state cmb
@@ -572,6 +584,8 @@ let av = abs((v(x1p)-v(x1n))/(v(gn)-v(gp)))
 meas ac ugbw_cmb when av=1
 meas ac gain_cmb find av at=10
 set vplot = $curplot
+set ug_s = "$&ugbw_cmb"
+set gain_s = "$&gain_cmb"
 alter v_prp acmag = 0
 alter v_prn acmag = 0
 alter i_prp acmag = 1
@@ -584,18 +598,18 @@ let loopmag = abs(loop)
 let loopphase = 180 + 180/pi*cph(loop)
 meas ac fc_cmb when loopmag=1
 meas ac pm_cmb find loopphase when loopmag=1
-echo "state cmb: pm $&pm_cmb deg, loop crossover $&fc_cmb Hz, ugbw {$vplot}"
+echo "state cmb: pm $&pm_cmb deg, loop crossover $&fc_cmb Hz, ugbw $ug_s Hz"
 if pm_cmb < $pmmin
 set pmmin = "$&pm_cmb"
 end
 if fc_cmb < $fcmin
 set fcmin = "$&fc_cmb"
 end
-if {$vplot}.ugbw_cmb < $ugmin
-set ugmin = "$&{$vplot}.ugbw_cmb"
+if $ug_s < $ugmin
+set ugmin = $ug_s
 end
-if {$vplot}.gain_cmb < $gainmin
-set gainmin = "$&{$vplot}.gain_cmb"
+if $gain_s < $gainmin
+set gainmin = $gain_s
 end
 
 * state phi2
@@ -620,6 +634,8 @@ let av = abs((v(x1p)-v(x1n))/(v(gn)-v(gp)))
 meas ac ugbw_phi2 when av=1
 meas ac gain_phi2 find av at=10
 set vplot = $curplot
+set ug_s = "$&ugbw_phi2"
+set gain_s = "$&gain_phi2"
 alter v_prp acmag = 0
 alter v_prn acmag = 0
 alter i_prp acmag = 1
@@ -632,18 +648,18 @@ let loopmag = abs(loop)
 let loopphase = 180 + 180/pi*cph(loop)
 meas ac fc_phi2 when loopmag=1
 meas ac pm_phi2 find loopphase when loopmag=1
-echo "state phi2: pm $&pm_phi2 deg, loop crossover $&fc_phi2 Hz, ugbw {$vplot}"
+echo "state phi2: pm $&pm_phi2 deg, loop crossover $&fc_phi2 Hz, ugbw $ug_s Hz"
 if pm_phi2 < $pmmin
 set pmmin = "$&pm_phi2"
 end
 if fc_phi2 < $fcmin
 set fcmin = "$&fc_phi2"
 end
-if {$vplot}.ugbw_phi2 < $ugmin
-set ugmin = "$&{$vplot}.ugbw_phi2"
+if $ug_s < $ugmin
+set ugmin = $ug_s
 end
-if {$vplot}.gain_phi2 < $gainmin
-set gainmin = "$&{$vplot}.gain_phi2"
+if $gain_s < $gainmin
+set gainmin = $gain_s
 end
 
 * state phi2d
@@ -694,6 +710,8 @@ let av = abs((v(x1p)-v(x1n))/(v(gn)-v(gp)))
 meas ac ugbw_phi2d when av=1
 meas ac gain_phi2d find av at=10
 set vplot = $curplot
+set ug_s = "$&ugbw_phi2d"
+set gain_s = "$&gain_phi2d"
 alter v_prp acmag = 0
 alter v_prn acmag = 0
 alter i_prp acmag = 1
@@ -706,18 +724,18 @@ let loopmag = abs(loop)
 let loopphase = 180 + 180/pi*cph(loop)
 meas ac fc_phi2d when loopmag=1
 meas ac pm_phi2d find loopphase when loopmag=1
-echo "state phi2d: pm $&pm_phi2d deg, loop crossover $&fc_phi2d Hz, ugbw {$vplot}"
+echo "state phi2d: pm $&pm_phi2d deg, loop crossover $&fc_phi2d Hz, ugbw $ug_s Hz"
 if pm_phi2d < $pmmin
 set pmmin = "$&pm_phi2d"
 end
 if fc_phi2d < $fcmin
 set fcmin = "$&fc_phi2d"
 end
-if {$vplot}.ugbw_phi2d < $ugmin
-set ugmin = "$&{$vplot}.ugbw_phi2d"
+if $ug_s < $ugmin
+set ugmin = $ug_s
 end
-if {$vplot}.gain_phi2d < $gainmin
-set gainmin = "$&{$vplot}.gain_phi2d"
+if $gain_s < $gainmin
+set gainmin = $gain_s
 end
 
 let ug = $ugmin/1e6

@@ -85,20 +85,21 @@ i_prp 0 sump dc 0 ac 0
 v_prn gn sumn dc 0 ac 0 180
 i_prn 0 sumn dc 0 ac 0 180
 
-* DC holds for .ac: 1 GH and a source at the transient's level, 1 TOhm while the transient runs
-l_hold_x2p x2p hold_x2p_l 1g
+* DC holds for .ac: 1 GH and a source at the transient's level, set by alter after the transient
+* (a 1 GH inductor in the transient makes the matrix ill-conditioned at small steps)
+l_hold_x2p x2p hold_x2p_l 1p
 r_hold_x2p hold_x2p_l hold_x2p 1e12
 v_hold_x2p hold_x2p 0 dc 0
-l_hold_x2n x2n hold_x2n_l 1g
+l_hold_x2n x2n hold_x2n_l 1p
 r_hold_x2n hold_x2n_l hold_x2n 1e12
 v_hold_x2n hold_x2n 0 dc 0
-l_hold_gp gp hold_gp_l 1g
+l_hold_gp gp hold_gp_l 1p
 r_hold_gp hold_gp_l hold_gp 1e12
 v_hold_gp hold_gp 0 dc 0
-l_hold_gn gn hold_gn_l 1g
+l_hold_gn gn hold_gn_l 1p
 r_hold_gn hold_gn_l hold_gn 1e12
 v_hold_gn hold_gn 0 dc 0
-l_hold_vcmc vcmc hold_vcmc_l 1g
+l_hold_vcmc vcmc hold_vcmc_l 1p
 r_hold_vcmc hold_vcmc_l hold_vcmc 1e12
 v_hold_vcmc hold_vcmc 0 dc 0
 
@@ -169,15 +170,20 @@ meas tran cm_end find vcm_out at=$&t_idle
 let cm_error = 1000*abs(cm_end - vdd/2)
 
 * small-signal runs, one state at a time
+alter l_hold_x2p = 1e9
 alter r_hold_x2p = 1
+alter l_hold_x2n = 1e9
 alter r_hold_x2n = 1
+alter l_hold_gp = 1e9
 alter r_hold_gp = 1
+alter l_hold_gn = 1e9
 alter r_hold_gn = 1
+alter l_hold_vcmc = 1e9
 alter r_hold_vcmc = 1
 set pmmin = 1000
 set ugmin = 1e12
 set fcmin = 1e12
-set gainmin = 1000
+set gainmin = 1e9
 
 * state idle
 alter v_phi1 dc = 0
@@ -215,6 +221,8 @@ let av = abs((v(x2p)-v(x2n))/(v(gn)-v(gp)))
 meas ac ugbw_idle when av=1
 meas ac gain_idle find av at=10
 set vplot = $curplot
+set ug_s = "$&ugbw_idle"
+set gain_s = "$&gain_idle"
 alter v_prp acmag = 0
 alter v_prn acmag = 0
 alter i_prp acmag = 1
@@ -227,18 +235,18 @@ let loopmag = abs(loop)
 let loopphase = 180 + 180/pi*cph(loop)
 meas ac fc_idle when loopmag=1
 meas ac pm_idle find loopphase when loopmag=1
-echo "state idle: pm $&pm_idle deg, loop crossover $&fc_idle Hz, ugbw {$vplot}"
+echo "state idle: pm $&pm_idle deg, loop crossover $&fc_idle Hz, ugbw $ug_s Hz"
 if pm_idle < $pmmin
 set pmmin = "$&pm_idle"
 end
 if fc_idle < $fcmin
 set fcmin = "$&fc_idle"
 end
-if {$vplot}.ugbw_idle < $ugmin
-set ugmin = "$&{$vplot}.ugbw_idle"
+if $ug_s < $ugmin
+set ugmin = $ug_s
 end
-if {$vplot}.gain_idle < $gainmin
-set gainmin = "$&{$vplot}.gain_idle"
+if $gain_s < $gainmin
+set gainmin = $gain_s
 end
 
 * state phi1e
@@ -263,6 +271,8 @@ let av = abs((v(x2p)-v(x2n))/(v(gn)-v(gp)))
 meas ac ugbw_phi1e when av=1
 meas ac gain_phi1e find av at=10
 set vplot = $curplot
+set ug_s = "$&ugbw_phi1e"
+set gain_s = "$&gain_phi1e"
 alter v_prp acmag = 0
 alter v_prn acmag = 0
 alter i_prp acmag = 1
@@ -275,18 +285,18 @@ let loopmag = abs(loop)
 let loopphase = 180 + 180/pi*cph(loop)
 meas ac fc_phi1e when loopmag=1
 meas ac pm_phi1e find loopphase when loopmag=1
-echo "state phi1e: pm $&pm_phi1e deg, loop crossover $&fc_phi1e Hz, ugbw {$vplot}"
+echo "state phi1e: pm $&pm_phi1e deg, loop crossover $&fc_phi1e Hz, ugbw $ug_s Hz"
 if pm_phi1e < $pmmin
 set pmmin = "$&pm_phi1e"
 end
 if fc_phi1e < $fcmin
 set fcmin = "$&fc_phi1e"
 end
-if {$vplot}.ugbw_phi1e < $ugmin
-set ugmin = "$&{$vplot}.ugbw_phi1e"
+if $ug_s < $ugmin
+set ugmin = $ug_s
 end
-if {$vplot}.gain_phi1e < $gainmin
-set gainmin = "$&{$vplot}.gain_phi1e"
+if $gain_s < $gainmin
+set gainmin = $gain_s
 end
 
 * state phi1
@@ -307,6 +317,8 @@ let av = abs((v(x2p)-v(x2n))/(v(gn)-v(gp)))
 meas ac ugbw_phi1 when av=1
 meas ac gain_phi1 find av at=10
 set vplot = $curplot
+set ug_s = "$&ugbw_phi1"
+set gain_s = "$&gain_phi1"
 alter v_prp acmag = 0
 alter v_prn acmag = 0
 alter i_prp acmag = 1
@@ -319,18 +331,18 @@ let loopmag = abs(loop)
 let loopphase = 180 + 180/pi*cph(loop)
 meas ac fc_phi1 when loopmag=1
 meas ac pm_phi1 find loopphase when loopmag=1
-echo "state phi1: pm $&pm_phi1 deg, loop crossover $&fc_phi1 Hz, ugbw {$vplot}"
+echo "state phi1: pm $&pm_phi1 deg, loop crossover $&fc_phi1 Hz, ugbw $ug_s Hz"
 if pm_phi1 < $pmmin
 set pmmin = "$&pm_phi1"
 end
 if fc_phi1 < $fcmin
 set fcmin = "$&fc_phi1"
 end
-if {$vplot}.ugbw_phi1 < $ugmin
-set ugmin = "$&{$vplot}.ugbw_phi1"
+if $ug_s < $ugmin
+set ugmin = $ug_s
 end
-if {$vplot}.gain_phi1 < $gainmin
-set gainmin = "$&{$vplot}.gain_phi1"
+if $gain_s < $gainmin
+set gainmin = $gain_s
 end
 
 * state phi2b
@@ -357,6 +369,8 @@ let av = abs((v(x2p)-v(x2n))/(v(gn)-v(gp)))
 meas ac ugbw_phi2b when av=1
 meas ac gain_phi2b find av at=10
 set vplot = $curplot
+set ug_s = "$&ugbw_phi2b"
+set gain_s = "$&gain_phi2b"
 alter v_prp acmag = 0
 alter v_prn acmag = 0
 alter i_prp acmag = 1
@@ -369,18 +383,18 @@ let loopmag = abs(loop)
 let loopphase = 180 + 180/pi*cph(loop)
 meas ac fc_phi2b when loopmag=1
 meas ac pm_phi2b find loopphase when loopmag=1
-echo "state phi2b: pm $&pm_phi2b deg, loop crossover $&fc_phi2b Hz, ugbw {$vplot}"
+echo "state phi2b: pm $&pm_phi2b deg, loop crossover $&fc_phi2b Hz, ugbw $ug_s Hz"
 if pm_phi2b < $pmmin
 set pmmin = "$&pm_phi2b"
 end
 if fc_phi2b < $fcmin
 set fcmin = "$&fc_phi2b"
 end
-if {$vplot}.ugbw_phi2b < $ugmin
-set ugmin = "$&{$vplot}.ugbw_phi2b"
+if $ug_s < $ugmin
+set ugmin = $ug_s
 end
-if {$vplot}.gain_phi2b < $gainmin
-set gainmin = "$&{$vplot}.gain_phi2b"
+if $gain_s < $gainmin
+set gainmin = $gain_s
 end
 
 * state phi2bcmb
@@ -401,6 +415,8 @@ let av = abs((v(x2p)-v(x2n))/(v(gn)-v(gp)))
 meas ac ugbw_phi2bcmb when av=1
 meas ac gain_phi2bcmb find av at=10
 set vplot = $curplot
+set ug_s = "$&ugbw_phi2bcmb"
+set gain_s = "$&gain_phi2bcmb"
 alter v_prp acmag = 0
 alter v_prn acmag = 0
 alter i_prp acmag = 1
@@ -413,18 +429,18 @@ let loopmag = abs(loop)
 let loopphase = 180 + 180/pi*cph(loop)
 meas ac fc_phi2bcmb when loopmag=1
 meas ac pm_phi2bcmb find loopphase when loopmag=1
-echo "state phi2bcmb: pm $&pm_phi2bcmb deg, loop crossover $&fc_phi2bcmb Hz, ugbw {$vplot}"
+echo "state phi2bcmb: pm $&pm_phi2bcmb deg, loop crossover $&fc_phi2bcmb Hz, ugbw $ug_s Hz"
 if pm_phi2bcmb < $pmmin
 set pmmin = "$&pm_phi2bcmb"
 end
 if fc_phi2bcmb < $fcmin
 set fcmin = "$&fc_phi2bcmb"
 end
-if {$vplot}.ugbw_phi2bcmb < $ugmin
-set ugmin = "$&{$vplot}.ugbw_phi2bcmb"
+if $ug_s < $ugmin
+set ugmin = $ug_s
 end
-if {$vplot}.gain_phi2bcmb < $gainmin
-set gainmin = "$&{$vplot}.gain_phi2bcmb"
+if $gain_s < $gainmin
+set gainmin = $gain_s
 end
 
 let ug = $ugmin/1e6

@@ -16,13 +16,13 @@ C {devices/ipin.sym} -400 40 0 0 {name=p8 lab=vbn}
 C {devices/ipin.sym} -400 70 0 0 {name=p9 lab=vbp}
 C {devices/ipin.sym} -400 100 0 0 {name=p10 lab=vbpc}
 C {devices/ipin.sym} -400 130 0 0 {name=p11 lab=vbnc}
-T {tail, 8 uA} -60 -90 0 0 0.4 0.4 {layer=4}
+T {tail, 12 uA} -60 -90 0 0 0.4 0.4 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mtail0 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {8 units: 8 uA} -40 45 0 0 0.2 0.2 {}
+T {12 units: 12 uA} -40 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=Mtail1 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=vbp}
@@ -65,158 +65,206 @@ C {devices/lab_pin.sym} 2080 0 0 0 {name=l30 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2120 30 0 1 {name=l31 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 2120 0 0 1 {name=l32 sig_type=std_logic lab=vdd}
 T {unit} 2060 45 0 0 0.2 0.2 {}
-T {input pair} -60 170 0 0 0.4 0.4 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=Minp L=0.5 W=60 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nrd=0.0048 nrs=0.0048 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l33 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} -20 260 0 0 {name=l34 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 20 290 0 1 {name=l35 sig_type=std_logic lab=foldn}
-C {devices/lab_pin.sym} 20 260 0 1 {name=l36 sig_type=std_logic lab=tail}
-T {lvt 60/0.5: gm 80 uS at 4 uA, source 1.03 V at ss_cold} -40 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 260 0 0 {name=Minn L=0.5 W=60 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nrd=0.0048 nrs=0.0048 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 230 0 1 {name=l37 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 280 260 0 0 {name=l38 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 320 290 0 1 {name=l39 sig_type=std_logic lab=foldp}
-C {devices/lab_pin.sym} 320 260 0 1 {name=l40 sig_type=std_logic lab=tail}
-T {own well at the tail} 260 305 0 0 0.2 0.2 {}
-T {folding sinks on vcmc, 6 uA a side} -60 430 0 0 0.4 0.4 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=Msinkn0 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 490 0 1 {name=l41 sig_type=std_logic lab=foldn}
-C {devices/lab_pin.sym} -20 520 0 0 {name=l42 sig_type=std_logic lab=vcmc}
-C {devices/lab_pin.sym} 20 550 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 520 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {6 units: pair 4 + cascode 2 uA} -40 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 520 0 0 {name=Msinkn1 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 490 0 1 {name=l45 sig_type=std_logic lab=foldn}
-C {devices/lab_pin.sym} 280 520 0 0 {name=l46 sig_type=std_logic lab=vcmc}
-C {devices/lab_pin.sym} 320 550 0 1 {name=l47 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 520 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {unit} 260 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 520 0 0 {name=Msinkn2 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 490 0 1 {name=l49 sig_type=std_logic lab=foldn}
-C {devices/lab_pin.sym} 580 520 0 0 {name=l50 sig_type=std_logic lab=vcmc}
-C {devices/lab_pin.sym} 620 550 0 1 {name=l51 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 620 520 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {unit} 560 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 520 0 0 {name=Msinkn3 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 490 0 1 {name=l53 sig_type=std_logic lab=foldn}
-C {devices/lab_pin.sym} 880 520 0 0 {name=l54 sig_type=std_logic lab=vcmc}
-C {devices/lab_pin.sym} 920 550 0 1 {name=l55 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 920 520 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {unit} 860 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 520 0 0 {name=Msinkn4 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 490 0 1 {name=l57 sig_type=std_logic lab=foldn}
-C {devices/lab_pin.sym} 1180 520 0 0 {name=l58 sig_type=std_logic lab=vcmc}
-C {devices/lab_pin.sym} 1220 550 0 1 {name=l59 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1220 520 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {unit} 1160 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 520 0 0 {name=Msinkn5 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 490 0 1 {name=l61 sig_type=std_logic lab=foldn}
-C {devices/lab_pin.sym} 1480 520 0 0 {name=l62 sig_type=std_logic lab=vcmc}
-C {devices/lab_pin.sym} 1520 550 0 1 {name=l63 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1520 520 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {unit} 1460 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 520 0 0 {name=Msinkp0 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 490 0 1 {name=l65 sig_type=std_logic lab=foldp}
-C {devices/lab_pin.sym} 1780 520 0 0 {name=l66 sig_type=std_logic lab=vcmc}
-C {devices/lab_pin.sym} 1820 550 0 1 {name=l67 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1820 520 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {unit} 1760 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 520 0 0 {name=Msinkp1 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 490 0 1 {name=l69 sig_type=std_logic lab=foldp}
-C {devices/lab_pin.sym} 2080 520 0 0 {name=l70 sig_type=std_logic lab=vcmc}
-C {devices/lab_pin.sym} 2120 550 0 1 {name=l71 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2120 520 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {unit} 2060 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=Msinkp2 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 750 0 1 {name=l73 sig_type=std_logic lab=foldp}
-C {devices/lab_pin.sym} -20 780 0 0 {name=l74 sig_type=std_logic lab=vcmc}
-C {devices/lab_pin.sym} 20 810 0 1 {name=l75 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 780 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {unit} -40 825 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 780 0 0 {name=Msinkp3 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 750 0 1 {name=l77 sig_type=std_logic lab=foldp}
-C {devices/lab_pin.sym} 280 780 0 0 {name=l78 sig_type=std_logic lab=vcmc}
-C {devices/lab_pin.sym} 320 810 0 1 {name=l79 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 780 0 1 {name=l80 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=Mtail8 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l33 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 260 0 0 {name=l34 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 20 290 0 1 {name=l35 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 20 260 0 1 {name=l36 sig_type=std_logic lab=vdd}
+T {unit} -40 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 260 0 0 {name=Mtail9 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 230 0 1 {name=l37 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 260 0 0 {name=l38 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 320 290 0 1 {name=l39 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 320 260 0 1 {name=l40 sig_type=std_logic lab=vdd}
+T {unit} 260 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 260 0 0 {name=Mtail10 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 230 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 260 0 0 {name=l42 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 620 290 0 1 {name=l43 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 620 260 0 1 {name=l44 sig_type=std_logic lab=vdd}
+T {unit} 560 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 260 0 0 {name=Mtail11 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 230 0 1 {name=l45 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 260 0 0 {name=l46 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 920 290 0 1 {name=l47 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 920 260 0 1 {name=l48 sig_type=std_logic lab=vdd}
+T {unit} 860 305 0 0 0.2 0.2 {}
+T {input pair} -60 430 0 0 0.4 0.4 {layer=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=Minp L=0.5 W=60 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nrd=0.0048 nrs=0.0048 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 490 0 1 {name=l49 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} -20 520 0 0 {name=l50 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 20 550 0 1 {name=l51 sig_type=std_logic lab=foldn}
+C {devices/lab_pin.sym} 20 520 0 1 {name=l52 sig_type=std_logic lab=tail}
+T {lvt 60/0.5: gm 100 uS at 6 uA, source 1.03 V at ss_cold} -40 565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 520 0 0 {name=Minn L=0.5 W=60 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nrd=0.0048 nrs=0.0048 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 490 0 1 {name=l53 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 280 520 0 0 {name=l54 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 320 550 0 1 {name=l55 sig_type=std_logic lab=foldp}
+C {devices/lab_pin.sym} 320 520 0 1 {name=l56 sig_type=std_logic lab=tail}
+T {own well at the tail} 260 565 0 0 0.2 0.2 {}
+T {folding sinks on vcmc, 8 uA a side} -60 690 0 0 0.4 0.4 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=Msinkn0 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 750 0 1 {name=l57 sig_type=std_logic lab=foldn}
+C {devices/lab_pin.sym} -20 780 0 0 {name=l58 sig_type=std_logic lab=vcmc}
+C {devices/lab_pin.sym} 20 810 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 780 0 1 {name=l60 sig_type=std_logic lab=vss}
+T {8 units: pair 6 + cascode 2 uA} -40 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 780 0 0 {name=Msinkn1 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 750 0 1 {name=l61 sig_type=std_logic lab=foldn}
+C {devices/lab_pin.sym} 280 780 0 0 {name=l62 sig_type=std_logic lab=vcmc}
+C {devices/lab_pin.sym} 320 810 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 780 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {unit} 260 825 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 780 0 0 {name=Msinkp4 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 750 0 1 {name=l81 sig_type=std_logic lab=foldp}
-C {devices/lab_pin.sym} 580 780 0 0 {name=l82 sig_type=std_logic lab=vcmc}
-C {devices/lab_pin.sym} 620 810 0 1 {name=l83 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 620 780 0 1 {name=l84 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 780 0 0 {name=Msinkn2 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 750 0 1 {name=l65 sig_type=std_logic lab=foldn}
+C {devices/lab_pin.sym} 580 780 0 0 {name=l66 sig_type=std_logic lab=vcmc}
+C {devices/lab_pin.sym} 620 810 0 1 {name=l67 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 780 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {unit} 560 825 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 780 0 0 {name=Msinkp5 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 750 0 1 {name=l85 sig_type=std_logic lab=foldp}
-C {devices/lab_pin.sym} 880 780 0 0 {name=l86 sig_type=std_logic lab=vcmc}
-C {devices/lab_pin.sym} 920 810 0 1 {name=l87 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 920 780 0 1 {name=l88 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 780 0 0 {name=Msinkn3 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 750 0 1 {name=l69 sig_type=std_logic lab=foldn}
+C {devices/lab_pin.sym} 880 780 0 0 {name=l70 sig_type=std_logic lab=vcmc}
+C {devices/lab_pin.sym} 920 810 0 1 {name=l71 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 780 0 1 {name=l72 sig_type=std_logic lab=vss}
 T {unit} 860 825 0 0 0.2 0.2 {}
-T {nmos cascodes} -60 950 0 0 0.4 0.4 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=Mcasn_n L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1010 0 1 {name=l89 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} -20 1040 0 0 {name=l90 sig_type=std_logic lab=vbnc}
-C {devices/lab_pin.sym} 20 1070 0 1 {name=l91 sig_type=std_logic lab=foldn}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 780 0 0 {name=Msinkn4 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 750 0 1 {name=l73 sig_type=std_logic lab=foldn}
+C {devices/lab_pin.sym} 1180 780 0 0 {name=l74 sig_type=std_logic lab=vcmc}
+C {devices/lab_pin.sym} 1220 810 0 1 {name=l75 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 780 0 1 {name=l76 sig_type=std_logic lab=vss}
+T {unit} 1160 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 780 0 0 {name=Msinkn5 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 750 0 1 {name=l77 sig_type=std_logic lab=foldn}
+C {devices/lab_pin.sym} 1480 780 0 0 {name=l78 sig_type=std_logic lab=vcmc}
+C {devices/lab_pin.sym} 1520 810 0 1 {name=l79 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 780 0 1 {name=l80 sig_type=std_logic lab=vss}
+T {unit} 1460 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 780 0 0 {name=Msinkn6 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 750 0 1 {name=l81 sig_type=std_logic lab=foldn}
+C {devices/lab_pin.sym} 1780 780 0 0 {name=l82 sig_type=std_logic lab=vcmc}
+C {devices/lab_pin.sym} 1820 810 0 1 {name=l83 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 780 0 1 {name=l84 sig_type=std_logic lab=vss}
+T {unit} 1760 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 780 0 0 {name=Msinkn7 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 750 0 1 {name=l85 sig_type=std_logic lab=foldn}
+C {devices/lab_pin.sym} 2080 780 0 0 {name=l86 sig_type=std_logic lab=vcmc}
+C {devices/lab_pin.sym} 2120 810 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2120 780 0 1 {name=l88 sig_type=std_logic lab=vss}
+T {unit} 2060 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=Msinkp0 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1010 0 1 {name=l89 sig_type=std_logic lab=foldp}
+C {devices/lab_pin.sym} -20 1040 0 0 {name=l90 sig_type=std_logic lab=vcmc}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1040 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {4/0.5: 2 uA, pole at the folding node} -40 1085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1040 0 0 {name=Mcasn_p L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 1010 0 1 {name=l93 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 280 1040 0 0 {name=l94 sig_type=std_logic lab=vbnc}
-C {devices/lab_pin.sym} 320 1070 0 1 {name=l95 sig_type=std_logic lab=foldp}
+T {unit} -40 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1040 0 0 {name=Msinkp1 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1010 0 1 {name=l93 sig_type=std_logic lab=foldp}
+C {devices/lab_pin.sym} 280 1040 0 0 {name=l94 sig_type=std_logic lab=vcmc}
+C {devices/lab_pin.sym} 320 1070 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 1040 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {pmos cascodes and top sources} -60 1210 0 0 0.4 0.4 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=Mcasp_n L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1270 0 1 {name=l97 sig_type=std_logic lab=srcn}
-C {devices/lab_pin.sym} -20 1300 0 0 {name=l98 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 20 1330 0 1 {name=l99 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 20 1300 0 1 {name=l100 sig_type=std_logic lab=vdd}
-T {4/0.5: 2 uA} -40 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1300 0 0 {name=Mcasp_p L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 1270 0 1 {name=l101 sig_type=std_logic lab=srcp}
-C {devices/lab_pin.sym} 280 1300 0 0 {name=l102 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 320 1330 0 1 {name=l103 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 320 1300 0 1 {name=l104 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1300 0 0 {name=Mtopn0 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1270 0 1 {name=l105 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 580 1300 0 0 {name=l106 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 620 1330 0 1 {name=l107 sig_type=std_logic lab=srcn}
-C {devices/lab_pin.sym} 620 1300 0 1 {name=l108 sig_type=std_logic lab=vdd}
-T {2 units: 2 uA} 560 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1300 0 0 {name=Mtopn1 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 1270 0 1 {name=l109 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 880 1300 0 0 {name=l110 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 920 1330 0 1 {name=l111 sig_type=std_logic lab=srcn}
-C {devices/lab_pin.sym} 920 1300 0 1 {name=l112 sig_type=std_logic lab=vdd}
-T {unit} 860 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1300 0 0 {name=Mtopp0 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1270 0 1 {name=l113 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1180 1300 0 0 {name=l114 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 1220 1330 0 1 {name=l115 sig_type=std_logic lab=srcp}
-C {devices/lab_pin.sym} 1220 1300 0 1 {name=l116 sig_type=std_logic lab=vdd}
-T {unit} 1160 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1300 0 0 {name=Mtopp1 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 1270 0 1 {name=l117 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1480 1300 0 0 {name=l118 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 1520 1330 0 1 {name=l119 sig_type=std_logic lab=srcp}
-C {devices/lab_pin.sym} 1520 1300 0 1 {name=l120 sig_type=std_logic lab=vdd}
-T {unit} 1460 1345 0 0 0.2 0.2 {}
-T {estimated wire loads} -60 1470 0 0 0.4 0.4 {layer=4}
-C {devices/capa.sym} 0 1560 0 0 {name=cw_outp m=1 value=5f}
-C {devices/lab_pin.sym} 0 1530 0 0 {name=l121 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 0 1590 0 0 {name=l122 sig_type=std_logic lab=vss}
-T {estimated wire load} -40 1605 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 1560 0 0 {name=cw_outn m=1 value=5f}
-C {devices/lab_pin.sym} 300 1530 0 0 {name=l123 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 300 1590 0 0 {name=l124 sig_type=std_logic lab=vss}
-T {estimated wire load} 260 1605 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 1560 0 0 {name=cw_foldp m=1 value=2f}
-C {devices/lab_pin.sym} 600 1530 0 0 {name=l125 sig_type=std_logic lab=foldp}
-C {devices/lab_pin.sym} 600 1590 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {estimated wire load} 560 1605 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 1560 0 0 {name=cw_foldn m=1 value=2f}
-C {devices/lab_pin.sym} 900 1530 0 0 {name=l127 sig_type=std_logic lab=foldn}
-C {devices/lab_pin.sym} 900 1590 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {estimated wire load} 860 1605 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 1560 0 0 {name=cw_tail m=1 value=2f}
-C {devices/lab_pin.sym} 1200 1530 0 0 {name=l129 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1200 1590 0 0 {name=l130 sig_type=std_logic lab=vss}
-T {estimated wire load} 1160 1605 0 0 0.2 0.2 {}
+T {unit} 260 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1040 0 0 {name=Msinkp2 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1010 0 1 {name=l97 sig_type=std_logic lab=foldp}
+C {devices/lab_pin.sym} 580 1040 0 0 {name=l98 sig_type=std_logic lab=vcmc}
+C {devices/lab_pin.sym} 620 1070 0 1 {name=l99 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 1040 0 1 {name=l100 sig_type=std_logic lab=vss}
+T {unit} 560 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1040 0 0 {name=Msinkp3 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1010 0 1 {name=l101 sig_type=std_logic lab=foldp}
+C {devices/lab_pin.sym} 880 1040 0 0 {name=l102 sig_type=std_logic lab=vcmc}
+C {devices/lab_pin.sym} 920 1070 0 1 {name=l103 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 1040 0 1 {name=l104 sig_type=std_logic lab=vss}
+T {unit} 860 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1040 0 0 {name=Msinkp4 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1010 0 1 {name=l105 sig_type=std_logic lab=foldp}
+C {devices/lab_pin.sym} 1180 1040 0 0 {name=l106 sig_type=std_logic lab=vcmc}
+C {devices/lab_pin.sym} 1220 1070 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 1040 0 1 {name=l108 sig_type=std_logic lab=vss}
+T {unit} 1160 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1040 0 0 {name=Msinkp5 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1010 0 1 {name=l109 sig_type=std_logic lab=foldp}
+C {devices/lab_pin.sym} 1480 1040 0 0 {name=l110 sig_type=std_logic lab=vcmc}
+C {devices/lab_pin.sym} 1520 1070 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 1040 0 1 {name=l112 sig_type=std_logic lab=vss}
+T {unit} 1460 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1040 0 0 {name=Msinkp6 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1010 0 1 {name=l113 sig_type=std_logic lab=foldp}
+C {devices/lab_pin.sym} 1780 1040 0 0 {name=l114 sig_type=std_logic lab=vcmc}
+C {devices/lab_pin.sym} 1820 1070 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 1040 0 1 {name=l116 sig_type=std_logic lab=vss}
+T {unit} 1760 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1040 0 0 {name=Msinkp7 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1010 0 1 {name=l117 sig_type=std_logic lab=foldp}
+C {devices/lab_pin.sym} 2080 1040 0 0 {name=l118 sig_type=std_logic lab=vcmc}
+C {devices/lab_pin.sym} 2120 1070 0 1 {name=l119 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2120 1040 0 1 {name=l120 sig_type=std_logic lab=vss}
+T {unit} 2060 1085 0 0 0.2 0.2 {}
+T {nmos cascodes} -60 1210 0 0 0.4 0.4 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=Mcasn_n L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1270 0 1 {name=l121 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l122 sig_type=std_logic lab=vbnc}
+C {devices/lab_pin.sym} 20 1330 0 1 {name=l123 sig_type=std_logic lab=foldn}
+C {devices/lab_pin.sym} 20 1300 0 1 {name=l124 sig_type=std_logic lab=vss}
+T {4/0.5: 2 uA, pole at the folding node} -40 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1300 0 0 {name=Mcasn_p L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1270 0 1 {name=l125 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 280 1300 0 0 {name=l126 sig_type=std_logic lab=vbnc}
+C {devices/lab_pin.sym} 320 1330 0 1 {name=l127 sig_type=std_logic lab=foldp}
+C {devices/lab_pin.sym} 320 1300 0 1 {name=l128 sig_type=std_logic lab=vss}
+T {pmos cascodes and top sources} -60 1470 0 0 0.4 0.4 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=Mcasp_n L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=l129 sig_type=std_logic lab=srcn}
+C {devices/lab_pin.sym} -20 1560 0 0 {name=l130 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 20 1590 0 1 {name=l131 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 20 1560 0 1 {name=l132 sig_type=std_logic lab=vdd}
+T {4/0.5: 2 uA} -40 1605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1560 0 0 {name=Mcasp_p L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1530 0 1 {name=l133 sig_type=std_logic lab=srcp}
+C {devices/lab_pin.sym} 280 1560 0 0 {name=l134 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 320 1590 0 1 {name=l135 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 320 1560 0 1 {name=l136 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1560 0 0 {name=Mtopn0 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1530 0 1 {name=l137 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 1560 0 0 {name=l138 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 620 1590 0 1 {name=l139 sig_type=std_logic lab=srcn}
+C {devices/lab_pin.sym} 620 1560 0 1 {name=l140 sig_type=std_logic lab=vdd}
+T {2 units: 2 uA} 560 1605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1560 0 0 {name=Mtopn1 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1530 0 1 {name=l141 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 1560 0 0 {name=l142 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 920 1590 0 1 {name=l143 sig_type=std_logic lab=srcn}
+C {devices/lab_pin.sym} 920 1560 0 1 {name=l144 sig_type=std_logic lab=vdd}
+T {unit} 860 1605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1560 0 0 {name=Mtopp0 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1530 0 1 {name=l145 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1180 1560 0 0 {name=l146 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1220 1590 0 1 {name=l147 sig_type=std_logic lab=srcp}
+C {devices/lab_pin.sym} 1220 1560 0 1 {name=l148 sig_type=std_logic lab=vdd}
+T {unit} 1160 1605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1560 0 0 {name=Mtopp1 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1530 0 1 {name=l149 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1480 1560 0 0 {name=l150 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1520 1590 0 1 {name=l151 sig_type=std_logic lab=srcp}
+C {devices/lab_pin.sym} 1520 1560 0 1 {name=l152 sig_type=std_logic lab=vdd}
+T {unit} 1460 1605 0 0 0.2 0.2 {}
+T {estimated wire loads} -60 1730 0 0 0.4 0.4 {layer=4}
+C {devices/capa.sym} 0 1820 0 0 {name=cw_outp m=1 value=5f}
+C {devices/lab_pin.sym} 0 1790 0 0 {name=l153 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 0 1850 0 0 {name=l154 sig_type=std_logic lab=vss}
+T {estimated wire load} -40 1865 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 1820 0 0 {name=cw_outn m=1 value=5f}
+C {devices/lab_pin.sym} 300 1790 0 0 {name=l155 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 300 1850 0 0 {name=l156 sig_type=std_logic lab=vss}
+T {estimated wire load} 260 1865 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 1820 0 0 {name=cw_foldp m=1 value=2f}
+C {devices/lab_pin.sym} 600 1790 0 0 {name=l157 sig_type=std_logic lab=foldp}
+C {devices/lab_pin.sym} 600 1850 0 0 {name=l158 sig_type=std_logic lab=vss}
+T {estimated wire load} 560 1865 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 1820 0 0 {name=cw_foldn m=1 value=2f}
+C {devices/lab_pin.sym} 900 1790 0 0 {name=l159 sig_type=std_logic lab=foldn}
+C {devices/lab_pin.sym} 900 1850 0 0 {name=l160 sig_type=std_logic lab=vss}
+T {estimated wire load} 860 1865 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 1820 0 0 {name=cw_tail m=1 value=2f}
+C {devices/lab_pin.sym} 1200 1790 0 0 {name=l161 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1200 1850 0 0 {name=l162 sig_type=std_logic lab=vss}
+T {estimated wire load} 1160 1865 0 0 0.2 0.2 {}
