@@ -26,14 +26,14 @@ C {devices/lab_pin.sym} 300 -30 0 0 {name=l3 sig_type=std_logic lab=vcmc}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l4 sig_type=std_logic lab=outn}
 T {50 fF} 260 45 0 0 0.2 0.2 {}
 T {refresh caps} -60 170 0 0 0.4 0.4 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 260 0 0 {name=Crefresh_p model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 260 0 0 {name=Crefresh_p model=cap_mim_m3_1 W=6.95 L=6.95 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l5 sig_type=std_logic lab=refp_b}
 C {devices/lab_pin.sym} 0 290 0 0 {name=l6 sig_type=std_logic lab=refp_a}
-T {50 fF: offset from switch charge goes as 1/Cr} -40 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 260 0 0 {name=Crefresh_n model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+T {100 fF: CM error to a third a frame, switch-charge offset as 1/Cr} -40 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 260 0 0 {name=Crefresh_n model=cap_mim_m3_1 W=6.95 L=6.95 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 230 0 0 {name=l7 sig_type=std_logic lab=refn_b}
 C {devices/lab_pin.sym} 300 290 0 0 {name=l8 sig_type=std_logic lab=refn_a}
-T {50 fF} 260 305 0 0 0.2 0.2 {}
+T {100 fF} 260 305 0 0 0.2 0.2 {}
 T {cma: refresh caps to vcm and vbn} -60 430 0 0 0.4 0.4 {layer=4}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 520 0 0 {name=Sa_vcm_p_n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l9 sig_type=std_logic lab=refp_a}
