@@ -1,6 +1,6 @@
 integrator switch on-resistance
 * Ron of integrator1's Cs-to-vcm switches in phi2d and of the reset shorts of both integrators
-* a small current is forced through each switch in one frame and not in the one before; Ron is the added drop
+* a small current is forced through each switch; Ron is the drop it adds against a matching time without it
 
 .options num_threads=1
 .param mode=0 start_rail=0 u=0 iforce=2u
@@ -216,18 +216,19 @@ c_load1n x1n vss 0.2p
 c_load2p x2p vss 80f
 c_load2n x2n vss 80f
 
-* forced currents: Cs left plates in phi2d of frame 6, reset shorts in warm-up frame 2
+* forced currents: Cs left plates in phi2d of frame 6, against frame 4 with the same code
 i_csp 0 csp dc 0 pwl(0 0 {trel+6*tf+14*th+5n} 0 {trel+6*tf+14*th+6n} {iforce} {trel+6*tf+16*th-2n} {iforce} {trel+6*tf+16*th-1n} 0)
 i_csn 0 csn dc 0 pwl(0 0 {trel+6*tf+14*th+5n} 0 {trel+6*tf+14*th+6n} {iforce} {trel+6*tf+16*th-2n} {iforce} {trel+6*tf+16*th-1n} 0)
-i_short1 x1n x1p dc 0 pwl(0 0 {trel+2*tf} 0 {trel+2*tf+1n} {iforce} {trel+3*tf-1n} {iforce} {trel+3*tf} 0)
-i_short2 x2n x2p dc 0 pwl(0 0 {trel+2*tf} 0 {trel+2*tf+1n} {iforce} {trel+3*tf-1n} {iforce} {trel+3*tf} 0)
+* reset shorts between e0 and e1 of the last warm-up frame, when no switch moves
+i_short1 x1n x1p dc 0 pwl(0 0 {trel+3*tf+20n} 0 {trel+3*tf+21n} {iforce} {trel+3*tf+th-1n} {iforce} {trel+3*tf+th} 0)
+i_short2 x2n x2p dc 0 pwl(0 0 {trel+3*tf+20n} 0 {trel+3*tf+21n} {iforce} {trel+3*tf+th-1n} {iforce} {trel+3*tf+th} 0)
 
 .control
 save v(csp) v(csn) v(vcm) v(x1p) v(x1n) v(x2p) v(x2n)
 let tstop = trel + 7*tf
 let tmax = th/20
 tran 10p $&tstop 0 $&tmax
-let t_off = trel + 5*tf + 16*th - 3n
+let t_off = trel + 4*tf + 16*th - 3n
 let t_on = trel + 6*tf + 16*th - 3n
 let dp = v(csp) - v(vcm)
 let dn = v(csn) - v(vcm)
@@ -241,8 +242,8 @@ let ron_cs = ron_p
 if ron_n > ron_p
 let ron_cs = ron_n
 end
-let t_s0 = trel + 2*tf - 3n
-let t_s1 = trel + 3*tf - 3n
+let t_s0 = trel + 3*tf + 15n
+let t_s1 = trel + 3*tf + th - 2n
 let d1 = v(x1p) - v(x1n)
 let d2 = v(x2p) - v(x2n)
 meas tran d1_off find d1 at=$&t_s0

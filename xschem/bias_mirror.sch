@@ -136,7 +136,7 @@ C {devices/lab_pin.sym} 320 1270 0 1 {name=l74 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 1300 0 0 {name=l75 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 320 1330 0 1 {name=l76 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 320 1300 0 1 {name=l77 sig_type=std_logic lab=vdd}
-T {0.5/4: top source Vsd 0.28-0.36 V} 260 1345 0 0 0.2 0.2 {}
+T {0.5/4: top source Vsd 0.30-0.38 V} 260 1345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1300 0 0 {name=Cvbpc model=cap_mim_m3_1 W=9.8 L=9.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1270 0 0 {name=l78 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 600 1330 0 0 {name=l79 sig_type=std_logic lab=vdd}

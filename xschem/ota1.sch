@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 20 490 0 1 {name=l49 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l50 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l51 sig_type=std_logic lab=foldn}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l52 sig_type=std_logic lab=tail}
-T {lvt 60/0.5: gm 100 uS at 6 uA, source 1.03 V at ss_cold} -40 565 0 0 0.2 0.2 {}
+T {lvt 60/0.5: gm about 90 uS at 6 uA, source 1.05 V at ss_cold} -40 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 520 0 0 {name=Minn L=0.5 W=60 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nrd=0.0048 nrs=0.0048 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 490 0 1 {name=l53 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 280 520 0 0 {name=l54 sig_type=std_logic lab=inn}

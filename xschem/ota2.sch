@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 20 230 0 1 {name=l17 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l18 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l19 sig_type=std_logic lab=foldn}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l20 sig_type=std_logic lab=tail}
-T {lvt 30/0.5: gm 36 uS at 2 uA, source 1.03 V at ss_cold} -40 305 0 0 0.2 0.2 {}
+T {lvt 30/0.5: gm about 36 uS at 2 uA, source 1.05 V at ss_cold} -40 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 260 0 0 {name=Minn L=0.5 W=30 nf=1 mult=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0.0097 nrs=0.0097 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 230 0 1 {name=l21 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 280 260 0 0 {name=l22 sig_type=std_logic lab=inn}
