@@ -1,5 +1,5 @@
 ota1 loop gain in its integrator
-* phase margin and loaded unity-gain frequency of ota1 in each switch state of the frame (Tian)
+* phase margin of ota1 in each switch state of the frame (Tian), next stage on only in phi1; unity-gain frequency with it on throughout
 * DC levels from a clocked transient, held through 1 GH inductors during .ac; DC gain and offset of ota1
 
 .options num_threads=1
@@ -208,7 +208,7 @@ xnetwork vdd vss csp csn x1p x1n vcm vcmi vbn sump sumn vcmc phi1 phi1_b phi1e p
 + dac_dn11_b dac_dn12 dac_dn12_b dac_dn13 dac_dn13_b dac_dn14 dac_dn14_b integrator1_network
 xota vdd vss gn gp x1p x1n vcmc vbn vbp vbpc vbnc ota1
 
-* next stage: Cs2 and the adder's 8C
+* next stage: Cs2 and the adder's 8C, taken off by alter where the frame leaves them off
 c_load_p x1p vss 0.36p
 c_load_n x1n vss 0.36p
 
@@ -424,6 +424,8 @@ alter v_hold_x1n dc = $h_x1n_idle
 alter v_hold_gp dc = $h_gp_idle
 alter v_hold_gn dc = $h_gn_idle
 alter v_hold_vcmc dc = $h_vcmc_idle
+alter c_load_p = 0.36p
+alter c_load_n = 0.36p
 alter v_prp acmag = 1
 alter v_prn acmag = 1
 alter i_prp acmag = 0
@@ -431,11 +433,11 @@ alter i_prn acmag = 0
 ac dec 20 10 1g
 let tv = -v(sump)/v(gp)
 let av = abs((v(x1p)-v(x1n))/(v(gn)-v(gp)))
-meas ac ugbw_idle when av=1
-meas ac gain_idle find av at=10
+meas ac ugbw_idle_loaded when av=1
+meas ac gain_idle_loaded find av at=10
 set vplot = $curplot
-set ug_s = "$&ugbw_idle"
-set gain_s = "$&gain_idle"
+set ug_s = "$&ugbw_idle_loaded"
+set gain_s = "$&gain_idle_loaded"
 alter v_prp acmag = 0
 alter v_prn acmag = 0
 alter i_prp acmag = 1
@@ -446,20 +448,50 @@ let tvv = {$vplot}.tv
 let loop = (tvv*ti - 1)/(tvv + ti + 2)
 let loopmag = abs(loop)
 let loopphase = 180 + 180/pi*cph(loop)
-meas ac fc_idle when loopmag=1
-meas ac pm_idle find loopphase when loopmag=1
-echo "state idle: pm $&pm_idle deg, loop crossover $&fc_idle Hz, ugbw $ug_s Hz"
-if pm_idle < $pmmin
-set pmmin = "$&pm_idle"
+meas ac fc_idle_loaded when loopmag=1
+meas ac pm_idle_loaded find loopphase when loopmag=1
+echo "state idle, next-stage load loaded: pm $&pm_idle_loaded deg, loop crossover $&fc_idle_loaded Hz, ugbw $ug_s Hz"
+if pm_idle_loaded < $pmmin
+set pmmin = "$&pm_idle_loaded"
 end
-if fc_idle < $fcmin
-set fcmin = "$&fc_idle"
+if fc_idle_loaded < $fcmin
+set fcmin = "$&fc_idle_loaded"
 end
 if $ug_s < $ugmin
 set ugmin = $ug_s
 end
 if $gain_s < $gainmin
 set gainmin = $gain_s
+end
+alter c_load_p = 1f
+alter c_load_n = 1f
+alter v_prp acmag = 1
+alter v_prn acmag = 1
+alter i_prp acmag = 0
+alter i_prn acmag = 0
+ac dec 20 10 1g
+let tv = -v(sump)/v(gp)
+let av = abs((v(x1p)-v(x1n))/(v(gn)-v(gp)))
+meas ac ugbw_idle_frame when av=1
+meas ac gain_idle_frame find av at=10
+set vplot = $curplot
+set ug_s = "$&ugbw_idle_frame"
+set gain_s = "$&gain_idle_frame"
+alter v_prp acmag = 0
+alter v_prn acmag = 0
+alter i_prp acmag = 1
+alter i_prn acmag = 1
+ac dec 20 10 1g
+let ti = -1/i(v_prp) - 1
+let tvv = {$vplot}.tv
+let loop = (tvv*ti - 1)/(tvv + ti + 2)
+let loopmag = abs(loop)
+let loopphase = 180 + 180/pi*cph(loop)
+meas ac fc_idle_frame when loopmag=1
+meas ac pm_idle_frame find loopphase when loopmag=1
+echo "state idle, next-stage load frame: pm $&pm_idle_frame deg, loop crossover $&fc_idle_frame Hz, ugbw $ug_s Hz"
+if pm_idle_frame < $pmmin
+set pmmin = "$&pm_idle_frame"
 end
 
 * state phi1e
@@ -474,6 +506,8 @@ alter v_hold_x1n dc = $h_x1n_phi1e
 alter v_hold_gp dc = $h_gp_phi1e
 alter v_hold_gn dc = $h_gn_phi1e
 alter v_hold_vcmc dc = $h_vcmc_phi1e
+alter c_load_p = 0.36p
+alter c_load_n = 0.36p
 alter v_prp acmag = 1
 alter v_prn acmag = 1
 alter i_prp acmag = 0
@@ -481,11 +515,11 @@ alter i_prn acmag = 0
 ac dec 20 10 1g
 let tv = -v(sump)/v(gp)
 let av = abs((v(x1p)-v(x1n))/(v(gn)-v(gp)))
-meas ac ugbw_phi1e when av=1
-meas ac gain_phi1e find av at=10
+meas ac ugbw_phi1e_loaded when av=1
+meas ac gain_phi1e_loaded find av at=10
 set vplot = $curplot
-set ug_s = "$&ugbw_phi1e"
-set gain_s = "$&gain_phi1e"
+set ug_s = "$&ugbw_phi1e_loaded"
+set gain_s = "$&gain_phi1e_loaded"
 alter v_prp acmag = 0
 alter v_prn acmag = 0
 alter i_prp acmag = 1
@@ -496,14 +530,14 @@ let tvv = {$vplot}.tv
 let loop = (tvv*ti - 1)/(tvv + ti + 2)
 let loopmag = abs(loop)
 let loopphase = 180 + 180/pi*cph(loop)
-meas ac fc_phi1e when loopmag=1
-meas ac pm_phi1e find loopphase when loopmag=1
-echo "state phi1e: pm $&pm_phi1e deg, loop crossover $&fc_phi1e Hz, ugbw $ug_s Hz"
-if pm_phi1e < $pmmin
-set pmmin = "$&pm_phi1e"
+meas ac fc_phi1e_loaded when loopmag=1
+meas ac pm_phi1e_loaded find loopphase when loopmag=1
+echo "state phi1e, next-stage load loaded: pm $&pm_phi1e_loaded deg, loop crossover $&fc_phi1e_loaded Hz, ugbw $ug_s Hz"
+if pm_phi1e_loaded < $pmmin
+set pmmin = "$&pm_phi1e_loaded"
 end
-if fc_phi1e < $fcmin
-set fcmin = "$&fc_phi1e"
+if fc_phi1e_loaded < $fcmin
+set fcmin = "$&fc_phi1e_loaded"
 end
 if $ug_s < $ugmin
 set ugmin = $ug_s
@@ -520,6 +554,8 @@ alter v_hold_x1n dc = $h_x1n_phi1
 alter v_hold_gp dc = $h_gp_phi1
 alter v_hold_gn dc = $h_gn_phi1
 alter v_hold_vcmc dc = $h_vcmc_phi1
+alter c_load_p = 0.36p
+alter c_load_n = 0.36p
 alter v_prp acmag = 1
 alter v_prn acmag = 1
 alter i_prp acmag = 0
@@ -527,11 +563,11 @@ alter i_prn acmag = 0
 ac dec 20 10 1g
 let tv = -v(sump)/v(gp)
 let av = abs((v(x1p)-v(x1n))/(v(gn)-v(gp)))
-meas ac ugbw_phi1 when av=1
-meas ac gain_phi1 find av at=10
+meas ac ugbw_phi1_loaded when av=1
+meas ac gain_phi1_loaded find av at=10
 set vplot = $curplot
-set ug_s = "$&ugbw_phi1"
-set gain_s = "$&gain_phi1"
+set ug_s = "$&ugbw_phi1_loaded"
+set gain_s = "$&gain_phi1_loaded"
 alter v_prp acmag = 0
 alter v_prn acmag = 0
 alter i_prp acmag = 1
@@ -542,14 +578,14 @@ let tvv = {$vplot}.tv
 let loop = (tvv*ti - 1)/(tvv + ti + 2)
 let loopmag = abs(loop)
 let loopphase = 180 + 180/pi*cph(loop)
-meas ac fc_phi1 when loopmag=1
-meas ac pm_phi1 find loopphase when loopmag=1
-echo "state phi1: pm $&pm_phi1 deg, loop crossover $&fc_phi1 Hz, ugbw $ug_s Hz"
-if pm_phi1 < $pmmin
-set pmmin = "$&pm_phi1"
+meas ac fc_phi1_loaded when loopmag=1
+meas ac pm_phi1_loaded find loopphase when loopmag=1
+echo "state phi1, next-stage load loaded: pm $&pm_phi1_loaded deg, loop crossover $&fc_phi1_loaded Hz, ugbw $ug_s Hz"
+if pm_phi1_loaded < $pmmin
+set pmmin = "$&pm_phi1_loaded"
 end
-if fc_phi1 < $fcmin
-set fcmin = "$&fc_phi1"
+if fc_phi1_loaded < $fcmin
+set fcmin = "$&fc_phi1_loaded"
 end
 if $ug_s < $ugmin
 set ugmin = $ug_s
@@ -574,6 +610,8 @@ alter v_hold_x1n dc = $h_x1n_cmb
 alter v_hold_gp dc = $h_gp_cmb
 alter v_hold_gn dc = $h_gn_cmb
 alter v_hold_vcmc dc = $h_vcmc_cmb
+alter c_load_p = 0.36p
+alter c_load_n = 0.36p
 alter v_prp acmag = 1
 alter v_prn acmag = 1
 alter i_prp acmag = 0
@@ -581,11 +619,11 @@ alter i_prn acmag = 0
 ac dec 20 10 1g
 let tv = -v(sump)/v(gp)
 let av = abs((v(x1p)-v(x1n))/(v(gn)-v(gp)))
-meas ac ugbw_cmb when av=1
-meas ac gain_cmb find av at=10
+meas ac ugbw_cmb_loaded when av=1
+meas ac gain_cmb_loaded find av at=10
 set vplot = $curplot
-set ug_s = "$&ugbw_cmb"
-set gain_s = "$&gain_cmb"
+set ug_s = "$&ugbw_cmb_loaded"
+set gain_s = "$&gain_cmb_loaded"
 alter v_prp acmag = 0
 alter v_prn acmag = 0
 alter i_prp acmag = 1
@@ -596,20 +634,50 @@ let tvv = {$vplot}.tv
 let loop = (tvv*ti - 1)/(tvv + ti + 2)
 let loopmag = abs(loop)
 let loopphase = 180 + 180/pi*cph(loop)
-meas ac fc_cmb when loopmag=1
-meas ac pm_cmb find loopphase when loopmag=1
-echo "state cmb: pm $&pm_cmb deg, loop crossover $&fc_cmb Hz, ugbw $ug_s Hz"
-if pm_cmb < $pmmin
-set pmmin = "$&pm_cmb"
+meas ac fc_cmb_loaded when loopmag=1
+meas ac pm_cmb_loaded find loopphase when loopmag=1
+echo "state cmb, next-stage load loaded: pm $&pm_cmb_loaded deg, loop crossover $&fc_cmb_loaded Hz, ugbw $ug_s Hz"
+if pm_cmb_loaded < $pmmin
+set pmmin = "$&pm_cmb_loaded"
 end
-if fc_cmb < $fcmin
-set fcmin = "$&fc_cmb"
+if fc_cmb_loaded < $fcmin
+set fcmin = "$&fc_cmb_loaded"
 end
 if $ug_s < $ugmin
 set ugmin = $ug_s
 end
 if $gain_s < $gainmin
 set gainmin = $gain_s
+end
+alter c_load_p = 1f
+alter c_load_n = 1f
+alter v_prp acmag = 1
+alter v_prn acmag = 1
+alter i_prp acmag = 0
+alter i_prn acmag = 0
+ac dec 20 10 1g
+let tv = -v(sump)/v(gp)
+let av = abs((v(x1p)-v(x1n))/(v(gn)-v(gp)))
+meas ac ugbw_cmb_frame when av=1
+meas ac gain_cmb_frame find av at=10
+set vplot = $curplot
+set ug_s = "$&ugbw_cmb_frame"
+set gain_s = "$&gain_cmb_frame"
+alter v_prp acmag = 0
+alter v_prn acmag = 0
+alter i_prp acmag = 1
+alter i_prn acmag = 1
+ac dec 20 10 1g
+let ti = -1/i(v_prp) - 1
+let tvv = {$vplot}.tv
+let loop = (tvv*ti - 1)/(tvv + ti + 2)
+let loopmag = abs(loop)
+let loopphase = 180 + 180/pi*cph(loop)
+meas ac fc_cmb_frame when loopmag=1
+meas ac pm_cmb_frame find loopphase when loopmag=1
+echo "state cmb, next-stage load frame: pm $&pm_cmb_frame deg, loop crossover $&fc_cmb_frame Hz, ugbw $ug_s Hz"
+if pm_cmb_frame < $pmmin
+set pmmin = "$&pm_cmb_frame"
 end
 
 * state phi2
@@ -624,6 +692,8 @@ alter v_hold_x1n dc = $h_x1n_phi2
 alter v_hold_gp dc = $h_gp_phi2
 alter v_hold_gn dc = $h_gn_phi2
 alter v_hold_vcmc dc = $h_vcmc_phi2
+alter c_load_p = 0.36p
+alter c_load_n = 0.36p
 alter v_prp acmag = 1
 alter v_prn acmag = 1
 alter i_prp acmag = 0
@@ -631,11 +701,11 @@ alter i_prn acmag = 0
 ac dec 20 10 1g
 let tv = -v(sump)/v(gp)
 let av = abs((v(x1p)-v(x1n))/(v(gn)-v(gp)))
-meas ac ugbw_phi2 when av=1
-meas ac gain_phi2 find av at=10
+meas ac ugbw_phi2_loaded when av=1
+meas ac gain_phi2_loaded find av at=10
 set vplot = $curplot
-set ug_s = "$&ugbw_phi2"
-set gain_s = "$&gain_phi2"
+set ug_s = "$&ugbw_phi2_loaded"
+set gain_s = "$&gain_phi2_loaded"
 alter v_prp acmag = 0
 alter v_prn acmag = 0
 alter i_prp acmag = 1
@@ -646,20 +716,50 @@ let tvv = {$vplot}.tv
 let loop = (tvv*ti - 1)/(tvv + ti + 2)
 let loopmag = abs(loop)
 let loopphase = 180 + 180/pi*cph(loop)
-meas ac fc_phi2 when loopmag=1
-meas ac pm_phi2 find loopphase when loopmag=1
-echo "state phi2: pm $&pm_phi2 deg, loop crossover $&fc_phi2 Hz, ugbw $ug_s Hz"
-if pm_phi2 < $pmmin
-set pmmin = "$&pm_phi2"
+meas ac fc_phi2_loaded when loopmag=1
+meas ac pm_phi2_loaded find loopphase when loopmag=1
+echo "state phi2, next-stage load loaded: pm $&pm_phi2_loaded deg, loop crossover $&fc_phi2_loaded Hz, ugbw $ug_s Hz"
+if pm_phi2_loaded < $pmmin
+set pmmin = "$&pm_phi2_loaded"
 end
-if fc_phi2 < $fcmin
-set fcmin = "$&fc_phi2"
+if fc_phi2_loaded < $fcmin
+set fcmin = "$&fc_phi2_loaded"
 end
 if $ug_s < $ugmin
 set ugmin = $ug_s
 end
 if $gain_s < $gainmin
 set gainmin = $gain_s
+end
+alter c_load_p = 1f
+alter c_load_n = 1f
+alter v_prp acmag = 1
+alter v_prn acmag = 1
+alter i_prp acmag = 0
+alter i_prn acmag = 0
+ac dec 20 10 1g
+let tv = -v(sump)/v(gp)
+let av = abs((v(x1p)-v(x1n))/(v(gn)-v(gp)))
+meas ac ugbw_phi2_frame when av=1
+meas ac gain_phi2_frame find av at=10
+set vplot = $curplot
+set ug_s = "$&ugbw_phi2_frame"
+set gain_s = "$&gain_phi2_frame"
+alter v_prp acmag = 0
+alter v_prn acmag = 0
+alter i_prp acmag = 1
+alter i_prn acmag = 1
+ac dec 20 10 1g
+let ti = -1/i(v_prp) - 1
+let tvv = {$vplot}.tv
+let loop = (tvv*ti - 1)/(tvv + ti + 2)
+let loopmag = abs(loop)
+let loopphase = 180 + 180/pi*cph(loop)
+meas ac fc_phi2_frame when loopmag=1
+meas ac pm_phi2_frame find loopphase when loopmag=1
+echo "state phi2, next-stage load frame: pm $&pm_phi2_frame deg, loop crossover $&fc_phi2_frame Hz, ugbw $ug_s Hz"
+if pm_phi2_frame < $pmmin
+set pmmin = "$&pm_phi2_frame"
 end
 
 * state phi2d
@@ -700,6 +800,8 @@ alter v_hold_x1n dc = $h_x1n_phi2d
 alter v_hold_gp dc = $h_gp_phi2d
 alter v_hold_gn dc = $h_gn_phi2d
 alter v_hold_vcmc dc = $h_vcmc_phi2d
+alter c_load_p = 0.36p
+alter c_load_n = 0.36p
 alter v_prp acmag = 1
 alter v_prn acmag = 1
 alter i_prp acmag = 0
@@ -707,11 +809,11 @@ alter i_prn acmag = 0
 ac dec 20 10 1g
 let tv = -v(sump)/v(gp)
 let av = abs((v(x1p)-v(x1n))/(v(gn)-v(gp)))
-meas ac ugbw_phi2d when av=1
-meas ac gain_phi2d find av at=10
+meas ac ugbw_phi2d_loaded when av=1
+meas ac gain_phi2d_loaded find av at=10
 set vplot = $curplot
-set ug_s = "$&ugbw_phi2d"
-set gain_s = "$&gain_phi2d"
+set ug_s = "$&ugbw_phi2d_loaded"
+set gain_s = "$&gain_phi2d_loaded"
 alter v_prp acmag = 0
 alter v_prn acmag = 0
 alter i_prp acmag = 1
@@ -722,20 +824,50 @@ let tvv = {$vplot}.tv
 let loop = (tvv*ti - 1)/(tvv + ti + 2)
 let loopmag = abs(loop)
 let loopphase = 180 + 180/pi*cph(loop)
-meas ac fc_phi2d when loopmag=1
-meas ac pm_phi2d find loopphase when loopmag=1
-echo "state phi2d: pm $&pm_phi2d deg, loop crossover $&fc_phi2d Hz, ugbw $ug_s Hz"
-if pm_phi2d < $pmmin
-set pmmin = "$&pm_phi2d"
+meas ac fc_phi2d_loaded when loopmag=1
+meas ac pm_phi2d_loaded find loopphase when loopmag=1
+echo "state phi2d, next-stage load loaded: pm $&pm_phi2d_loaded deg, loop crossover $&fc_phi2d_loaded Hz, ugbw $ug_s Hz"
+if pm_phi2d_loaded < $pmmin
+set pmmin = "$&pm_phi2d_loaded"
 end
-if fc_phi2d < $fcmin
-set fcmin = "$&fc_phi2d"
+if fc_phi2d_loaded < $fcmin
+set fcmin = "$&fc_phi2d_loaded"
 end
 if $ug_s < $ugmin
 set ugmin = $ug_s
 end
 if $gain_s < $gainmin
 set gainmin = $gain_s
+end
+alter c_load_p = 1f
+alter c_load_n = 1f
+alter v_prp acmag = 1
+alter v_prn acmag = 1
+alter i_prp acmag = 0
+alter i_prn acmag = 0
+ac dec 20 10 1g
+let tv = -v(sump)/v(gp)
+let av = abs((v(x1p)-v(x1n))/(v(gn)-v(gp)))
+meas ac ugbw_phi2d_frame when av=1
+meas ac gain_phi2d_frame find av at=10
+set vplot = $curplot
+set ug_s = "$&ugbw_phi2d_frame"
+set gain_s = "$&gain_phi2d_frame"
+alter v_prp acmag = 0
+alter v_prn acmag = 0
+alter i_prp acmag = 1
+alter i_prn acmag = 1
+ac dec 20 10 1g
+let ti = -1/i(v_prp) - 1
+let tvv = {$vplot}.tv
+let loop = (tvv*ti - 1)/(tvv + ti + 2)
+let loopmag = abs(loop)
+let loopphase = 180 + 180/pi*cph(loop)
+meas ac fc_phi2d_frame when loopmag=1
+meas ac pm_phi2d_frame find loopphase when loopmag=1
+echo "state phi2d, next-stage load frame: pm $&pm_phi2d_frame deg, loop crossover $&fc_phi2d_frame Hz, ugbw $ug_s Hz"
+if pm_phi2d_frame < $pmmin
+set pmmin = "$&pm_phi2d_frame"
 end
 
 let ug = $ugmin/1e6

@@ -1,5 +1,5 @@
 ota2 loop gain in its integrator
-* phase margin and loaded unity-gain frequency of ota2 in each switch state of the frame (Tian)
+* phase margin of ota2 in each switch state of the frame (Tian), next stage on only in phi1; unity-gain frequency with it on throughout
 * DC levels from a clocked transient, held through 1 GH inductors during .ac; DC gain of ota2
 
 .options num_threads=1
@@ -75,7 +75,7 @@ xnetwork vdd vss x1p x1n x2p x2n vcm vcmi vbn sump sumn vcmc phi1 phi1_b phi1e p
 + phi2b phi2b_b phi2 phi2_b phi2d phi2d_b cma cma_b cmb cmb_b rsti rsti_b integrator2_network
 xota vdd vss gn gp x2p x2n vcmc vbn vbp vbpc vbnc ota2
 
-* next stage: the adder's 2C + C + C
+* next stage: the adder's 2C + C + C, taken off by alter where the frame leaves them off
 c_load_p x2p vss 80f
 c_load_n x2n vss 80f
 
@@ -211,6 +211,8 @@ alter v_hold_x2n dc = $h_x2n_idle
 alter v_hold_gp dc = $h_gp_idle
 alter v_hold_gn dc = $h_gn_idle
 alter v_hold_vcmc dc = $h_vcmc_idle
+alter c_load_p = 80f
+alter c_load_n = 80f
 alter v_prp acmag = 1
 alter v_prn acmag = 1
 alter i_prp acmag = 0
@@ -218,11 +220,11 @@ alter i_prn acmag = 0
 ac dec 20 10 1g
 let tv = -v(sump)/v(gp)
 let av = abs((v(x2p)-v(x2n))/(v(gn)-v(gp)))
-meas ac ugbw_idle when av=1
-meas ac gain_idle find av at=10
+meas ac ugbw_idle_loaded when av=1
+meas ac gain_idle_loaded find av at=10
 set vplot = $curplot
-set ug_s = "$&ugbw_idle"
-set gain_s = "$&gain_idle"
+set ug_s = "$&ugbw_idle_loaded"
+set gain_s = "$&gain_idle_loaded"
 alter v_prp acmag = 0
 alter v_prn acmag = 0
 alter i_prp acmag = 1
@@ -233,20 +235,50 @@ let tvv = {$vplot}.tv
 let loop = (tvv*ti - 1)/(tvv + ti + 2)
 let loopmag = abs(loop)
 let loopphase = 180 + 180/pi*cph(loop)
-meas ac fc_idle when loopmag=1
-meas ac pm_idle find loopphase when loopmag=1
-echo "state idle: pm $&pm_idle deg, loop crossover $&fc_idle Hz, ugbw $ug_s Hz"
-if pm_idle < $pmmin
-set pmmin = "$&pm_idle"
+meas ac fc_idle_loaded when loopmag=1
+meas ac pm_idle_loaded find loopphase when loopmag=1
+echo "state idle, next-stage load loaded: pm $&pm_idle_loaded deg, loop crossover $&fc_idle_loaded Hz, ugbw $ug_s Hz"
+if pm_idle_loaded < $pmmin
+set pmmin = "$&pm_idle_loaded"
 end
-if fc_idle < $fcmin
-set fcmin = "$&fc_idle"
+if fc_idle_loaded < $fcmin
+set fcmin = "$&fc_idle_loaded"
 end
 if $ug_s < $ugmin
 set ugmin = $ug_s
 end
 if $gain_s < $gainmin
 set gainmin = $gain_s
+end
+alter c_load_p = 1f
+alter c_load_n = 1f
+alter v_prp acmag = 1
+alter v_prn acmag = 1
+alter i_prp acmag = 0
+alter i_prn acmag = 0
+ac dec 20 10 1g
+let tv = -v(sump)/v(gp)
+let av = abs((v(x2p)-v(x2n))/(v(gn)-v(gp)))
+meas ac ugbw_idle_frame when av=1
+meas ac gain_idle_frame find av at=10
+set vplot = $curplot
+set ug_s = "$&ugbw_idle_frame"
+set gain_s = "$&gain_idle_frame"
+alter v_prp acmag = 0
+alter v_prn acmag = 0
+alter i_prp acmag = 1
+alter i_prn acmag = 1
+ac dec 20 10 1g
+let ti = -1/i(v_prp) - 1
+let tvv = {$vplot}.tv
+let loop = (tvv*ti - 1)/(tvv + ti + 2)
+let loopmag = abs(loop)
+let loopphase = 180 + 180/pi*cph(loop)
+meas ac fc_idle_frame when loopmag=1
+meas ac pm_idle_frame find loopphase when loopmag=1
+echo "state idle, next-stage load frame: pm $&pm_idle_frame deg, loop crossover $&fc_idle_frame Hz, ugbw $ug_s Hz"
+if pm_idle_frame < $pmmin
+set pmmin = "$&pm_idle_frame"
 end
 
 * state phi1e
@@ -261,6 +293,8 @@ alter v_hold_x2n dc = $h_x2n_phi1e
 alter v_hold_gp dc = $h_gp_phi1e
 alter v_hold_gn dc = $h_gn_phi1e
 alter v_hold_vcmc dc = $h_vcmc_phi1e
+alter c_load_p = 80f
+alter c_load_n = 80f
 alter v_prp acmag = 1
 alter v_prn acmag = 1
 alter i_prp acmag = 0
@@ -268,11 +302,11 @@ alter i_prn acmag = 0
 ac dec 20 10 1g
 let tv = -v(sump)/v(gp)
 let av = abs((v(x2p)-v(x2n))/(v(gn)-v(gp)))
-meas ac ugbw_phi1e when av=1
-meas ac gain_phi1e find av at=10
+meas ac ugbw_phi1e_loaded when av=1
+meas ac gain_phi1e_loaded find av at=10
 set vplot = $curplot
-set ug_s = "$&ugbw_phi1e"
-set gain_s = "$&gain_phi1e"
+set ug_s = "$&ugbw_phi1e_loaded"
+set gain_s = "$&gain_phi1e_loaded"
 alter v_prp acmag = 0
 alter v_prn acmag = 0
 alter i_prp acmag = 1
@@ -283,14 +317,14 @@ let tvv = {$vplot}.tv
 let loop = (tvv*ti - 1)/(tvv + ti + 2)
 let loopmag = abs(loop)
 let loopphase = 180 + 180/pi*cph(loop)
-meas ac fc_phi1e when loopmag=1
-meas ac pm_phi1e find loopphase when loopmag=1
-echo "state phi1e: pm $&pm_phi1e deg, loop crossover $&fc_phi1e Hz, ugbw $ug_s Hz"
-if pm_phi1e < $pmmin
-set pmmin = "$&pm_phi1e"
+meas ac fc_phi1e_loaded when loopmag=1
+meas ac pm_phi1e_loaded find loopphase when loopmag=1
+echo "state phi1e, next-stage load loaded: pm $&pm_phi1e_loaded deg, loop crossover $&fc_phi1e_loaded Hz, ugbw $ug_s Hz"
+if pm_phi1e_loaded < $pmmin
+set pmmin = "$&pm_phi1e_loaded"
 end
-if fc_phi1e < $fcmin
-set fcmin = "$&fc_phi1e"
+if fc_phi1e_loaded < $fcmin
+set fcmin = "$&fc_phi1e_loaded"
 end
 if $ug_s < $ugmin
 set ugmin = $ug_s
@@ -307,6 +341,8 @@ alter v_hold_x2n dc = $h_x2n_phi1
 alter v_hold_gp dc = $h_gp_phi1
 alter v_hold_gn dc = $h_gn_phi1
 alter v_hold_vcmc dc = $h_vcmc_phi1
+alter c_load_p = 80f
+alter c_load_n = 80f
 alter v_prp acmag = 1
 alter v_prn acmag = 1
 alter i_prp acmag = 0
@@ -314,11 +350,11 @@ alter i_prn acmag = 0
 ac dec 20 10 1g
 let tv = -v(sump)/v(gp)
 let av = abs((v(x2p)-v(x2n))/(v(gn)-v(gp)))
-meas ac ugbw_phi1 when av=1
-meas ac gain_phi1 find av at=10
+meas ac ugbw_phi1_loaded when av=1
+meas ac gain_phi1_loaded find av at=10
 set vplot = $curplot
-set ug_s = "$&ugbw_phi1"
-set gain_s = "$&gain_phi1"
+set ug_s = "$&ugbw_phi1_loaded"
+set gain_s = "$&gain_phi1_loaded"
 alter v_prp acmag = 0
 alter v_prn acmag = 0
 alter i_prp acmag = 1
@@ -329,14 +365,14 @@ let tvv = {$vplot}.tv
 let loop = (tvv*ti - 1)/(tvv + ti + 2)
 let loopmag = abs(loop)
 let loopphase = 180 + 180/pi*cph(loop)
-meas ac fc_phi1 when loopmag=1
-meas ac pm_phi1 find loopphase when loopmag=1
-echo "state phi1: pm $&pm_phi1 deg, loop crossover $&fc_phi1 Hz, ugbw $ug_s Hz"
-if pm_phi1 < $pmmin
-set pmmin = "$&pm_phi1"
+meas ac fc_phi1_loaded when loopmag=1
+meas ac pm_phi1_loaded find loopphase when loopmag=1
+echo "state phi1, next-stage load loaded: pm $&pm_phi1_loaded deg, loop crossover $&fc_phi1_loaded Hz, ugbw $ug_s Hz"
+if pm_phi1_loaded < $pmmin
+set pmmin = "$&pm_phi1_loaded"
 end
-if fc_phi1 < $fcmin
-set fcmin = "$&fc_phi1"
+if fc_phi1_loaded < $fcmin
+set fcmin = "$&fc_phi1_loaded"
 end
 if $ug_s < $ugmin
 set ugmin = $ug_s
@@ -359,6 +395,8 @@ alter v_hold_x2n dc = $h_x2n_phi2b
 alter v_hold_gp dc = $h_gp_phi2b
 alter v_hold_gn dc = $h_gn_phi2b
 alter v_hold_vcmc dc = $h_vcmc_phi2b
+alter c_load_p = 80f
+alter c_load_n = 80f
 alter v_prp acmag = 1
 alter v_prn acmag = 1
 alter i_prp acmag = 0
@@ -366,11 +404,11 @@ alter i_prn acmag = 0
 ac dec 20 10 1g
 let tv = -v(sump)/v(gp)
 let av = abs((v(x2p)-v(x2n))/(v(gn)-v(gp)))
-meas ac ugbw_phi2b when av=1
-meas ac gain_phi2b find av at=10
+meas ac ugbw_phi2b_loaded when av=1
+meas ac gain_phi2b_loaded find av at=10
 set vplot = $curplot
-set ug_s = "$&ugbw_phi2b"
-set gain_s = "$&gain_phi2b"
+set ug_s = "$&ugbw_phi2b_loaded"
+set gain_s = "$&gain_phi2b_loaded"
 alter v_prp acmag = 0
 alter v_prn acmag = 0
 alter i_prp acmag = 1
@@ -381,20 +419,50 @@ let tvv = {$vplot}.tv
 let loop = (tvv*ti - 1)/(tvv + ti + 2)
 let loopmag = abs(loop)
 let loopphase = 180 + 180/pi*cph(loop)
-meas ac fc_phi2b when loopmag=1
-meas ac pm_phi2b find loopphase when loopmag=1
-echo "state phi2b: pm $&pm_phi2b deg, loop crossover $&fc_phi2b Hz, ugbw $ug_s Hz"
-if pm_phi2b < $pmmin
-set pmmin = "$&pm_phi2b"
+meas ac fc_phi2b_loaded when loopmag=1
+meas ac pm_phi2b_loaded find loopphase when loopmag=1
+echo "state phi2b, next-stage load loaded: pm $&pm_phi2b_loaded deg, loop crossover $&fc_phi2b_loaded Hz, ugbw $ug_s Hz"
+if pm_phi2b_loaded < $pmmin
+set pmmin = "$&pm_phi2b_loaded"
 end
-if fc_phi2b < $fcmin
-set fcmin = "$&fc_phi2b"
+if fc_phi2b_loaded < $fcmin
+set fcmin = "$&fc_phi2b_loaded"
 end
 if $ug_s < $ugmin
 set ugmin = $ug_s
 end
 if $gain_s < $gainmin
 set gainmin = $gain_s
+end
+alter c_load_p = 1f
+alter c_load_n = 1f
+alter v_prp acmag = 1
+alter v_prn acmag = 1
+alter i_prp acmag = 0
+alter i_prn acmag = 0
+ac dec 20 10 1g
+let tv = -v(sump)/v(gp)
+let av = abs((v(x2p)-v(x2n))/(v(gn)-v(gp)))
+meas ac ugbw_phi2b_frame when av=1
+meas ac gain_phi2b_frame find av at=10
+set vplot = $curplot
+set ug_s = "$&ugbw_phi2b_frame"
+set gain_s = "$&gain_phi2b_frame"
+alter v_prp acmag = 0
+alter v_prn acmag = 0
+alter i_prp acmag = 1
+alter i_prn acmag = 1
+ac dec 20 10 1g
+let ti = -1/i(v_prp) - 1
+let tvv = {$vplot}.tv
+let loop = (tvv*ti - 1)/(tvv + ti + 2)
+let loopmag = abs(loop)
+let loopphase = 180 + 180/pi*cph(loop)
+meas ac fc_phi2b_frame when loopmag=1
+meas ac pm_phi2b_frame find loopphase when loopmag=1
+echo "state phi2b, next-stage load frame: pm $&pm_phi2b_frame deg, loop crossover $&fc_phi2b_frame Hz, ugbw $ug_s Hz"
+if pm_phi2b_frame < $pmmin
+set pmmin = "$&pm_phi2b_frame"
 end
 
 * state phi2bcmb
@@ -405,6 +473,8 @@ alter v_hold_x2n dc = $h_x2n_phi2bcmb
 alter v_hold_gp dc = $h_gp_phi2bcmb
 alter v_hold_gn dc = $h_gn_phi2bcmb
 alter v_hold_vcmc dc = $h_vcmc_phi2bcmb
+alter c_load_p = 80f
+alter c_load_n = 80f
 alter v_prp acmag = 1
 alter v_prn acmag = 1
 alter i_prp acmag = 0
@@ -412,11 +482,11 @@ alter i_prn acmag = 0
 ac dec 20 10 1g
 let tv = -v(sump)/v(gp)
 let av = abs((v(x2p)-v(x2n))/(v(gn)-v(gp)))
-meas ac ugbw_phi2bcmb when av=1
-meas ac gain_phi2bcmb find av at=10
+meas ac ugbw_phi2bcmb_loaded when av=1
+meas ac gain_phi2bcmb_loaded find av at=10
 set vplot = $curplot
-set ug_s = "$&ugbw_phi2bcmb"
-set gain_s = "$&gain_phi2bcmb"
+set ug_s = "$&ugbw_phi2bcmb_loaded"
+set gain_s = "$&gain_phi2bcmb_loaded"
 alter v_prp acmag = 0
 alter v_prn acmag = 0
 alter i_prp acmag = 1
@@ -427,20 +497,50 @@ let tvv = {$vplot}.tv
 let loop = (tvv*ti - 1)/(tvv + ti + 2)
 let loopmag = abs(loop)
 let loopphase = 180 + 180/pi*cph(loop)
-meas ac fc_phi2bcmb when loopmag=1
-meas ac pm_phi2bcmb find loopphase when loopmag=1
-echo "state phi2bcmb: pm $&pm_phi2bcmb deg, loop crossover $&fc_phi2bcmb Hz, ugbw $ug_s Hz"
-if pm_phi2bcmb < $pmmin
-set pmmin = "$&pm_phi2bcmb"
+meas ac fc_phi2bcmb_loaded when loopmag=1
+meas ac pm_phi2bcmb_loaded find loopphase when loopmag=1
+echo "state phi2bcmb, next-stage load loaded: pm $&pm_phi2bcmb_loaded deg, loop crossover $&fc_phi2bcmb_loaded Hz, ugbw $ug_s Hz"
+if pm_phi2bcmb_loaded < $pmmin
+set pmmin = "$&pm_phi2bcmb_loaded"
 end
-if fc_phi2bcmb < $fcmin
-set fcmin = "$&fc_phi2bcmb"
+if fc_phi2bcmb_loaded < $fcmin
+set fcmin = "$&fc_phi2bcmb_loaded"
 end
 if $ug_s < $ugmin
 set ugmin = $ug_s
 end
 if $gain_s < $gainmin
 set gainmin = $gain_s
+end
+alter c_load_p = 1f
+alter c_load_n = 1f
+alter v_prp acmag = 1
+alter v_prn acmag = 1
+alter i_prp acmag = 0
+alter i_prn acmag = 0
+ac dec 20 10 1g
+let tv = -v(sump)/v(gp)
+let av = abs((v(x2p)-v(x2n))/(v(gn)-v(gp)))
+meas ac ugbw_phi2bcmb_frame when av=1
+meas ac gain_phi2bcmb_frame find av at=10
+set vplot = $curplot
+set ug_s = "$&ugbw_phi2bcmb_frame"
+set gain_s = "$&gain_phi2bcmb_frame"
+alter v_prp acmag = 0
+alter v_prn acmag = 0
+alter i_prp acmag = 1
+alter i_prn acmag = 1
+ac dec 20 10 1g
+let ti = -1/i(v_prp) - 1
+let tvv = {$vplot}.tv
+let loop = (tvv*ti - 1)/(tvv + ti + 2)
+let loopmag = abs(loop)
+let loopphase = 180 + 180/pi*cph(loop)
+meas ac fc_phi2bcmb_frame when loopmag=1
+meas ac pm_phi2bcmb_frame find loopphase when loopmag=1
+echo "state phi2bcmb, next-stage load frame: pm $&pm_phi2bcmb_frame deg, loop crossover $&fc_phi2bcmb_frame Hz, ugbw $ug_s Hz"
+if pm_phi2bcmb_frame < $pmmin
+set pmmin = "$&pm_phi2bcmb_frame"
 end
 
 let ug = $ugmin/1e6

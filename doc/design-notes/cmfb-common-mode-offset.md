@@ -13,3 +13,5 @@ Three changes were tried in turn, each on `ota1_startup` at ff_hot in slow mode:
 | 3 | vbp-branch NMOS cascoded by an LVT device gated from vbn | 10.4 |
 
 Attempt 2 alone made things worse: it matched the reference to the sinks but left the vbp branch's own NMOS at a high V_DS. Attempt 3 holds that NMOS near 0.15 V without a bias loop through vbnc, so there is no zero-current state to start from. The ideal-loop DC run then gives vcmc within ±1.8 mV of vbn at all four corners. All three changes are kept.
+
+The refresh caps were later raised to 100 fF, so that the common mode converges to a third of its error each frame and is within 20 mV by the end of the four warm-up frames after a start at either rail. With 50 fF, `ota1_startup` left up to 125 mV at that point (ff_hot, outputs starting at vss). The larger caps also halve the switch-charge part of the offset.
