@@ -7,7 +7,7 @@ NETLIST := build/netlist
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEM_HOME := $(abspath build/xschem-home)
 
-.PHONY: all netlist logic logic-reset logic-gates logic-flow test sim-tt signoff clean
+.PHONY: all netlist logic logic-reset logic-gates logic-flow test clean
 
 all: netlist logic logic-gates
 
