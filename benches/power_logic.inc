@@ -1,22 +1,29 @@
 * the logic alone as kit cells, driving the real switch drivers on a supply of their own
 * energy of one conversion frame after warm-up, and the current with the clock stopped
 .options num_threads=1
+* A time step across a whole clock edge lets the flops take the data launched on that edge,
+* so the edge is resolved finely here.
+.options trtol=1
 .param tclk=125n t_release=300n
 
 * logic supply, driver supply
 vlogic vlogic 0 {vdd}
 vdrivers vdrivers 0 {vdd}
 
-* clock with 2 ns edges, stopped low after eight frames; reset; decisions alternate each strobe
-vclk clk_source 0 pulse(0 {vdd} 20n 2n 2n {tclk / 2 - 2n} {tclk} 64)
+* clock with 2 ns edges, stopped low after 54 cycles, a frame past the first conversion; reset; decisions alternate each strobe
+vclk clk_source 0 pulse(0 {vdd} 20n 2n 2n {tclk / 2 - 2n} {tclk} 54)
 rclk clk_source clk 50
 vreset reset_source 0 pwl(0 0 {t_release} 0 {t_release + 2n} {vdd})
 rreset reset_source rst_n 1k
 vq q_source 0 pulse(0 {vdd} 0 2n 2n {tclk} {2 * tclk})
 rq q_source q 1k
 
-xlogic vlogic 0 clk rst_n q d_phi1 d_phi1e d_hold d_strobe d_phi2b d_phi2 d_phi2d d_cma d_cmb d_rsti
-+ d_up2 d_up1 d_up0 d_dn2 d_dn1 d_dn0 d_mid2 d_mid1 d_mid0 d_dac_up0 d_dac_up1 d_dac_up2 d_dac_up3
+* clock and reset buffers, as in control_gates
+xclock_buffer clk 0 0 vlogic vlogic clk_tree sky130_fd_sc_hd__clkbuf_16
+xreset_buffer rst_n 0 0 vlogic vlogic rst_tree sky130_fd_sc_hd__buf_8
+
+xlogic vlogic 0 clk_tree rst_tree q d_phi1 d_phi1e d_hold d_strobe d_phi2b d_phi2 d_phi2d d_cma d_cmb
++ d_rsti d_up2 d_up1 d_up0 d_dn2 d_dn1 d_dn0 d_mid2 d_mid1 d_mid0 d_dac_up0 d_dac_up1 d_dac_up2 d_dac_up3
 + d_dac_up4 d_dac_up5 d_dac_up6 d_dac_up7 d_dac_up8 d_dac_up9 d_dac_up10 d_dac_up11 d_dac_up12
 + d_dac_up13 d_dac_up14 d_dac_dn0 d_dac_dn1 d_dac_dn2 d_dac_dn3 d_dac_dn4 d_dac_dn5 d_dac_dn6
 + d_dac_dn7 d_dac_dn8 d_dac_dn9 d_dac_dn10 d_dac_dn11 d_dac_dn12 d_dac_dn13 d_dac_dn14 code3 code2
@@ -142,14 +149,14 @@ ccode0 code0 0 5f
 cvalid valid 0 5f
 
 .save v(valid) v(vlogic) i(vlogic)
-.tran 1n 8.22u 0 5n
+.tran 1n 6.97u 0 5n
 
 .control
 run
 meas tran frame_start when v(valid)=0.8 rise=1
 let frame_end = frame_start + 1u
 meas tran frame_current avg i(vlogic) from=$&frame_start to=$&frame_end
-meas tran idle_current avg i(vlogic) from=8.12u to=8.22u
+meas tran idle_current avg i(vlogic) from=6.87u to=6.97u
 let frame_energy_pj = -1e12 * frame_current * 1u * v(vlogic)[0]
 let idle_uw = -1e6 * idle_current * v(vlogic)[0]
 print frame_energy_pj idle_uw
