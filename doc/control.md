@@ -1,0 +1,68 @@
+# Control logic
+
+The control block turns the clock, the reset and the comparator's decision into every switch phase of the
+frame in the block contract. It is one SystemVerilog module, `thumod_ctrl` (rtl/thumod_ctrl.sv), followed by
+`switch_drivers`, a leaf of kit standard cells that gives each net its true and complementary full-swing pair.
+In the whole-modulator benches the module runs in Icarus through ngspice's d_cosim (`control`, spice/control.sp);
+for power it is synthesised to kit cells and simulated at transistor level (`control_gates`,
+spice/control_gates.sp).
+
+## Operation
+
+A 3-bit counter on the rising edge marks the eight clocks of a frame. Every net is computed for each edge from
+that count: a net that changes on one kind of edge is a flop output, and a net that changes on both (phi1,
+strobe, phi2, cma, up, dn) is the XOR of a rising-edge flop and a falling-edge flop. The two flops never change
+on the same edge, so the XOR cannot glitch, and every phase gap is exactly half a clock.
+
+The SAR register takes `q` on the falling edges e7, e9, e11 and e13. At e14 the code goes to `code[3:0]` with
+`valid`, and the DAC selects k = code elements as a thermometer code rotated from the pointer; the pointer then
+advances by k modulo 15. For example, codes 11, 6 and 15 from pointer 0 select elements 0 to 10, then 11 to 14
+with 0 and 1, then all fifteen, and leave the pointer at 2.
+
+## Reset
+
+`rst_n` low clears every flop at once and holds the idle levels (only `cma` and `rsti` high). Its release passes
+a two-flop synchroniser, so e0 of the first frame is the third rising edge of `clk` after `rst_n` rises. Four
+warm-up frames follow with `rsti` high and the phases running; the SAR and the DAC run too, but `code`, `valid`
+and the pointer stay at their reset values. `rsti` falls at e0 of the fifth frame, and `valid` first rises at
+e14 of that frame.
+
+In Icarus the flops clear on the falling edge of `rst_n`, or on the first clock edge while it is low. A bench
+that holds `rst_n` low from time zero must therefore run the clock for one period before the outputs are known;
+until then d_cosim's outputs are unknown and the bridges give vdd/2.
+
+## d_cosim ports
+
+ngspice's Icarus shim maps the module's ports in declaration order, inputs to the instance's first vector and
+outputs to its second, with each bus most significant bit first.
+
+| vector | nets |
+|---|---|
+| inputs | clk rst_n q |
+| outputs | phi1 phi1e hold strobe phi2b phi2 phi2d cma cmb rsti, up2 up1 up0, dn2 dn1 dn0, mid2 mid1 mid0, dac_up14 … dac_up0, dac_dn14 … dac_dn0, code3 code2 code1 code0, valid |
+
+The adc bridges switch at vdd/2 with 10 ps delays, d_cosim adds 100 ps, and the dac bridges drive the
+switch drivers' inputs with 100 ps edges between 0 and vdd.
+
+## Switch drivers
+
+Each net gets a `buf_N` for `NAME` and an `inv_N` for `NAME_b`, both from `d_NAME`, so the pair is skewed by one
+gate delay at most. The sizes follow the estimated gate loads noted in the schematic: `buf_8` for phi1 (about
+160 fF), `buf_4` for phi1e, strobe, phi2, phi2d and rsti (60 to 100 fF), `buf_2` for the other phases and the SAR
+nets, and `buf_1` for the DAC elements (about 8 fF).
+
+## Builds and benches
+
+| target or bench | what it does |
+|---|---|
+| `make logic` | build/logic/thumod_ctrl.vvp for d_cosim |
+| `make logic-gates` | Yosys to sky130_fd_sc_hd, then build/logic/thumod_ctrl_gates.spice (subcircuit `thumod_ctrl_gates`) |
+| `make logic-reset`, bench `logic_reset` | Icarus reset test, `unknown_outputs` |
+| `make logic-flow`, bench `logic_flow` | the stock OpenROAD flow on sky130hd, then route violations and worst slack at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate |
+| bench `control_frame` | `control` through the switch drivers for reset, warm-up and three conversions; `frame_errors`, `worst_edge_ns` |
+| bench `control_gates_frame` | the same checks on `control_gates` |
+
+`frame_errors` counts driver outputs (of 103: every NAME, NAME_b, code bit and valid) whose level 15 ns after
+any of the 49 edges from e0 of the first conversion to e0 of the fourth, in reset, or late in the last warm-up
+frame differs from the table, or which switch a different number of times than the table says over those three
+frames. The edge count is taken on a 0.5 ns grid, so a glitch shorter than that can go unseen.
