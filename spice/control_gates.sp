@@ -10,8 +10,12 @@
 + dac_dn11_b dac_dn12 dac_dn12_b dac_dn13 dac_dn13_b dac_dn14 dac_dn14_b code3 code2 code1 code0
 + valid
 
+* clock and reset buffers, in place of the flow's clock tree
+xclock_buffer clk vss vss vdd vdd clk_tree sky130_fd_sc_hd__clkbuf_16
+xreset_buffer rst_n vss vss vdd vdd rst_tree sky130_fd_sc_hd__buf_8
+
 * conversion logic, from make logic-gates
-xlogic vdd vss clk rst_n q d_phi1 d_phi1e d_hold d_strobe d_phi2b d_phi2 d_phi2d d_cma d_cmb d_rsti
+xlogic vdd vss clk_tree rst_tree q d_phi1 d_phi1e d_hold d_strobe d_phi2b d_phi2 d_phi2d d_cma d_cmb d_rsti
 + d_up2 d_up1 d_up0 d_dn2 d_dn1 d_dn0 d_mid2 d_mid1 d_mid0 d_dac_up0 d_dac_up1 d_dac_up2 d_dac_up3
 + d_dac_up4 d_dac_up5 d_dac_up6 d_dac_up7 d_dac_up8 d_dac_up9 d_dac_up10 d_dac_up11 d_dac_up12
 + d_dac_up13 d_dac_up14 d_dac_dn0 d_dac_dn1 d_dac_dn2 d_dac_dn3 d_dac_dn4 d_dac_dn5 d_dac_dn6
@@ -34,5 +38,9 @@ xdrivers vdd vss d_phi1 d_phi1e d_hold d_strobe d_phi2b d_phi2 d_phi2d d_cma d_c
 + dac_dn9_b dac_dn10 dac_dn10_b dac_dn11 dac_dn11_b dac_dn12 dac_dn12_b dac_dn13 dac_dn13_b dac_dn14
 + dac_dn14_b switch_drivers
 .ends control_gates
+
+* With ngspice's default trtol of 7 a time step can straddle a clock edge, and the flops then take
+* the data that they launch on that edge: the frame counter skipped states. Set it to 1.
+.options trtol=1
 
 .include ../build/logic/thumod_ctrl_gates.spice

@@ -62,6 +62,10 @@ nets, and `buf_1` for the DAC elements (about 8 fF).
 | bench `control_frame` | `control` through the switch drivers for reset, warm-up and three conversions; `frame_errors`, `worst_edge_ns` |
 | bench `control_gates_frame` | the same checks on `control_gates` |
 
+`control_gates` holds 4,218 transistors: 3,718 in the synthesised logic (345 cells, 81 of them flops),
+62 in its clock and reset buffers and 438 in the switch drivers. It sets `.options trtol=1`, without which
+ngspice steps across clock edges and the flops race (doc/design-notes/gate-level-trtol.md).
+
 `frame_errors` counts driver outputs (of 103: every NAME, NAME_b, code bit and valid) whose level 15 ns after
 any of the 49 edges from e0 of the first conversion to e0 of the fourth, in reset, or late in the last warm-up
 frame differs from the table, or which switch a different number of times than the table says over those three
