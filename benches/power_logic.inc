@@ -1,9 +1,6 @@
 * the logic alone as kit cells, driving the real switch drivers on a supply of their own
 * energy of one conversion frame after warm-up, and the current with the clock stopped
 .options num_threads=1
-* A time step across a whole clock edge lets the flops take the data launched on that edge,
-* so the edge is resolved finely here.
-.options trtol=1
 .param tclk=125n t_release=300n
 
 * logic supply, driver supply

@@ -1,25 +1,0 @@
-* thumod with its logic as kit cells at transistor level, for the power bench
-
-.include thumod.sp
-.include control_gates.sp
-
-.subckt thumod_gates vdd vss inp inn ibias clk rst_n slow code3 code2 code1 code0 valid
-xanalog vdd vss inp inn ibias slow q qb phi1 phi1_b phi1e phi1e_b hold hold_b strobe strobe_b phi2b
-+ phi2b_b phi2 phi2_b phi2d phi2d_b cma cma_b cmb cmb_b rsti rsti_b up2 up2_b up1 up1_b up0 up0_b
-+ dn2 dn2_b dn1 dn1_b dn0 dn0_b mid2 mid2_b mid1 mid1_b mid0 mid0_b dac_up0 dac_up0_b dac_up1
-+ dac_up1_b dac_up2 dac_up2_b dac_up3 dac_up3_b dac_up4 dac_up4_b dac_up5 dac_up5_b dac_up6
-+ dac_up6_b dac_up7 dac_up7_b dac_up8 dac_up8_b dac_up9 dac_up9_b dac_up10 dac_up10_b dac_up11
-+ dac_up11_b dac_up12 dac_up12_b dac_up13 dac_up13_b dac_up14 dac_up14_b dac_dn0 dac_dn0_b dac_dn1
-+ dac_dn1_b dac_dn2 dac_dn2_b dac_dn3 dac_dn3_b dac_dn4 dac_dn4_b dac_dn5 dac_dn5_b dac_dn6
-+ dac_dn6_b dac_dn7 dac_dn7_b dac_dn8 dac_dn8_b dac_dn9 dac_dn9_b dac_dn10 dac_dn10_b dac_dn11
-+ dac_dn11_b dac_dn12 dac_dn12_b dac_dn13 dac_dn13_b dac_dn14 dac_dn14_b thumod_analog
-xcontrol vdd vss clk rst_n q phi1 phi1_b phi1e phi1e_b hold hold_b strobe strobe_b phi2b phi2b_b
-+ phi2 phi2_b phi2d phi2d_b cma cma_b cmb cmb_b rsti rsti_b up2 up2_b up1 up1_b up0 up0_b dn2 dn2_b
-+ dn1 dn1_b dn0 dn0_b mid2 mid2_b mid1 mid1_b mid0 mid0_b dac_up0 dac_up0_b dac_up1 dac_up1_b
-+ dac_up2 dac_up2_b dac_up3 dac_up3_b dac_up4 dac_up4_b dac_up5 dac_up5_b dac_up6 dac_up6_b dac_up7
-+ dac_up7_b dac_up8 dac_up8_b dac_up9 dac_up9_b dac_up10 dac_up10_b dac_up11 dac_up11_b dac_up12
-+ dac_up12_b dac_up13 dac_up13_b dac_up14 dac_up14_b dac_dn0 dac_dn0_b dac_dn1 dac_dn1_b dac_dn2
-+ dac_dn2_b dac_dn3 dac_dn3_b dac_dn4 dac_dn4_b dac_dn5 dac_dn5_b dac_dn6 dac_dn6_b dac_dn7
-+ dac_dn7_b dac_dn8 dac_dn8_b dac_dn9 dac_dn9_b dac_dn10 dac_dn10_b dac_dn11 dac_dn11_b dac_dn12
-+ dac_dn12_b dac_dn13 dac_dn13_b dac_dn14 dac_dn14_b code3 code2 code1 code0 valid control_gates
-.ends thumod_gates

@@ -37,7 +37,7 @@ The logic runs on both edges of `clk`. Edges e0 to e15 make one frame, e0 rising
 
 The SAR decision on the falling edge e7 sets `up2` (decision 1) or `dn2` (decision 0), e9 sets `up1`/`dn1`, e11 sets `up0`/`dn0`, and e13 takes the last bit. `up<b>` raises the quantizer threshold by the weight of sub-array b (4, 2 or 1 LSB) and `dn<b>` lowers it. `mid<b>` holds the sub-array's bottom plates at vcm from e5 until its decision. All of `up`, `dn` and `mid` clear at e0, so the bottom plates float from e0 until phi1 takes them at e1. `q` is high when Y is above the present threshold.
 
-While `rst_n` is low, every phase is low except `cma` and `rsti`. The release is taken at e0. Four frames then run with `rsti` still high, and `valid` first rises after the first conversion that follows. `code[3:0]` and `valid` change at e14; `valid` is high from e14 to e16.
+While `rst_n` is low, every phase is low except `cma` and `rsti`. The release passes a two-flop synchroniser, so e0 is the third rising edge of `clk` after `rst_n` rises. Four frames then run with `rsti` still high, and `valid` first rises after the first conversion that follows. `code[3:0]` and `valid` change at e14; `valid` is high from e14 to e16.
 
 ## Port order
 
