@@ -22,7 +22,28 @@ Key features:
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from `signoff run signoff/thumod.toml` in CI (its `spec/table.md`), at the four corners of the limits file (tt; ss 1.62 V 0 °C; ss 1.62 V 85 °C; ff 1.98 V 85 °C). Circuit figures are schematic-level: no block is drawn yet, so none is from an extracted layout. Worst means the worst corner and mode.
+
+| figure | limit | worst | where | bench |
+|---|---|---|---|---|
+| DC error, fast mode, +150 mV, mean of codes 3 to 12 | ≤ 3 %FS | 1.50 %FS (0.50 at tt) | ss_cold, ss_hot | `modulator_fast` |
+| DC error, slow mode, +150 mV | ≤ 3 %FS | 0.50 %FS | tt | `modulator_slow` |
+| each code against U + 2·X1 + X2 | ≤ 0.25 LSB | 0.09 LSB | ss_cold | `modulator_fast` |
+| X1 step against U − V, X2 step against X1 | ≤ 4 mV | 1.13 mV, 0.05 mV | tt, ss_hot | `modulator_fast` |
+| OTA1, OTA2 unity-gain bandwidth, fast, loaded | ≥ 5 MHz | 10.7, 11.4 MHz | ss_hot | `ota1_ac`, `ota2_ac` |
+| OTA1, OTA2 phase margin, lowest switch state, both modes | ≥ 60° | 69.2°, 76.7° | ss_hot, fast | `ota1_ac`, `ota2_ac` |
+| OTA1, OTA2 output common mode 30 frames after power-up | ≤ 20 mV | 9.0, 8.1 mV | ff_hot, slow | `ota1_startup`, `ota2_startup` |
+| comparator offset sigma, 30 fixed-seed samples | ≤ 8 mV | 3.86 mV | tt | `comparator_offset` |
+| total power, fast mode | ≤ 120 µW | 76.0 µW | tt | `power` |
+| total power, slow mode | ≤ 40 µW | 24.8 µW | tt | `power` |
+| Cs-to-vcm switch resistance | ≤ 5 kΩ | 1.84 kΩ | ss_cold | `switch_ron` |
+| quantizer core alone, miscoded sweep points | 0 | 4 (not met) | ss_cold | `quantizer_levels` |
+| control drivers off the frame | 0 | 0 | every corner | `control_frame` |
+| logic: unknown outputs after reset (Icarus) | 0 | 0 | RTL | `logic_reset` |
+| logic: route violations, setup and hold slack (slow and fast, 5 % derate) | 0, ≥ 0, ≥ 0 | 0, 29.6 ns, 0.12 ns | stock flow | `logic_flow` |
+| SNDR at −3 dBFS, each mode; DR, fast | ≥ 76 dB; ≥ 81 dB | not measured | | model, not built yet |
+
+The power figures add two runs (see doc/design-notes/power-bench-runtime.md): the analog part with its logic in d_cosim, in each mode, and the synthesised logic alone as kit cells at transistor level in fast mode, whose energy per frame gives its slow-mode share. The SNDR rows wait for the real-number model, listed in signoff/pending with every other open item. The noise of the switched-capacitor circuit will be an estimate from `.noise` and is not run yet.
 
 ## Ports
 
@@ -59,7 +80,7 @@ and the project's own tests with
 make test
 ```
 
-CI (`.ci/run`) installs its packages, builds everything from source with an empty HOME, runs `make test`, and then `signoff run` on every configuration in `signoff/`. CI_TIME
+CI (`.ci/run`) installs its packages, builds everything from source with an empty HOME, runs `make test`, and then `signoff run` on every configuration in `signoff/`. A whole CI run took 31 minutes on 8 cores, most of it the `power` bench.
 
 | target | what it does |
 |---|---|
