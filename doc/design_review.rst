@@ -5,8 +5,8 @@ The plan was reviewed twice before any circuit was drawn, by reading the
 specification, the plan and the locked limits; no simulation was run in
 either review. Each finding below is a concrete failing case worked through
 the plan, the fix that went into the design, and the bench or run that now
-covers it. Figures are schematic-level and name the run that made them; a
-finding that is not covered yet says so.
+covers it. Figures are schematic-level, from the CI sign-off run, worst over
+the corners; a finding that is not covered yet says so.
 
 First review
 ------------
@@ -28,7 +28,8 @@ First review
      - The DAC top plates and the right plate of Cs are one node, reset to
        vcmi in phi1e.
      - ``int1_step`` (two equal codes move X1 by equal steps, row
-       ``int1_equal_steps``) and ``modulator_fast`` at tt.
+       ``int1_equal_steps``: 0.058 mV at worst, ff_hot) and
+       ``modulator_fast`` at tt (0.50 % FS).
    * - R2
      - Reset stopped the CMFB refresh and put the OTA1 input at vcm, so the
        OTAs were off their operating point while codes were counted.
@@ -38,7 +39,7 @@ First review
        during reset; four warm-up frames after a release taken at e0.
      - ``modulator_fast`` prints both output common modes at the end of
        warm-up; ``ota1_startup`` and ``ota2_startup`` from either rail in each
-       mode.
+       mode (9.0 and 8.1 mV at worst after 30 frames, ff_hot, slow mode).
    * - R3
      - Switches to vcm, the SAR references and the Cs left plate sat at or
        below threshold at ss, 1.62 V, 0 °C; a 40 kΩ Cs-to-vcm switch leaves
@@ -46,7 +47,7 @@ First review
      - high
      - Transmission gates sized at ss_cold for Ron·C at most a fifth of the
        phase; Cs-to-vcm at most 5 kΩ.
-     - ``switch_ron`` at ss_cold (row ``switch_ron_cs``).
+     - ``switch_ron`` at ss_cold (row ``switch_ron_cs``: 1.84 kΩ).
    * - R4
      - The AC and noise benches had no operating point with the switches held,
        so .op was singular at every corner.
@@ -54,7 +55,8 @@ First review
      - DC levels from a clocked transient, held through bench-only 1 GH
        inductors; loop gain by Tian's method in each mode, slow-mode figures
        under their own names.
-     - ``ota1_ac`` and ``ota2_ac`` at every corner, ``mode`` 0 and 1.
+     - ``ota1_ac`` and ``ota2_ac`` at every corner, ``mode`` 0 and 1 (phase
+       margin 69.2° and 76.7° at worst, ss_hot).
    * - R5
      - Full scale is ratiometric to VDD; at 1.62 V the DAC spans 1.08 Vppd and
        the ideal loop reads +1.5 % FS at +150 mV.
@@ -62,23 +64,26 @@ First review
      - Kept rail-referenced. DC error is judged against the nominal 1.2 Vppd,
        so the ratiometric part counts in full; the datasheet states full scale
        against VDD.
-     - ``modulator_fast`` at ss_cold, ss_hot and ff_hot. The model's SNDR at
-       1.62 V is not shown yet, since the model is not built.
+     - ``modulator_fast`` at ss_cold, ss_hot and ff_hot (1.50, 1.50 and
+       1.17 % FS). The model's SNDR at 1.62 V is not shown yet, since the
+       model is not built.
    * - R6
      - Cdac/Cs moved with the capacitor corner by up to 5 %, and the 10-code
        mean moves in 0.67 % FS steps, so a few mV of offset cost a step.
      - medium
      - Cs and Ci built of the same 22.2 fF units as the DAC; systematic
        input-referred offset held to 3 mV.
-     - ``modulator_fast`` at every corner; ``ota1_ac`` prints OTA1's offset
-       (row ``ota1_offset``).
+     - ``modulator_fast`` at every corner (1.50 % FS at worst); ``ota1_ac``
+       prints OTA1's systematic offset (row ``ota1_offset``: 0.018 mV at
+       worst). Random offset is not covered yet.
    * - R7
      - The simulation-time budget counted 300 transistors where the plan has
        about 900, and the power bench about 4,000.
      - medium
      - One run of each bench timed before the CI list was fixed, and each
        bench's ``minutes`` set from it.
-     - The CI log's wall time, recorded in the README.
+     - The CI log's wall time, recorded in the README (31 minutes). The
+       first power bench overran and was split, see the design notes.
 
 Second review
 -------------
@@ -102,7 +107,8 @@ Second review
        checks each code against U + 2·X1 + X2 and each integrator's step
        against its input.
      - rows ``loop_code_error``, ``loop_x1_step`` and ``loop_x2_step`` on
-       ``modulator_fast`` at every corner.
+       ``modulator_fast`` at every corner (0.09 LSB, 1.13 mV and 0.05 mV at
+       worst).
    * - S2
      - Phase margin taken only in the loaded, integrating state passes while
        the hold state, with Cs, the DAC, Cs2 and the adder disconnected, has
@@ -110,7 +116,8 @@ Second review
      - high
      - The loop benches run the OTA in every switch state of the frame and
        report the lowest margin and the lowest loaded bandwidth.
-     - ``ota1_ac`` and ``ota2_ac``.
+     - ``ota1_ac`` and ``ota2_ac`` (the lowest margin is in the idle state,
+       69.2° for OTA1 at ss_hot).
    * - S3
      - With no drawn quantizer core, the comparator offset row is judged on a
        schematic, and wiring parasitics on the adder weights go unseen.
