@@ -82,7 +82,7 @@ First review
      - medium
      - One run of each bench timed before the CI list was fixed, and each
        bench's ``minutes`` set from it.
-     - The CI log's wall time, recorded in the README (31 minutes). The
+     - The CI log's wall time, recorded in the README (40 minutes). The
        first power bench overran and was split, see the design notes.
 
 Second review

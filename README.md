@@ -37,6 +37,8 @@ All figures below come from `signoff run signoff/thumod.toml` in CI (its `spec/t
 | total power, fast mode | ≤ 120 µW | 76.0 µW | tt | `power` |
 | total power, slow mode | ≤ 40 µW | 24.8 µW | tt | `power` |
 | Cs-to-vcm switch resistance | ≤ 5 kΩ | 1.84 kΩ | ss_cold | `switch_ron` |
+| OTA1 systematic input-referred offset | ≤ 3 mV | 0.018 mV | ff_hot | `ota1_ac` |
+| X1 steps of two equal codes, difference | ≤ 2 mV | 0.058 mV | ff_hot | `int1_step` |
 | quantizer core alone, miscoded sweep points | 0 | 4 (not met) | ss_cold | `quantizer_levels` |
 | control drivers off the frame | 0 | 0 | every corner | `control_frame` |
 | logic: unknown outputs after reset (Icarus) | 0 | 0 | RTL | `logic_reset` |
@@ -80,7 +82,7 @@ and the project's own tests with
 make test
 ```
 
-CI (`.ci/run`) installs its packages, builds everything from source with an empty HOME, runs `make test`, and then `signoff run` on every configuration in `signoff/`. A whole CI run took 31 minutes on 8 cores, most of it the `power` bench.
+CI (`.ci/run`) installs its packages, builds everything from source with an empty HOME, runs `make test`, and then `signoff run` on every configuration in `signoff/`. The last whole CI run took 40 minutes on 8 cores; the `power` bench is its long pole, and the first run took 31 minutes.
 
 | target | what it does |
 |---|---|
