@@ -7,7 +7,7 @@ NETLIST := build/netlist
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEM_HOME := $(abspath build/xschem-home)
 
-.PHONY: all netlist logic logic-reset logic-gates logic-flow test clean
+.PHONY: all netlist logic logic-reset logic-gates logic-flow test crossings clean
 
 all: netlist logic logic-gates
 
@@ -62,6 +62,15 @@ logic-flow:
 # the project's own tests
 test:
 	tclsh tests/run.tcl
+
+# each block's shortest bench at the range crossings that the sign-off corners leave out (not in CI);
+# the table lands in build/signoff/crossings/spec/table.md and is recorded in doc/crossings.md
+CROSSINGS := ss_cold_high,ff_hot_low,ss_cold_lowrc,ff_hot_highrc
+CROSSING_BENCHES := ota1_ac ota2_ac ota1_noise ota1_startup int1_step switch_ron vcm_ripple \
+	comparator_offset quantizer_levels bootstrap control_frame
+
+crossings: all
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/signoff/crossings
 
 clean:
 	rm -rf build

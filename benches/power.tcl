@@ -44,12 +44,16 @@ proc copy_assemblies {root folder} {
     file link -symbolic [file join $folder thumod_ctrl.vvp] $logic
 }
 
-# runs one deck and returns its printed figures
-proc simulate {folder name lines wanted} {
+# starts one deck in the background; finish returns its printed figures
+proc start {folder name lines} {
     set deck [file join $folder $name.sp]
     spit $deck "thumod power, $name\n[join $lines \n]\n.end\n"
+    return [open "|ngspice -b $deck >& [file join $folder $name.log]" r]
+}
+
+proc finish {channel folder name wanted} {
     set log [file join $folder $name.log]
-    if {[catch {exec ngspice -b $deck >$log 2>@1} message]} {
+    if {[catch {close $channel} message]} {
         error "ngspice failed on $name: $message; see $log"
     }
     if {[catch {figures [slurp $log] $wanted} found]} {
@@ -90,21 +94,26 @@ proc main {} {
     set folder [need SIGNOFF_DIR]
     set header [need SIGNOFF_HEADER]
     set netlist [need SIGNOFF_NETLIST]
-    set cells [file join $env(PDK_ROOT) $env(PDK) libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 
     copy_assemblies $root $folder
     cd $folder
 
+    # the three runs side by side, the logic first since it is the longest; the kit cells go after
+    # the netlist, which already defines the switch drivers' own
+    set cells [file join $env(PDK_ROOT) $env(PDK) libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set logic_run [start $folder logic [list \
+        ".include $header" ".include $netlist" ".include $cells" ".include spice/control_gates.sp" \
+        [slurp [file join $root benches power_logic.inc]]]]
     foreach {mode name} {0 fast 1 slow} {
-        set analog($name) [dict get [simulate $folder analog_$name [list \
+        set analog_run($name) [start $folder analog_$name [list \
             ".include $header" ".include $netlist" ".include spice/thumod.sp" ".param mode=$mode" \
-            [slurp [file join $root benches power_analog.inc]]] analog_uw] analog_uw]
+            [slurp [file join $root benches power_analog.inc]]]]
     }
 
-    # the kit's cells after the netlist, which already defines the switch drivers' own
-    set logic [simulate $folder logic [list \
-        ".include $header" ".include $netlist" ".include $cells" ".include spice/control_gates.sp" \
-        [slurp [file join $root benches power_logic.inc]]] {frame_energy_pj idle_uw}]
+    foreach name {fast slow} {
+        set analog($name) [dict get [finish $analog_run($name) $folder analog_$name analog_uw] analog_uw]
+    }
+    set logic [finish $logic_run $folder logic {frame_energy_pj idle_uw}]
     lassign [logic_share [dict get $logic frame_energy_pj] [dict get $logic idle_uw]] logic_fast logic_slow
 
     puts [format "analog_fast_uw = %.4f" $analog(fast)]
