@@ -19,9 +19,8 @@ ctopn inn 0 340f
 
 * strobe: high at 1.5, 3.5 and 5.5 half-clocks, logic edges
 vclk clk 0 pulse(0 {vdd} {1.5 * half} 100p 100p {half - 100p} {2 * half})
-bclk clk_b 0 v={vdd} - v(clk)
 
-xdut vdd vss inp inn clk clk_b q qb comparator
+xdut vdd vss inp inn clk q qb comparator
 
 * next stage: one logic input and its wire
 cq q 0 5f

@@ -14,5 +14,5 @@ xadder vdd vss topp topn up_p up_n x1p x1n x2p x2n vcm vrefp vrefn phi1 phi1_b p
 + mid0_b adder_array
 
 * comparator reads the top plates crossed: q is high when Y is above the threshold
-xcomp vdd vss topn topp strobe strobe_b q qb comparator
+xcomp vdd vss topn topp strobe q qb comparator
 .ends quantizer_core

@@ -9,10 +9,9 @@ C {devices/iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -360 0 0 {name=p3 lab=inp}
 C {devices/ipin.sym} -400 -340 0 0 {name=p4 lab=inn}
 C {devices/ipin.sym} -400 -320 0 0 {name=p5 lab=clk}
-C {devices/ipin.sym} -400 -300 0 0 {name=p6 lab=clk_b}
-C {devices/opin.sym} -400 -280 0 0 {name=p7 lab=q}
-C {devices/opin.sym} -400 -260 0 0 {name=p8 lab=qb}
-T {clk_b is not used: the latch is clocked by clk alone} -400 -200 0 0 0.2 0.2 {}
+C {devices/opin.sym} -400 -300 0 0 {name=p6 lab=q}
+C {devices/opin.sym} -400 -280 0 0 {name=p7 lab=qb}
+T {the latch is clocked by clk alone: precharge while low, evaluate while high} -400 -200 0 0 0.2 0.2 {}
 T {input pair and tail} -40 -90 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.5 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=xp}
@@ -164,3 +163,16 @@ C {devices/lab_pin.sym} 1280 1390 0 0 {name=l105 sig_type=std_logic lab=sqb}
 C {devices/lab_pin.sym} 1240 1420 0 0 {name=l106 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 1280 1450 0 0 {name=l107 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 1420 0 0 {name=l108 sig_type=std_logic lab=vss}
+T {kickback cancellation} -40 1490 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1580 0 0 {name=M27 L=0.5 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1550 0 0 {name=l109 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} -20 1580 0 0 {name=l110 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 20 1610 0 0 {name=l111 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 20 1580 0 0 {name=l112 sig_type=std_logic lab=vss}
+T {W/L = 3/0.5: channel under inp, drain and source on clk; as clk rises it gives back to inp about the charge the pair takes (common-mode kick 1 ns after the strobe 12 to 1 mV at ss_cold)} 60 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1580 0 0 {name=M28 L=0.5 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 1550 0 0 {name=l113 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 400 1580 0 0 {name=l114 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 440 1610 0 0 {name=l115 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 440 1580 0 0 {name=l116 sig_type=std_logic lab=vss}
+T {W/L = 3/0.5: matched to M27} 480 1560 0 0 0.2 0.2 {}

@@ -54,7 +54,7 @@ Buses are written out, most significant bit first where the bit has a weight, el
 | `integrator2` | vdd vss x1p x1n x2p x2n vcm vcmi vbn vbp vbpc vbnc, the phase list |
 | `bootstrap_switch` | vdd vss vin cs add phi1 phi1_b |
 | `adder_array` | vdd vss topp topn up_p up_n x1p x1n x2p x2n vcm vrefp vrefn phi1 phi1_b phi1e phi1e_b hold hold_b up2 up2_b up1 up1_b up0 up0_b dn2 dn2_b dn1 dn1_b dn0 dn0_b mid2 mid2_b mid1 mid1_b mid0 mid0_b |
-| `comparator` | vdd vss inp inn clk clk_b q qb |
+| `comparator` | vdd vss inp inn clk q qb |
 | `quantizer_core` | vdd vss inp inn csp csn x1p x1n x2p x2n vcm vrefp vrefn phi1 phi1_b phi1e phi1e_b hold hold_b strobe strobe_b up2 up2_b up1 up1_b up0 up0_b dn2 dn2_b dn1 dn1_b dn0 dn0_b mid2 mid2_b mid1 mid1_b mid0 mid0_b q qb |
 | `switch_drivers` | vdd vss, the logic-side nets d_NAME in the order of the control table, then each NAME NAME_b in the same order |
 | `control` | vdd vss clk rst_n q, each control NAME NAME_b in the order of the control table, code3 code2 code1 code0 valid |
