@@ -287,7 +287,6 @@ cq q 0 5f
 cqb qb 0 5f
 
 .save v(bit3) v(bit2) v(bit1) v(bit0) v(xdut.topp) v(xdut.topn) v(sinp) v(sinn) v(sx1p) v(sx1n) v(sx2p) v(sx2n)
-.save v(vdd) v(inp) v(xdut.xbootp.g) v(xdut.xbootp.gm) v(xdut.xbootp.ctop) v(xdut.xbootp.x) v(xdut.xbootp.cbot)
 .tran 0.5n {t0 + (nwarm + ncase) * frame} 0 2n
 
 .control
@@ -381,22 +380,5 @@ let gain_mv_per_lsb = 1000 * gain
 echo "code_errors = $&code_errors"
 echo "threshold_error_lsb = $&threshold_error_lsb"
 echo "gain_mv_per_lsb = $&gain_mv_per_lsb"
-
-* bootstrapped gate: largest voltage across any device
-let vg = v(xdut.xbootp.g)
-let stress = vecmax(vg - v(inp))
-let s = vecmax(vg - v(xdut.xbootp.gm))
-if s > stress
-  let stress = s
-end
-let s = vecmax(vg - v(vdd))
-if s > stress
-  let stress = s
-end
-let s = vecmax(v(xdut.xbootp.ctop) - v(xdut.xbootp.x))
-if s > stress
-  let stress = s
-end
-echo "boot_max_v = $&stress"
 .endc
 .end

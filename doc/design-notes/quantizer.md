@@ -31,11 +31,11 @@ The loads are the whole sub-array plus its estimated wire, which overstates what
 
 ## Bootstrapped switch
 
-A 0.5 pF capacitor is charged to vdd while `phi1` is low and is then placed between `vin` and the gate node g, so g sits at vin + 0.95 vdd. Two NMOS switches share g: 3 µm to `cs` (Cs, 1 pF) and 1 µm to `add` (the U sub-array). The capacitor's wells (M1, M5) sit on its top plate. The discharge path of g goes through a cascode (M3, gate at vdd); M12 holds the cascode's source at vdd while `phi1` is high and M4 is made weak, so the cascode never carries more than vin plus a threshold. `quantizer_levels` prints the largest voltage across any pair of terminals it watches (Vgs of the switches, Vds of the cascode, g − vdd, ctop − x): 1.89 V at tt, 1.79 V at ss_cold, 1.73 V at ss_hot and 1.95 V at ff_hot (1.98 V supply), under the 1.98 V rating at every corner but with only 35 mV to spare at ff_hot.
+A 0.5 pF capacitor C1 is charged to vdd while `phi1` is low and is then placed between `vin` and the gate node g, so g sits at vin + 0.95 vdd. Two NMOS switches share g: 3 µm to `cs` (Cs, 1 pF) and 1 µm to `add` (the U sub-array). C1's top-plate wells (M1, M5) sit on its top plate; the NMOS devices whose gate is g (M8 to M11) sit in a p-well in deep n-well tied to C1's bottom plate, which is vin in `phi1` and vss otherwise, and the cascode M3 in one tied to its own source, so no two terminals of any device, bulk included, are more than about vdd apart. The bottom plate reaches vin through M9 and a transmission gate driven by `phi1` itself, which cuts it from the input on the edge that ends the sampling phase; g is then brought down through C1 as M2 takes the bottom plate to vss, and finished by M3 and M4 into the bottom plate (see `bootstrap-turn-off.md`). Small capacitors on x, gm and the gate's input node hold those nodes inside the rails on the control edges (see `bootstrap-terminal-stress.md`). `bootstrap` prints the charge drawn from the input after each sample and the largest voltage across any two terminals of any device of both switches.
 
 ## Comparator
 
-A StrongARM latch with an NMOS input pair of 6/0.5 µm (3 µm² each) and a 1/0.5 µm tail, followed by two inverters a side and a NAND set-reset latch. The inverters keep the state-dependent input load of the NAND latch off the regenerating nodes. `clk_b` is not used inside; it stays in the port list of the contract.
+A StrongARM latch with an NMOS input pair of 6/0.5 µm (3 µm² each) and a 1/0.5 µm tail, followed by two inverters a side and a NAND set-reset latch. The inverters keep the state-dependent input load of the NAND latch off the regenerating nodes. An NMOS of 3/0.5 µm under each input, with drain and source on the strobe, gives back as the strobe rises about the charge the input pair takes when its tail turns on (see `quantizer-kickback.md`). The latch runs on `clk` alone, so the comparator has no `clk_b` port.
 
 | figure | value | source |
 |---|---|---|
