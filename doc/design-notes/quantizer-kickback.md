@@ -8,15 +8,14 @@ What was tried, each with the whole bench:
 
 1. Comparator outputs buffered before the latch and a slower tail (see `comparator-latch-memory.md`): tt went from 7 to 2 errors, ss_cold stayed at 4.
 2. Reference gates widened so the vrefp and vrefn gates of each weight match at ss_cold (vrefp 1/10, 1/5, 1/3.5 µm, vrefn 1/1, 0.55/1, 0.42/1): tt 1, ss_cold 4, ss_hot 0, ff_hot 2. The PMOS gates came out at 57 kΩ rather than the 30 kΩ aimed for, so the sides are still unequal.
-
 3. The common-mode kick cut at its source: an NMOS of 3/0.5 µm under each comparator input, drain and source on the strobe. While the strobe is low its channel holds charge from the input; as the strobe rises the channel goes and that charge returns to the input just as the input pair, turning on, takes charge from it. On 340 fF inputs through 20 kΩ the kick 1 ns after the strobe falls from 12.4 to 1.2 mV at ss_cold and from 20 to 5 mV at tt (scratch deck). 4/0.5 and 5/0.5 µm over-cancel at ss_cold (1 and 2 errors against 0 with 3/0.5 µm, stiff ladder below).
 
-Attempt 3 also showed that, once the comparator's kick is cut, most of what is left is not the comparator's: `threshold_error_lsb`, read from the comparator input before each strobe, is 0.144 LSB at ss_cold and 0.119 at tt with the ladder as it is, so test points 0.1 LSB from the 4 and 7 LSB thresholds are coded past them whatever the comparator decides. The references droop under the SAR moves through the ladder's 300 kΩ taps (see `quantizer-upper-thresholds.md`). With a scratch copy of `ref_ladder` at a quarter of its resistance the threshold error falls to 0.057 LSB at ss_cold and 0.040 at tt.
+Attempt 3 also showed that, once the comparator's kick is cut, most of what is left is not the comparator's: `threshold_error_lsb`, read from the comparator input before each strobe, is 0.119 LSB at tt, 0.144 at ss_cold, 0.154 at ss_hot and 0.104 at ff_hot with the ladder as it is, so test points 0.1 LSB from the 4 and 7 LSB thresholds are coded past them whatever the comparator decides. The references droop under the SAR moves through the ladder's 300 kΩ taps (see `quantizer-upper-thresholds.md`). With a scratch copy of `ref_ladder` at a quarter of its resistance the threshold error falls to 0.040, 0.057, 0.047 and 0.043 LSB.
 
 | run (schematic) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | attempt 2 | 1 | 4 | 0 | 2 |
-| attempt 3, ladder as it is | QL_TT | QL_SC | QL_SH | QL_FF |
-| attempt 3, ladder at a quarter of its resistance (scratch) | 1 | 0 | not run | not run |
+| attempt 3, ladder as it is | 2 | 1 | 3 | 0 |
+| attempt 3, ladder at a quarter of its resistance (scratch) | 1 | 0 | 2 | 1 |
 
-The row stays listed in signoff/pending until the ladder is stiffened: its remaining errors are reference droop, which lies outside the quantizer core. The one error left at tt with the stiff ladder (Y = 6.9 LSB, third comparison after three up moves, 1.8 mV at the comparator) is the comparator's own, so equal bottom-plate impedances on the two sides remain the next remedy for the core itself. Quantizer errors of this size are shaped by the loop, but `loop_code_error` in the large-input run does see them.
+The row stays listed in signoff/pending. With the ladder as it is, most of its errors are reference droop, which lies outside the quantizer core; the attempt-3 runs also carry the reworked bootstrapped switch (`bootstrap-turn-off.md`). The errors left with the stiff ladder are the comparator's own, on 1.6 to 2 mV at its input: Y = 3.9 and 6.9 LSB after up moves read high at tt and ss_hot (kick still turned differential), Y = 7.1 LSB reads low at ff_hot (the cancelling devices give back a little more than the pair takes there). Without the cancelling devices the same stiff-ladder run miscodes 3 cases at ss_cold and 1 at tt. Equal bottom-plate impedances on the two sides by construction remain the next remedy for the core itself. Quantizer errors of this size are shaped by the loop, but `loop_code_error` in the large-input run does see them.

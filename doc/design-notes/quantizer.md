@@ -39,27 +39,27 @@ A StrongARM latch with an NMOS input pair of 6/0.5 µm (3 µm² each) and a 1/0.
 
 | figure | value | source |
 |---|---|---|
-| offset sigma, 30 samples | 3.86 mV (tt), 3.90 mV (ss_cold) | `comparator_offset`, schematic |
+| offset sigma, 30 samples | 3.76 mV (tt) | `comparator_offset`, schematic |
 | offset without mismatch | 0.003 mV (tt) | `comparator_offset --samples 0`, schematic |
 | hysteresis after two decisions of one sign | ±0.6 mV (earlier 2/0.15 tail) | hand run of the offset deck, tt |
 | input capacitance while evaluating | 24 fF | hand deck, tt |
-| kickback on 340 fF floating inputs | 29 mV common mode, 3.5 mV differential, returns within 2 µV after precharge | hand deck, tt |
+| common-mode kickback 1 ns after the strobe, 340 fF inputs through 20 kΩ | 5 mV (tt), 1.2 mV (ss_cold); 20 and 12.4 mV without the cancelling devices | scratch deck |
 
 ## Reference ladder
 
 Ninety res_high_po units (0.35 × 13 µm, about 14 kΩ each) from vss to vdd, with vcmi at 28 units (0.56 V at 1.8 V), vrefn at 41, vcm at 45 and vrefp at 49. The current is 1.44 µA at tt. Each level has MIM decoupling split between vdd and vss in the ladder's own ratio, so the levels follow vdd from the first instant of power-up; a 4 pF capacitor across vrefp and vrefn supplies the charge that the SAR moves take from one and give to the other. Only the difference vrefp − vrefn has to settle through the resistors after power-up: it is within 0.6 mV of its final value 2.5 µs after a 0.5 µs supply ramp (hand run, tt).
 
-In steady conversion at 1 MS/s the SAR moves draw about 24 nA from vrefp into vrefn, which lowers vrefp − vrefn by about 2.4 mV (1.5 %). That scales every threshold towards zero by the same fraction, about 0.1 LSB at ±7 LSB, and is shaped by the loop like any other quantizer error. In slow mode the draw and the error are four times smaller.
+In steady conversion at 1 MS/s the SAR moves draw about 24 nA from vrefp into vrefn, which lowers vrefp − vrefn by about 2.4 mV (1.5 %). That scales every threshold towards zero by the same fraction, about 0.1 LSB at ±7 LSB, and is shaped by the loop like any other quantizer error. In slow mode the draw and the error are four times smaller. At large codes every move of a frame goes the same way and the droop is larger: 5 to 9 % in the first conversions of a +450 mV run at ss_cold, enough to code Y past the 13|14 threshold (see `quantizer-upper-thresholds.md`); a ladder at a quarter of this resistance holds it within 1.1 %.
 
 ## Levels of the whole core
 
 `quantizer_levels` runs the core with the ladder, a Cs load on each bootstrapped switch, a 1 kΩ input and 10 kΩ on X1 and X2, through three warm-up frames and 16 conversions. Test points sit 0.1 LSB (8 mV of Y) from a threshold, both ends are overranged, and X1 and X2 are non-zero in most cases.
 
-| corner | code_errors | threshold_error_lsb | boot_max_v |
-|---|---|---|---|
-| tt | 1 | 0.092 | 1.89 |
-| ss_cold | 4 | 0.153 | 1.79 |
-| ss_hot | 0 | 0.150 | 1.73 |
-| ff_hot | 2 | 0.068 | 1.95 |
+| corner | code_errors | threshold_error_lsb |
+|---|---|---|
+| tt | 2 | 0.119 |
+| ss_cold | 1 | 0.144 |
+| ss_hot | 3 | 0.154 |
+| ff_hot | 0 | 0.104 |
 
-Every miscoded case lies 0.1 LSB from a threshold, or 0.2 LSB at ss_cold. The threshold error is taken from the comparator input just before each strobe, so it contains the reference droop and the sampling but not the comparator's own decision. The remaining code errors come from the comparator deciding against a small input: see `quantizer-kickback.md`.
+Every miscoded case lies 0.1 LSB inside the 4, 7 or −2 LSB threshold and is coded past it. The threshold error is taken from the comparator input just before each strobe, so it contains the reference droop and the sampling but not the comparator's own decision; at 0.10 to 0.15 LSB it accounts for these cases. With a scratch ladder at a quarter of its resistance it falls to 0.04 to 0.06 LSB and the count to 1, 0, 2 and 1: see `quantizer-kickback.md`.

@@ -7,7 +7,7 @@ The feedback DAC, Cs and Ci are built of one 22.2 fF unit (cap_mim_m3_1, 3.18 ×
 | `dac_unit_error_pct` σ | 0.5 % | 0.159 % |
 | `adder_unit_error_pct` σ | 0.75 % | 0.144 % |
 
-The mismatch is a property of the capacitor model, so the rows are judged at tt only as the kit's mismatch is corner-independent; the row still runs at every corner of the limits file.
+Like every sampled row, these run at the typical corner; the kit's MIM mismatch term does not depend on the corner.
 
 ## DAC unit: first-order shaped by data-weighted averaging
 
