@@ -300,7 +300,8 @@ while k < nframe
 end
 echo "input_charge_pc = $&input_charge_pc"
 
-* every pair of terminals of every device of both switches, from the first frame to the end
+* every pair of terminals of every device of both switches, from the first frame to the end: d g s b of each MOS
+* and both plates of each MIM of xschem/bootstrap_switch.sch, listed device by device (a device added there gets its pairs here)
 let t_meas = t0
 let t_end = t0 + nframe * frame
 let stress_v = 0
