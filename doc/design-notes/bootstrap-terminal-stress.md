@@ -15,9 +15,12 @@ The check is now `bootstrap`'s `stress_v`: every pair of terminals of every devi
 
 ## Where it stands
 
-| run (schematic, ff_hot) | `stress_v` | worst pair |
+| run (schematic) | `stress_v` | worst pair |
 |---|---|---|
-| first cell | 3.05 V | M3 drain to bulk (g to vss) |
-| this cell | 2.039 V | M2 gate to source: `phi1_b` itself |
+| first cell, ff_hot | 3.05 V | M3 drain to bulk (g to vss) |
+| this cell, tt | 1.885 V | |
+| this cell, ss_cold | 1.768 V | |
+| this cell, ss_hot | 1.730 V | |
+| this cell, ff_hot | 2.039 V | M2 gate to source: `phi1_b` itself |
 
 The worst pair is now a control net: the switch drivers' `phi1_b` output overshoots the 1.98 V supply to 2.039 V on its edges, and `phi1` to 2.006 V and −0.021 V, the Miller kick of the kit inverter and buffer that drive them. Every device gated by `phi1_b` sees it, here and in the rest of the modulator. Leaving out the pairs with a control net, the switch's own worst pair is 2.031 V (x against cbot on the `phi1` rise; gm reaches 2.023 V), coupled from the same edges. The row stays listed in signoff/pending until the drivers' overshoot is dealt with.
