@@ -10,7 +10,7 @@ The top plates are an exact linear function of the bottom-plate voltages (charge
 ## Fix
 
 - The comparator gives back the kickback charge at its source (attempt 3 of `quantizer-kickback.md`): an NMOS of 3/0.5 µm under each input with drain and source on the strobe. The common-mode kick 1 ns after the strobe on 340 fF inputs falls from 12.4 to 1.2 mV at ss_cold and from 20 to 5 mV at tt (scratch kick deck).
-- The reference ladder needs about a quarter of its resistance. This is outside the quantizer core; it was tested in a scratch copy of `ref_ladder` with every unit 1.41 µm wide instead of 0.35 µm (same length, a quarter of the resistance, about 5.8 µA instead of 1.44 µA, some 8 µW more from 1.8 V).
+- The reference ladder needs about a quarter of its resistance. This is outside the quantizer core; it was tested in a scratch copy of `ref_ladder` with every unit 1.41 µm wide instead of 0.35 µm (same length, about a quarter of the resistance: 6.1 µA instead of 1.44 µA at tt in an operating point of the scratch ladder, 8.4 µW more from 1.8 V, against 44 µW of headroom in fast mode and 15 µW in slow mode).
 
 Runs of the +450 mV scratch deck (`code_error_lsb`, schematic):
 
