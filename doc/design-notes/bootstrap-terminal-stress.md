@@ -23,4 +23,4 @@ The check is now `bootstrap`'s `stress_v`: every pair of terminals of every devi
 | this cell, ss_hot | 1.730 V | |
 | this cell, ff_hot | 2.039 V | M2 gate to source: `phi1_b` itself |
 
-The worst pair is now a control net: the switch drivers' `phi1_b` output overshoots the 1.98 V supply to 2.039 V on its edges, and `phi1` to 2.006 V and −0.021 V, the Miller kick of the kit inverter and buffer that drive them. Every device gated by `phi1_b` sees it, here and in the rest of the modulator. Leaving out the pairs with a control net, the switch's own worst pair is 2.031 V (x against cbot on the `phi1` rise; gm reaches 2.023 V), coupled from the same edges. The row stays listed in signoff/pending until the drivers' overshoot is dealt with.
+The worst pair is now a control net: the switch drivers' `phi1_b` output overshoots the 1.98 V supply to 2.039 V on its edges, and `phi1` to 2.006 V and −0.021 V, the Miller kick of the kit inverter and buffer that drive them. Every device gated by `phi1_b` sees it, here and in the rest of the modulator. Leaving out the pairs with a control net, the switch's own worst pair is 2.031 V (x against cbot on the `phi1` rise; gm reaches 2.023 V), coupled from the same edges. At the corner crossings (`sweeps/crossings.toml`) the same holds: with a 1.98 V supply the worst pair is again a control net, `phi1` at 2.064 V across M9n's gate and bulk at ss_cold_high and `phi1_b` at 2.039 V at ff_hot_highrc; with 1.62 V it is 1.695 V at ff_hot_low and 1.768 V at ss_cold_lowrc. The row stays listed in signoff/pending until the drivers' overshoot is dealt with.
