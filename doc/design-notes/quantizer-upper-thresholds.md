@@ -17,11 +17,11 @@ Runs of the +450 mV scratch deck (`code_error_lsb`, schematic):
 | cells | ss_cold | ff_hot |
 |---|---|---|
 | first cut | 0.449 | 0.202 |
-| comparator and bootstrapped switch of this cut, ladder unchanged | 0.820 | not run |
+| comparator and bootstrapped switch of this cut, ladder unchanged | 0.820 | 0 |
 | comparator and bootstrapped switch of this cut, ladder at a quarter of its resistance | 0 | 0 |
 
-With the ladder unchanged, the comparator change alone does not mend the fault: the first two conversions still see vrefp − vrefn 5 to 9 % low, and one of them (Y = 3.60 LSB, coded 12) is now decided high on −1.2 mV. With the stiffer ladder vrefp − vrefn stays within 1.1 % of 144 mV in every conversion and every decision follows the sign of the comparator input, down to 0.9 mV.
+With the ladder unchanged, the comparator change alone mends ff_hot but not ss_cold: the first two conversions still see vrefp − vrefn 5 to 9 % low, and one of them (Y = 3.60 LSB, coded 12) is now decided high on −1.2 mV. With the stiffer ladder vrefp − vrefn stays within 1.1 % of 144 mV in every conversion and every decision follows the sign of the comparator input, down to 0.9 mV.
 
 Both changes are needed. With the stiff ladder and without the kickback devices, `quantizer_levels` at ss_cold still miscodes 3 of its 16 cases (0 with them); the threshold error read before the strobes is then 0.048 LSB, so those three are the comparator's.
 
-The +150 mV run (`modulator_fast`, ss_cold, schematic) with both changes is not worse: 0.83 %FS of DC error (1.50 %FS in the last CI run), `code_error_lsb` 0.015 (0.09), X1 step error 0.87 mV, X2 step error 0.04 mV. The stiffer ladder also brings the OTA common modes at the end of warm-up closer to vcm: 28.7 and 15.8 mV in the +450 mV run at ss_cold, against 45.6 and 32.1 mV with the ladder unchanged.
+The +150 mV run (`modulator_fast`, ss_cold, schematic) is not made worse. With this cut's core and the ladder unchanged it reads 1.50 %FS, `code_error_lsb` 0.092, X1 and X2 step errors 0.91 and 0.07 mV, as in the last CI run (1.50 %FS, 0.09 LSB). With both changes: 0.83 %FS of DC error (1.50 %FS in the last CI run), `code_error_lsb` 0.015 (0.09), X1 step error 0.87 mV, X2 step error 0.04 mV. The stiffer ladder also brings the OTA common modes at the end of warm-up closer to vcm: 28.7 and 15.8 mV in the +450 mV run at ss_cold, against 45.6 and 32.1 mV with the ladder unchanged.

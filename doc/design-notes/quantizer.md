@@ -25,7 +25,7 @@ With the comparator's input capacitance and 10 fF of estimated wire on each top 
 | 4C to vrefp | 1 / 5 | 99 kΩ | 88 fF | 8.7 ns | 12.5 ns |
 | 2C to vrefp | 1 / 3.5 | 125 kΩ | 45 fF | 5.6 ns | 12.5 ns |
 | 8C to vrefn | 1 / 1 | 31 kΩ | 170 fF | 5.3 ns | 12.5 ns |
-| bootstrapped Cs switch | 3 (NMOS) | 350 to 380 Ω (vin 0.54 to 1.08 V) | 1.03 pF + 1 kΩ source | 1.4 ns | 37.5 ns |
+| bootstrapped Cs switch (first cell, bulk on vss) | 3 (NMOS) | 350 to 380 Ω (vin 0.54 to 1.08 V) | 1.03 pF + 1 kΩ source | 1.4 ns | 37.5 ns |
 
 The loads are the whole sub-array plus its estimated wire, which overstates what a bottom-plate switch sees with the top plates floating. The Ron figures come from an operating-point deck at ss (1.62 V, 0 °C) with each switch at the level it passes (vcm 0.81 V, vrefp 0.882 V, vrefn 0.738 V); that deck is not a project bench. Regular-Vt devices reach every limit, so no low-Vt device is used and the leakage condition on low-Vt switches does not arise.
 
