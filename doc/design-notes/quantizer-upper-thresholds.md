@@ -24,4 +24,4 @@ With the ladder unchanged, the comparator change alone mends ff_hot but not ss_c
 
 Both changes are needed. With the stiff ladder and without the kickback devices, `quantizer_levels` at ss_cold still miscodes 3 of its 16 cases (0 with them); the threshold error read before the strobes is then 0.048 LSB, so those three are the comparator's.
 
-The +150 mV run (`modulator_fast`, ss_cold, schematic) is not made worse. With this cut's core and the ladder unchanged it reads 1.50 %FS, `code_error_lsb` 0.092, X1 and X2 step errors 0.91 and 0.07 mV, as in the last CI run (1.50 %FS, 0.09 LSB). With both changes: 0.83 %FS of DC error (1.50 %FS in the last CI run), `code_error_lsb` 0.015 (0.09), X1 step error 0.87 mV, X2 step error 0.04 mV. The stiffer ladder also brings the OTA common modes at the end of warm-up closer to vcm: 28.7 and 15.8 mV in the +450 mV run at ss_cold, against 45.6 and 32.1 mV with the ladder unchanged.
+The +150 mV run (`modulator_fast`, ss_cold, schematic) is not made worse. With this cut's core and the ladder unchanged it reads 1.50 %FS, `code_error_lsb` 0.092, X1 and X2 step errors 0.91 and 0.07 mV, as in the last CI run (1.50 %FS, 0.09 LSB). With both changes: 0.83 %FS of DC error (1.50 %FS in the last CI run), `code_error_lsb` 0.015 (0.09), X1 step error 0.87 mV, X2 step error 0.04 mV. The stiffer ladder also brings the OTA common modes at the end of warm-up closer to vcm: 28.7 and 15.8 mV in the +450 mV run at ss_cold, against 49.0 and 35.5 mV with the ladder unchanged.
