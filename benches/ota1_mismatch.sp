@@ -28,7 +28,7 @@ b_vd vd 0 v = -(v(outp) - v(outn))
 b_inp inp 0 v = v(vcmi) + v(vd)/2
 b_inn inn 0 v = v(vcmi) - v(vd)/2
 * common-mode servo in place of the switched-capacitor CMFB: vcmc moves the sinks until the outputs sit at vcm
-b_vcmc vcmc 0 v = v(vbn) + (v(outp) + v(outn))/2 - v(vcm)
+b_vcmc vcmc 0 v = v(vbn) + 100*((v(outp) + v(outn))/2 - v(vcm))
 
 * the outputs' load: next stage and integrating capacitor, for the record (no effect at DC)
 c_outp outp 0 1p

@@ -6,8 +6,8 @@ ota1 noise in its integrator, integrating state: an estimate from .noise
 * their phi1 levels, so an OTA input error vn moves (Cs + Cdac) vn into Ci against Cs U from the input:
 * referred to U the noise is vn (Cs + Cdac)/Cs = 60/45 = 4/3 (power x 1.78), held for the in-band
 * frequencies, far below the frame rate. No CDS. The band is 1 Hz to 10 kHz fast, 2.5 kHz slow.
-* The thermal noise that the sampling folds into the band is printed apart (sampled_uv): see
-* doc/design-notes/noise-budget.md.
+* The wideband noise that the sampling folds into the band is printed apart (sampled_uv, with the
+* switches' phi2 kT/C in it): see doc/design-notes/noise-budget.md.
 
 .options num_threads=1
 .param mode=0 start_rail=0 u=0
@@ -377,13 +377,24 @@ let sp1k = 1e9*inoise_spectrum[3]
 let sp10k = 1e9*inoise_spectrum[4]
 let thermal_uv = 1e6*inoise_spectrum[6]*sqrt($fb_s - 1)*60/45
 let flicker_pct = 100*(1 - (thermal_uv/$inband_s)^2)
-print inoise_spectrum
+set sp1_s = "$&sp1"
+set sp100_s = "$&sp100"
+set sp1k_s = "$&sp1k"
+set sp10k_s = "$&sp10k"
+set flicker_s = "$&flicker_pct"
+
+* thermal noise that the sampling folds into the band: the summing node's noise in phi2d from the
+* band edge up, sampled once a frame and spread to half the frame rate, referred to U, a share of
+* 1/OSR (50) in the band; it holds the phi2 half of kT/C of the switches as well as the OTA's
+noise v(sump,sumn) v_prp dec 10 $fb_s 1g
+let sampled_uv = 1e6*onoise_total*60/45/sqrt(50)
 
 echo "inband_uv = $inband_s"
-echo "spot_1hz_nv = $&sp1"
-echo "spot_100hz_nv = $&sp100"
-echo "spot_1khz_nv = $&sp1k"
-echo "spot_10khz_nv = $&sp10k"
-echo "flicker_pct = $&flicker_pct"
+echo "spot_1hz_nv = $sp1_s"
+echo "spot_100hz_nv = $sp100_s"
+echo "spot_1khz_nv = $sp1k_s"
+echo "spot_10khz_nv = $sp10k_s"
+echo "flicker_pct = $flicker_s"
+echo "sampled_uv = $&sampled_uv"
 .endc
 .end

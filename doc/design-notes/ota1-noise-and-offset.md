@@ -1,0 +1,43 @@
+# OTA1 flicker noise and random offset
+
+## Cause
+
+The first OTA1 (lvt pair 60/0.5, sinks of 8 × 1.5/1 a side, top sources of 2 × 2/1 a side) was sized for bandwidth and headroom; its noise and its mismatch were not run.
+
+- **Noise.** `ota1_noise` (schematic, tt) on that cut gave 9.8 µV/√Hz at 1 Hz, 1.42 at 100 Hz, 0.54 at 1 kHz and 0.21 at 10 kHz, input-referred at the OTA, and 59.9 µV (fast) and 54.4 µV (slow) in the band referred to U, against the 20 µV of `noise-budget.md`: 99 % flicker. A `.noise` run at 100 Hz with each device's share put 92 % of it in the folding sinks, 3 % in the top sources, 3 % in the pair and 1.4 % in the NMOS cascodes.
+- **Offset.** 30 fixed-seed samples of `ota1_mismatch` (schematic, tt) gave σ = 3.6 mV referred to U. The threshold difference of the pair alone, read from the same 30 operating points, is 3.8 mV at U and correlates at −0.98 with the offset: the pair (2.9 mV of ΔVth at 30 µm²) is the whole of it, and the sinks' larger area did not move it.
+
+A sink's flicker current at a fixed current and overdrive falls as 1/L², so the sinks need length at a fixed W/L. Its input-referred share goes as (gm_sink/gm_pair)², and the pair's gm is set by its 6 µA, so nothing else helps much.
+
+## What was tried
+
+| attempt | change | figure (schematic) |
+|---|---|---|
+| 1 | sinks one 6/4 device a unit (W and L × 4) | Vgs at 1 µA and V_DS 0.2 V is 44 mV below the 1.5/1 vbn unit's at tt: the CMFB sets the output common mode vcmc − vbn above vcm (`cmfb-common-mode-offset.md`), so this is a 44 mV common-mode offset; not kept |
+| 2 | sinks one 3/4 device a unit | Vgs within 4 mV of the unit at tt, 11 mV at ff_hot: too close to the common-mode budget; not kept |
+| 3 | each sink unit 4 strings of 4 × 1.5/1 in series (a 6/4 of the unit's own bin) | Vgs within +2.1 to +4.2 mV of the unit at 1 µA and −1.5 to −2.0 mV at 0.25 µA over the four corners; flicker current 1/16 of a unit's; in-band noise 18.6 µV at tt; phase margin 55.9° fast, 53.4° slow at tt (from 70°) |
+| 4 | attempt 3, pair in 10 fingers | +1.7°: the shared drains halve the pair's junction on the folding node |
+| 5 | attempt 3, NMOS cascode 2/0.5 or 8/0.5 or 4/0.25 | −3.5° to +1°: the cascode is in weak inversion, its gm is set by its 2 µA |
+| 6 | attempt 3, folding branches 3 µA (9 sink units, 3 top units) | +3.8°, noise +5 % |
+| 7 | attempt 4 with 50 fF across the outputs | 64.6° fast and 61.1° slow at tt, 60.9° at ff_hot slow: the margin was lost in the idle state, where β is near 1 and the loop crosses over near 50 MHz |
+| 8 | attempt 7, pair 60/0.75 and 60/1 | in-band noise unchanged: the pair's flicker falls but so does its gm, and the sinks' share grows |
+| 9 | attempt 7, top sources 3 strings of 3 × 2/1 a unit | top sources' share 8.9 % to about 4 % at ff_hot slow, 19.66 to 19.3 µV |
+| 10 | attempt 9, pair 60/1.5 | offset σ 3.6 to 2.2 mV at U (30 samples, tt); phase margin up 4° (larger Cgs, lower β); in-band noise unchanged |
+
+The long sinks load the folding node with four drains a unit and the pole there (the cascode's 40 µS at 2 µA against about 60 fF) moved down into the idle state's crossover. The cascode's gm is fixed by its current in weak inversion, so the fold pole was left where it is and the crossover in the light states was brought down instead, by a 50 fF capacitor across the outputs and the pair's larger gate (attempt 10). In the integrating state, where the load is already 0.36 pF a side and Ci, this costs about 15 % of the loop crossover.
+
+## Sizes
+
+| device | size | reason |
+|---|---|---|
+| pair | lvt 60/1.5 in 10 fingers | 90 µm² for the random offset; 10 fingers for the folding node; source 1.13 V at ss_cold with the tail keeping 0.49 V |
+| sinks | 8 units a side, each 4 strings of 4 × `nfet_01v8` 1.5/1 in series | a 6/4 at the vbn unit's Vgs; flicker current 1/16 of a 1.5/1 unit's |
+| top sources | 2 units a side, each 3 strings of 3 × `pfet_01v8` 2/1 in series | a 6/3 at the vbp unit's Vsg; flicker 1/9 |
+| cascodes | 4/0.5 NMOS and PMOS | unchanged |
+| Cc | 50 fF MIM across the outputs | 60° in the idle state with the loaded folding node |
+
+The currents are unchanged (12 µA tail, 2 µA folding branches, 16 µA from the supply in fast mode, 4 µA in slow), so the power is as before.
+
+## Figures
+
+FIGURES
