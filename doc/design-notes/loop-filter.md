@@ -15,15 +15,16 @@ In slow mode three more input units are switched in by their gates, so the 1 µA
 
 ## OTAs
 
-The input pair is `pfet_01v8_lvt`. A regular PMOS pair at vcmi = 0.55 V leaves no tail headroom at 1.62 V and 0 °C (see `ota-input-pair-headroom.md`). Every folding sink is gated by vcmc, so the CMFB sets the whole sink current and the `vbn` port of the OTA is not used inside.
+The input pair is `pfet_01v8_lvt`. A regular PMOS pair at vcmi = 0.55 V leaves no tail headroom at 1.62 V and 0 °C (see `ota-input-pair-headroom.md`). Every folding sink is gated by vcmc, so the CMFB sets the whole sink current and the `vbn` port of the OTA is not used inside. OTA1's sink and top-source units are series-parallel strings of the mirror units, long devices at the units' own V_GS, for flicker noise; its pair is sized for offset (see `ota1-noise-and-offset.md`).
 
 | | ota1 | ota2 |
 |---|---|---|
 | tail | 12 units, 12 µA | 4 units, 4 µA |
-| input pair (lvt) | 60/0.5 | 30/0.5 |
-| sinks on vcmc, each side | 8 units | 3 units |
+| input pair (lvt) | 60/1.5, 10 fingers | 30/0.5 |
+| sinks on vcmc, each side | 8 units, each 4 strings of 4 in series | 3 units |
 | folding cascodes, NMOS and PMOS | 4/0.5 | 2/0.5 |
-| top sources, each side | 2 units | 1 unit |
+| top sources, each side | 2 units, each 3 strings of 3 in series | 1 unit |
+| across the outputs | 50 fF | none |
 | supply current, fast / slow | 16 / 4 µA | 6 / 1.5 µA |
 
 ## CMFB

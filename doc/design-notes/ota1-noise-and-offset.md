@@ -22,15 +22,16 @@ A sink's flicker current at a fixed current and overdrive falls as 1/L², so the
 | 7 | attempt 4 with 50 fF across the outputs | 64.6° fast and 61.1° slow at tt, 60.9° at ff_hot slow: the margin was lost in the idle state, where β is near 1 and the loop crosses over near 50 MHz |
 | 8 | attempt 7, pair 60/0.75 and 60/1 | in-band noise unchanged: the pair's flicker falls but so does its gm, and the sinks' share grows |
 | 9 | attempt 7, top sources 3 strings of 3 × 2/1 a unit | top sources' share 8.9 % to about 4 % at ff_hot slow, 19.66 to 19.3 µV |
-| 10 | attempt 9, pair 60/1.5 | offset σ 3.6 to 2.2 mV at U (30 samples, tt); phase margin up 4° (larger Cgs, lower β); in-band noise unchanged |
+| 10 | attempt 9, pair 60/1.5 | offset σ 2.34 mV at tt and 2.35 at ss_cold (30 samples); phase margin 66.1° at worst (ff_hot slow), 4° up (larger Cgs, lower β); in-band noise 19.83 µV at ff_hot fast, the pair's gm lower |
+| 11 | attempt 10, pair 90/1.5 | the pair's gm back up against the other devices' noise, its area up for offset; the run in a scratch copy at ff_hot gave 0.6 µV less in-band noise and 1.9° more margin than attempt 10 |
 
-The long sinks load the folding node with four drains a unit and the pole there (the cascode's 40 µS at 2 µA against about 60 fF) moved down into the idle state's crossover. The cascode's gm is fixed by its current in weak inversion, so the fold pole was left where it is and the crossover in the light states was brought down instead, by a 50 fF capacitor across the outputs and the pair's larger gate (attempt 10). In the integrating state, where the load is already 0.36 pF a side and Ci, this costs about 15 % of the loop crossover.
+The long sinks load the folding node with four drains a unit and the pole there (the cascode's 40 µS at 2 µA against about 60 fF) moved down into the idle state's crossover. The cascode's gm is fixed by its current in weak inversion, so the fold pole was left where it is and the crossover in the light states was brought down instead, by a 50 fF capacitor across the outputs and the pair's larger gate (attempts 10 and 11). In the integrating state, where the load is already 0.36 pF a side and Ci, this costs about 15 % of the loop crossover.
 
 ## Sizes
 
 | device | size | reason |
 |---|---|---|
-| pair | lvt 60/1.5 in 10 fingers | 90 µm² for the random offset; 10 fingers for the folding node; source 1.13 V at ss_cold with the tail keeping 0.49 V |
+| pair | lvt 90/1.5 in 10 fingers | 135 µm² for the random offset, width for gm against the other devices' noise; 10 fingers for the folding node; source 1.10 V at ss_cold with the tail keeping 0.52 V |
 | sinks | 8 units a side, each 4 strings of 4 × `nfet_01v8` 1.5/1 in series | a 6/4 at the vbn unit's Vgs; flicker current 1/16 of a 1.5/1 unit's |
 | top sources | 2 units a side, each 3 strings of 3 × `pfet_01v8` 2/1 in series | a 6/3 at the vbp unit's Vsg; flicker 1/9 |
 | cascodes | 4/0.5 NMOS and PMOS | unchanged |
