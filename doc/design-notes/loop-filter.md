@@ -20,7 +20,7 @@ The input pair is `pfet_01v8_lvt`. A regular PMOS pair at vcmi = 0.55 V leaves n
 | | ota1 | ota2 |
 |---|---|---|
 | tail | 12 units, 12 µA | 4 units, 4 µA |
-| input pair (lvt) | 60/1.5, 10 fingers | 30/0.5 |
+| input pair (lvt) | 90/1.5, 10 fingers | 30/0.5 |
 | sinks on vcmc, each side | 8 units, each 4 strings of 4 in series | 3 units |
 | folding cascodes, NMOS and PMOS | 4/0.5 | 2/0.5 |
 | top sources, each side | 2 units, each 3 strings of 3 in series | 1 unit |

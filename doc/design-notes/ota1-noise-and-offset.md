@@ -11,6 +11,8 @@ A sink's flicker current at a fixed current and overdrive falls as 1/L², so the
 
 ## What was tried
 
+Attempts 1 and 2 are device runs (one transistor at V_DS = 0.2 V, each corner); 3, 7 and 10 are `ota1_ac`, `ota1_noise` and `ota1_mismatch` on the schematic; 4 to 6, 8, 9 and 11 are the same decks run in a scratch copy with the OTA netlist edited by hand (tt, and ff_hot for 8, 9 and 11).
+
 | attempt | change | figure (schematic) |
 |---|---|---|
 | 1 | sinks one 6/4 device a unit (W and L × 4) | Vgs at 1 µA and V_DS 0.2 V is 44 mV below the 1.5/1 vbn unit's at tt: the CMFB sets the output common mode vcmc − vbn above vcm (`cmfb-common-mode-offset.md`), so this is a 44 mV common-mode offset; not kept |
