@@ -322,7 +322,8 @@ meas tran x1_b find v(x1p) at=$&t_b
 meas tran x1n_b find v(x1n) at=$&t_b
 let offset = 1000*abs((x1_b - x1n_b) - (x1_a - x1n_a))/4
 
-* small-signal runs, one state at a time
+* small-signal runs, one state at a time; with the next stage off (frame load) only the phase
+* margin is taken, since the unity-gain frequency is read with the load on
 alter l_hold_x1p = 1e9
 alter r_hold_x1p = 1
 alter l_hold_x1n = 1e9
@@ -472,11 +473,7 @@ alter i_prn acmag = 0
 ac dec 20 10 1g
 let tv = -v(sump)/v(gp)
 let av = abs((v(x1p)-v(x1n))/(v(gn)-v(gp)))
-meas ac ugbw_idle_frame when av=1
-meas ac gain_idle_frame find av at=10
 set vplot = $curplot
-set ug_s = "$&ugbw_idle_frame"
-set gain_s = "$&gain_idle_frame"
 alter v_prp acmag = 0
 alter v_prn acmag = 0
 alter i_prp acmag = 1
@@ -489,7 +486,7 @@ let loopmag = abs(loop)
 let loopphase = 180 + 180/pi*cph(loop)
 meas ac fc_idle_frame when loopmag=1
 meas ac pm_idle_frame find loopphase when loopmag=1
-echo "state idle, next-stage load frame: pm $&pm_idle_frame deg, loop crossover $&fc_idle_frame Hz, ugbw $ug_s Hz"
+echo "state idle, next-stage load frame: pm $&pm_idle_frame deg, loop crossover $&fc_idle_frame Hz"
 if pm_idle_frame < $pmmin
 set pmmin = "$&pm_idle_frame"
 end
@@ -658,11 +655,7 @@ alter i_prn acmag = 0
 ac dec 20 10 1g
 let tv = -v(sump)/v(gp)
 let av = abs((v(x1p)-v(x1n))/(v(gn)-v(gp)))
-meas ac ugbw_cmb_frame when av=1
-meas ac gain_cmb_frame find av at=10
 set vplot = $curplot
-set ug_s = "$&ugbw_cmb_frame"
-set gain_s = "$&gain_cmb_frame"
 alter v_prp acmag = 0
 alter v_prn acmag = 0
 alter i_prp acmag = 1
@@ -675,7 +668,7 @@ let loopmag = abs(loop)
 let loopphase = 180 + 180/pi*cph(loop)
 meas ac fc_cmb_frame when loopmag=1
 meas ac pm_cmb_frame find loopphase when loopmag=1
-echo "state cmb, next-stage load frame: pm $&pm_cmb_frame deg, loop crossover $&fc_cmb_frame Hz, ugbw $ug_s Hz"
+echo "state cmb, next-stage load frame: pm $&pm_cmb_frame deg, loop crossover $&fc_cmb_frame Hz"
 if pm_cmb_frame < $pmmin
 set pmmin = "$&pm_cmb_frame"
 end
@@ -740,11 +733,7 @@ alter i_prn acmag = 0
 ac dec 20 10 1g
 let tv = -v(sump)/v(gp)
 let av = abs((v(x1p)-v(x1n))/(v(gn)-v(gp)))
-meas ac ugbw_phi2_frame when av=1
-meas ac gain_phi2_frame find av at=10
 set vplot = $curplot
-set ug_s = "$&ugbw_phi2_frame"
-set gain_s = "$&gain_phi2_frame"
 alter v_prp acmag = 0
 alter v_prn acmag = 0
 alter i_prp acmag = 1
@@ -757,7 +746,7 @@ let loopmag = abs(loop)
 let loopphase = 180 + 180/pi*cph(loop)
 meas ac fc_phi2_frame when loopmag=1
 meas ac pm_phi2_frame find loopphase when loopmag=1
-echo "state phi2, next-stage load frame: pm $&pm_phi2_frame deg, loop crossover $&fc_phi2_frame Hz, ugbw $ug_s Hz"
+echo "state phi2, next-stage load frame: pm $&pm_phi2_frame deg, loop crossover $&fc_phi2_frame Hz"
 if pm_phi2_frame < $pmmin
 set pmmin = "$&pm_phi2_frame"
 end
@@ -848,11 +837,7 @@ alter i_prn acmag = 0
 ac dec 20 10 1g
 let tv = -v(sump)/v(gp)
 let av = abs((v(x1p)-v(x1n))/(v(gn)-v(gp)))
-meas ac ugbw_phi2d_frame when av=1
-meas ac gain_phi2d_frame find av at=10
 set vplot = $curplot
-set ug_s = "$&ugbw_phi2d_frame"
-set gain_s = "$&gain_phi2d_frame"
 alter v_prp acmag = 0
 alter v_prn acmag = 0
 alter i_prp acmag = 1
@@ -865,7 +850,7 @@ let loopmag = abs(loop)
 let loopphase = 180 + 180/pi*cph(loop)
 meas ac fc_phi2d_frame when loopmag=1
 meas ac pm_phi2d_frame find loopphase when loopmag=1
-echo "state phi2d, next-stage load frame: pm $&pm_phi2d_frame deg, loop crossover $&fc_phi2d_frame Hz, ugbw $ug_s Hz"
+echo "state phi2d, next-stage load frame: pm $&pm_phi2d_frame deg, loop crossover $&fc_phi2d_frame Hz"
 if pm_phi2d_frame < $pmmin
 set pmmin = "$&pm_phi2d_frame"
 end

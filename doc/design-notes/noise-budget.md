@@ -40,4 +40,31 @@ It leaves out the OTA's wideband thermal noise that the sampling folds into the 
 
 ## Figures
 
-FIGURES
+All from `signoff sim signoff/thumod.toml ota1_noise` and `ota2_noise` at the four corners, schematic, `.noise` estimates. In-band figures are referred to U, 1 Hz to the band edge; spot figures are input-referred at the OTA; the flicker share is the in-band power above a thermal floor read at 1 MHz.
+
+| OTA1 | in band, µV | 1 Hz, nV/√Hz | 100 Hz | 1 kHz | 10 kHz | flicker share | sampled_uv |
+|---|---|---|---|---|---|---|---|
+| tt, fast | 17.7 | 2820 | 410 | 157 | 65 | 95 % | 23.0 |
+| tt, slow | 18.0 | 3420 | 495 | 191 | 86 | 96 % | 22.6 |
+| ss_cold, fast | 16.9 | 2730 | 393 | 150 | 62 | 95 % | 22.4 |
+| ss_cold, slow | 17.2 | 3300 | 473 | 182 | 80 | 97 % | 21.8 |
+| ss_hot, fast | 17.7 | 2830 | 407 | 156 | 67 | 93 % | 25.6 |
+| ss_hot, slow | 17.5 | 3340 | 478 | 187 | 88 | 95 % | 25.0 |
+| ff_hot, fast | 18.9 | 2930 | 436 | 167 | 71 | 93 % | 25.0 |
+| ff_hot, slow | 19.0 | 3530 | 520 | 203 | 94 | 96 % | 24.5 |
+
+| OTA2 | in band, µV | 1 Hz, nV/√Hz | 100 Hz | 1 kHz | 10 kHz | flicker share |
+|---|---|---|---|---|---|---|
+| tt, fast | 1.59 | 16900 | 2570 | 972 | 372 | 97 % |
+| tt, slow | 1.35 | 18200 | 2750 | 1040 | 404 | 98 % |
+| ss_cold, fast | 1.55 | 16700 | 2510 | 951 | 364 | 97 % |
+| ss_cold, slow | 1.31 | 17900 | 2680 | 1020 | 393 | 99 % |
+| ss_hot, fast | 1.61 | 17200 | 2600 | 983 | 378 | 96 % |
+| ss_hot, slow | 1.40 | 19100 | 2850 | 1080 | 423 | 98 % |
+| ff_hot, fast | 1.66 | 17300 | 2690 | 1020 | 390 | 96 % |
+| ff_hot, slow | 1.43 | 19100 | 2930 | 1110 | 433 | 98 % |
+
+Both rows are met at every corner and in both modes: OTA1 at 19.0 µV worst (ff_hot, slow) against 20, OTA2 at 1.66 µV (ff_hot, fast) against 10. OTA2's flicker is large at its input but the first integrator takes 24 dB or more off it in the band.
+
+**The folded thermal noise.** `sampled_uv` is 22 to 26 µV over the corners (5.0e-10 to 6.5e-10 V²). Taking the phi2 half of kT/C (2.6e-10 V²) out leaves about 2.4e-10 to 3.9e-10 V² for OTA1's own wideband noise folded into the band, which the split above did not count. Added up at the worst corner (ss_hot, fast): kT/C 5.3e-10, OTA1 folded 3.9e-10, OTA1 in band 3.1e-10, quantization 0.33e-10, OTA2 0.03e-10, in all 1.27e-9 V², that is 78.5 dB at −3 dBFS (ff_hot fast gives the same). So 76 dB holds on these estimates with 2.5 dB to spare, not the 3 dB the rows were to leave: the 1.13e-9 V² that the rows share is exceeded by about 1.4e-10 V² once the folded term is in. The rows stand as the split set them; the folded term is listed with the sampling network in `signoff/pending` (`noise_estimate`) for the model, where it belongs with kT/C.
+
