@@ -5,7 +5,7 @@
 The first OTA1 (lvt pair 60/0.5, sinks of 8 × 1.5/1 a side, top sources of 2 × 2/1 a side) was sized for bandwidth and headroom; its noise and its mismatch were not run.
 
 - **Noise.** `ota1_noise` (schematic, tt) on that cut gave 9.8 µV/√Hz at 1 Hz, 1.42 at 100 Hz, 0.54 at 1 kHz and 0.21 at 10 kHz, input-referred at the OTA, and 59.9 µV (fast) and 54.4 µV (slow) in the band referred to U, against the 20 µV of `noise-budget.md`: 99 % flicker. A `.noise` run at 100 Hz with each device's share put 92 % of it in the folding sinks, 3 % in the top sources, 3 % in the pair and 1.4 % in the NMOS cascodes.
-- **Offset.** 30 fixed-seed samples of `ota1_mismatch` (schematic, tt) gave σ = 3.6 mV referred to U. The threshold difference of the pair alone, read from the same 30 operating points, is 3.8 mV at U and correlates at −0.98 with the offset: the pair (2.9 mV of ΔVth at 30 µm²) is the whole of it, and the sinks' larger area did not move it.
+- **Offset.** 30 fixed-seed samples of `ota1_mismatch` (schematic, tt) with the first cut's pair, on the longer sinks of attempt 9 below, gave σ = 3.6 mV referred to U (the review's 20 samples of the first cut gave 4.8 mV). The threshold difference of the pair alone, read from the same 30 operating points, is 3.8 mV at U and correlates at −0.98 with the offset: the pair (2.9 mV of ΔVth at 30 µm²) is nearly the whole of it, and the rest is 0.8 mV.
 
 A sink's flicker current at a fixed current and overdrive falls as 1/L², so the sinks need length at a fixed W/L. Its input-referred share goes as (gm_sink/gm_pair)², and the pair's gm is set by its 6 µA, so nothing else helps much.
 
@@ -43,4 +43,21 @@ The currents are unchanged (12 µA tail, 2 µA folding branches, 16 µA from the
 
 ## Figures
 
-FIGURES
+Schematic, `signoff sim signoff/thumod.toml BENCH --corner ...`:
+
+| figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
+|---|---|---|---|---|---|---|
+| in-band noise at U, fast / slow, µV | ≤ 20 | 17.7 / 18.0 | 16.9 / 17.2 | 17.7 / 17.5 | 18.9 / 19.0 | `ota1_noise` |
+| random offset at U, σ of 30 samples, mV | ≤ 3 | 1.95 | 1.96 | | | `ota1_mismatch` |
+| phase margin, fast / slow, ° | ≥ 60 | 69.6 / 68.4 | 70.0 / 68.9 | 69.7 / 68.3 | 69.1 / 67.9 | `ota1_ac` |
+| unity-gain frequency, fast, MHz | ≥ 5 | 12.0 | 11.5 | 9.9 | 12.0 | `ota1_ac` |
+| loop crossover in phi2d, fast, MHz | | 4.41 | 4.36 | 3.73 | 4.24 | `ota1_ac` |
+| DC gain, fast, dB | | 74.3 | 75.4 | 75.1 | 72.7 | `ota1_ac` |
+| systematic offset, mV | ≤ 3 | 0.006 | 0.004 | 0.004 | 0.009 | `ota1_ac` |
+
+For comparison, the first cut gave 59.9 / 54.4 µV, 70.3°, a 5.30 MHz loop crossover and 65.3 dB at tt, and its pair gave σ = 3.6 mV at U (attempt 9, tt). The integrating state now crosses over about 17 % lower; see `ota1-bandwidth.md` for the step it leaves.
+
+## The idle state's unity-gain frequency
+
+The first `ota1_ac` run of attempt 11 failed at ff_hot: the bench measured a unity-gain frequency in every state and load, and in the idle state with the next stage off the differential gain from the probe to the outputs dips to 1.07 near 56 MHz and rises again above it, as the larger pair's gate capacitance feeds the probe through to the outputs. The measure found no crossing and voided the run. That figure entered nothing (the row takes the lowest unity-gain frequency with the next stage on), so the bench now reads the unity-gain frequency only with the load on and the phase margin in every state; the phase margin in that state was 69.1° in the failed run.
+
