@@ -5,7 +5,7 @@
 The first OTA1 (lvt pair 60/0.5, sinks of 8 × 1.5/1 a side, top sources of 2 × 2/1 a side) was sized for bandwidth and headroom; its noise and its mismatch were not run.
 
 - **Noise.** `ota1_noise` (schematic, tt) on that cut gave 9.8 µV/√Hz at 1 Hz, 1.42 at 100 Hz, 0.54 at 1 kHz and 0.21 at 10 kHz, input-referred at the OTA, and 59.9 µV (fast) and 54.4 µV (slow) in the band referred to U, against the 20 µV of `noise-budget.md`: 99 % flicker. A `.noise` run at 100 Hz with each device's share put 92 % of it in the folding sinks, 3 % in the top sources, 3 % in the pair and 1.4 % in the NMOS cascodes.
-- **Offset.** 30 fixed-seed samples of `ota1_mismatch` (schematic, tt) with the first cut's pair, on the longer sinks of attempt 9 below, gave σ = 3.6 mV referred to U (the review's 20 samples of the first cut gave 4.8 mV). The threshold difference of the pair alone, read from the same 30 operating points, is 3.8 mV at U and correlates at −0.98 with the offset: the pair (2.9 mV of ΔVth at 30 µm²) is nearly the whole of it, and the rest is 0.8 mV.
+- **Offset.** 30 fixed-seed samples of `ota1_mismatch` (schematic, tt) with the first cut's pair, on the longer sinks of attempt 9 below, gave σ = 3.6 mV referred to U. The threshold difference of the pair alone, read from the same 30 operating points, is 3.8 mV at U and correlates at −0.98 with the offset: the pair (2.9 mV of ΔVth at 30 µm²) is nearly the whole of it, and the rest is 0.8 mV.
 
 A sink's flicker current at a fixed current and overdrive falls as 1/L², so the sinks need length at a fixed W/L. Its input-referred share goes as (gm_sink/gm_pair)², and the pair's gm is set by its 6 µA, so nothing else helps much.
 
