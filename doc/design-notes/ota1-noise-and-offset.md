@@ -59,5 +59,5 @@ For comparison, the first cut gave 59.9 / 54.4 µV, 70.3°, a 5.30 MHz loop cros
 
 ## The idle state's unity-gain frequency
 
-The first `ota1_ac` run of attempt 11 failed at ff_hot: the bench measured a unity-gain frequency in every state and load, and in the idle state with the next stage off the differential gain from the probe to the outputs dips to 1.07 near 56 MHz and rises again above it, as the larger pair's gate capacitance feeds the probe through to the outputs. The measure found no crossing and voided the run. That figure entered nothing (the row takes the lowest unity-gain frequency with the next stage on), so the bench now reads the unity-gain frequency only with the load on and the phase margin in every state; the phase margin in that state was 69.1° in the failed run.
+The first `ota1_ac` run of attempt 11 failed at ff_hot: the bench measured a unity-gain frequency in every state and load, and in the idle state with the next stage off the differential gain from the probe to the outputs dips to 1.07 near 56 MHz and rises again above it, as the larger pair's gate capacitance feeds the probe through to the outputs. The measure found no crossing and voided the run. That figure entered nothing (the row takes the lowest unity-gain frequency with the next stage on), so the bench now reads the unity-gain frequency only with the load on and the phase margin in every state; the phase margin in that state was 69.1° in the failed run. The rerun at ff_hot with the bench so changed gives the figures in the table above.
 
