@@ -21,13 +21,13 @@ Attempts 1 and 2 are device runs (one transistor at V_DS = 0.2 V, each corner); 
 | 4 | attempt 3, pair in 10 fingers | +1.7°: the shared drains halve the pair's junction on the folding node |
 | 5 | attempt 3, NMOS cascode 2/0.5 or 8/0.5 or 4/0.25 | −3.5° to +1°: the cascode is in weak inversion, its gm is set by its 2 µA |
 | 6 | attempt 3, folding branches 3 µA (9 sink units, 3 top units) | +3.8°, noise +5 % |
-| 7 | attempt 4 with 50 fF across the outputs | 64.6° fast and 61.1° slow at tt, 60.9° at ff_hot slow: the margin was lost in the idle state, where β is near 1 and the loop crosses over near 50 MHz |
+| 7 | attempt 4 with 50 fF across the outputs | 64.6° fast and 61.1° slow at tt, 60.9° at ff_hot slow (with 75 fF and the top sources of attempt 9, 63.3°; the loop crossover in phi2d fell to 4.81 MHz at tt): the margin was lost in the idle state, where β is near 1 and the loop crosses over near 50 MHz |
 | 8 | attempt 7, pair 60/0.75 and 60/1 | in-band noise unchanged: the pair's flicker falls but so does its gm, and the sinks' share grows |
 | 9 | attempt 7, top sources 3 strings of 3 × 2/1 a unit | top sources' share 8.9 % to about 4 % at ff_hot slow, 19.66 to 19.3 µV |
 | 10 | attempt 9, pair 60/1.5 | offset σ 2.34 mV at tt and 2.35 at ss_cold (30 samples); phase margin 66.1° at worst (ff_hot slow), 4° up (larger Cgs, lower β); in-band noise 19.83 µV at ff_hot fast, the pair's gm lower |
 | 11 | attempt 10, pair 90/1.5 | the pair's gm back up against the other devices' noise, its area up for offset; the run in a scratch copy at ff_hot gave 0.6 µV less in-band noise and 1.9° more margin than attempt 10 |
 
-The long sinks load the folding node with four drains a unit and the pole there (the cascode's 40 µS at 2 µA against about 60 fF) moved down into the idle state's crossover. The cascode's gm is fixed by its current in weak inversion, so the fold pole was left where it is and the crossover in the light states was brought down instead, by a 50 fF capacitor across the outputs and the pair's larger gate (attempts 10 and 11). In the integrating state, where the load is already 0.36 pF a side and Ci, this costs about 15 % of the loop crossover.
+The long sinks load the folding node with four drains a unit and the pole there (the cascode gives it 40 µS at 2 µA) moved down into the idle state's crossover. The cascode's gm is fixed by its current in weak inversion, so the fold pole was left where it is and the crossover in the light states was brought down instead, by a 50 fF capacitor across the outputs and the pair's larger gate (attempts 10 and 11). In the integrating state, where the load is already 0.36 pF a side and Ci, this costs about 15 % of the loop crossover.
 
 ## Sizes
 
