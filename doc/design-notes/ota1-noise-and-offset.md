@@ -61,3 +61,7 @@ For comparison, the first cut gave 59.9 / 54.4 µV, 70.3°, a 5.30 MHz loop cros
 
 The first `ota1_ac` run of attempt 11 failed at ff_hot: the bench measured a unity-gain frequency in every state and load, and in the idle state with the next stage off the differential gain from the probe to the outputs dips to 1.07 near 56 MHz and rises again above it, as the larger pair's gate capacitance feeds the probe through to the outputs. The measure found no crossing and voided the run. That figure entered nothing (the row takes the lowest unity-gain frequency with the next stage on), so the bench now reads the unity-gain frequency only with the load on and the phase margin in every state; the phase margin in that state was 69.1° in the failed run. The rerun at ff_hot with the bench so changed gives the figures in the table above.
 
+
+## Common mode after the warm-up
+
+The long sinks put 256 gates of 1.5/1 on vcmc, about 1.3 pF, where the first cut had 16. The switched-capacitor CMFB (50 fF sense, 100 fF refresh caps) moves vcmc by charge sharing each frame, so from a start at a rail the output common mode now converges over more frames. `ota1_startup` (schematic) still meets its row at 30 frames (7.4 mV at tt, 4.2 mV at ss_cold), but at the end of the four warm-up frames the error is 0.8 V at tt with the outputs starting at vss (0.18 V at ss_cold), and it is within 20 mV only after 10 to 12 frames at tt (6 to 9 at ss_cold). The modulator benches, which convert from the end of the warm-up, were not rerun with this OTA1. Scaling the CMFB's caps with the sink gate, or a shorter warm-up target, is left open in `signoff/pending`.
