@@ -1,37 +1,13 @@
 * whole-modulator DC run, shared by modulator_fast and modulator_slow
+* the deck sets mode, vdiff, conversions, and vstep with step_after: the input steps from vdiff to vstep
+* half a frame after the sampling phase of conversion step_after (step_after = conversions: no step)
 
 .include ../spice/thumod.sp
+.include modulator_stimulus.inc
 .options num_threads=1
-.param vdiff=0.15 tclk={mode ? 500n : 125n} frame={8 * tclk}
-.param t_release=6u t_stop={t_release + 18 * frame}
-
-* supply ramp and bias
-vdd vdd 0 pwl(0 0 1u {vdd})
-vss vss 0 0
-ibias vdd ibias 1u
-
-* input through 1 kOhm per side
-vinp input_p 0 {vdd / 2 + vdiff / 2}
-vinn input_n 0 {vdd / 2 - vdiff / 2}
-rinp input_p inp 1k
-rinn input_n inn 1k
-
-* clock, reset held through power-up, mode
-vclk clk_source 0 pulse(0 {vdd} 0 2n 2n {tclk / 2 - 2n} {tclk})
-rclk clk_source clk 50
-vrst rst_source 0 pwl(0 0 {t_release} 0 {t_release + 2n} {vdd})
-rrst rst_source rst_n 1k
-vslow slow_source 0 {mode * vdd}
-rslow slow_source slow 1k
-
-xdut vdd vss inp inn ibias clk rst_n slow code3 code2 code1 code0 valid thumod
-
-* output loads, a logic input each
-ccode3 code3 0 5f
-ccode2 code2 0 5f
-ccode1 code1 0 5f
-ccode0 code0 0 5f
-cvalid valid 0 5f
+.param t_release=6u t_first={t_release + 3 * tclk + 4 * frame}
+.param t_step={t_first + (step_after - 1) * frame + 4 * tclk} t_stop={t_first + conversions * frame + tclk}
+.csparam conversions={conversions}
 
 .save v(vdd) v(clk) v(valid) v(code3) v(code2) v(code1) v(code0)
 .save v(xdut.xanalog.csp) v(xdut.xanalog.csn) v(xdut.xanalog.x1p) v(xdut.xanalog.x1n)
@@ -60,7 +36,7 @@ print ota1_cm_error_mv ota2_cm_error_mv
 * each conversion: code bits after valid, U, X1, X2 just before the adder's top plates open (e3)
 echo "# frame t_valid b3 b2 b1 b0 u x1 x2" > frames.txt
 let n = 1
-while n <= 12
+while n <= conversions
   meas tran t_valid when v(valid)=$&half rise=$&n
   let t_code = t_valid + tclk / 2
   let t_sample = t_valid - 5.5 * tclk - 2n

@@ -1,6 +1,7 @@
-thumod modulator, fast mode, +150 mV DC
-* mean of codes 3 to 12 after reset and warm-up against the input, in % of full scale
-* also the common modes at the end of warm-up, and each frame's code, U, X1 and X2 for the loop checks
-.param mode=0
+thumod modulator, fast mode, +150 mV DC, then +450 mV
+* mean of codes 3 to 12 after reset and warm-up against +150 mV, in % of full scale, and the loop checks
+* of those twelve conversions; then the input steps to +450 mV (about -2.5 dBFS) for ten more conversions,
+* whose loop checks exercise the quantizer's upper thresholds; also the common modes at the end of warm-up
+.param mode=0 vdiff=0.15 vstep=0.45 conversions=22 step_after=12
 .include modulator_dc.inc
 .end

@@ -1,8 +1,11 @@
 #!/usr/bin/env tclsh
 # DC figures of a whole-modulator run, from the frame table that its deck writes.
 #
-# usage: tclsh meas/modulator_dc.tcl INPUT_V [FRAMES_FILE]
+# usage: tclsh meas/modulator_dc.tcl INPUT_V [--step STEP_V] [FRAMES_FILE]
 # FRAMES_FILE defaults to $SIGNOFF_DIR/frames.txt; the supply comes from SIGNOFF_VDD.
+# Conversions 1 to 12 are judged against INPUT_V. With --step, the input stepped to STEP_V after
+# conversion 12, and the conversions after it are judged again under names that begin with large_
+# (at least large_codes of them); each of their loop checks starts from conversion 12.
 # Each row of the table is one conversion after warm-up:
 #   frame t_valid b3 b2 b1 b0 u x1 x2
 # with the code bits as output voltages and U, X1, X2 as differential volts taken
@@ -14,6 +17,7 @@ namespace eval modulator_dc {
     variable full_scale 1.2
     variable first_code 3
     variable last_code 12
+    variable large_codes 8
 }
 
 proc modulator_dc::read_frames {path vdd} {
@@ -131,10 +135,34 @@ proc modulator_dc::x2_step_error_mv {frames} {
     return [expr {1000.0 * $worst}]
 }
 
+# the conversions judged against the first input, and those after the step (from the last of the first)
+proc modulator_dc::segments {frames} {
+    variable last_code
+    variable large_codes
+    set first [lrange $frames 0 [expr {$last_code - 1}]]
+    set after [lrange $frames [expr {$last_code - 1}] end]
+    if {[llength $after] - 1 < $large_codes} {
+        error "only [expr {[llength $after] - 1}] conversions after the step, $large_codes needed"
+    }
+    return [list $first $after]
+}
+
+proc modulator_dc::usage {} {
+    error "usage: modulator_dc.tcl INPUT_V \[--step STEP_V\] \[FRAMES_FILE\]"
+}
+
 proc modulator_dc::main {arguments} {
     global env
+    set step {}
+    if {[lindex $arguments 1] eq "--step"} {
+        set step [lindex $arguments 2]
+        if {![string is double -strict $step]} {
+            usage
+        }
+        set arguments [lreplace $arguments 1 2]
+    }
     if {[llength $arguments] < 1 || [llength $arguments] > 2 || ![string is double -strict [lindex $arguments 0]]} {
-        error "usage: modulator_dc.tcl INPUT_V \[FRAMES_FILE\]"
+        usage
     }
     if {![info exists env(SIGNOFF_VDD)] || ![string is double -strict $env(SIGNOFF_VDD)]} {
         error "SIGNOFF_VDD is not set to the supply"
@@ -150,6 +178,9 @@ proc modulator_dc::main {arguments} {
     }
 
     set frames [read_frames $path $vdd]
+    if {$step ne ""} {
+        lassign [segments $frames] frames after
+    }
     set mean [mean_code $frames]
     set error [error_pct_fs $mean $input]
     puts "conversion codes: [lmap frame $frames {dict get $frame code}]"
@@ -159,6 +190,19 @@ proc modulator_dc::main {arguments} {
     puts [format "code_error_lsb = %.4f" [code_error_lsb $frames $vdd]]
     puts [format "x1_step_error_mv = %.4f" [x1_step_error_mv $frames $vdd]]
     puts [format "x2_step_error_mv = %.4f" [x2_step_error_mv $frames]]
+    if {$step ne ""} {
+        # the conversion before the step is only the start of the first step check
+        set codes [lrange $after 1 end]
+        set sum 0.0
+        foreach frame $codes {
+            set sum [expr {$sum + [dict get $frame code]}]
+        }
+        puts "codes after the step to $step V: [lmap frame $codes {dict get $frame code}]"
+        puts [format "large_mean_code = %.4f" [expr {$sum / [llength $codes]}]]
+        puts [format "large_code_error_lsb = %.4f" [code_error_lsb $codes $vdd]]
+        puts [format "large_x1_step_error_mv = %.4f" [x1_step_error_mv $after $vdd]]
+        puts [format "large_x2_step_error_mv = %.4f" [x2_step_error_mv $after]]
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -2,6 +2,8 @@
 // A counter on the rising edge of clk marks the eight clocks of a frame, and every control net is
 // recomputed on both edges from it: a net that moves on one kind of edge comes straight from a flop,
 // and one that moves on both is the XOR of a rising-edge and a falling-edge flop, so no output glitches.
+// While rst_n is low every capacitor plate is held at a reference: the CMFB clamps both OTA outputs to vcm
+// (cma and cmb together), and the sampling, adder and DAC plates sit where the frame will next take them.
 // After reset four warm-up frames run with rsti high, and each later frame converts and drives the DAC
 // with the result's thermometer code rotated from the pointer, which then advances by the code.
 
@@ -51,11 +53,20 @@ module thumod_ctrl (
     return p;
   endfunction
 
-  // Levels before the first frame: only cma is high
-  function automatic phases_t idle_phases();
+  // Levels in reset and until the frame starts: every plate on a reference. phi1e holds the Cs, DAC and
+  // adder top plates, phi2d the Cs left plates, phi2b the Cs2 plates, hold the adder's fixed X2 units;
+  // cma with cmb connects each CMFB refresh cap from vcm to an OTA output and from vbn to vcmc, which
+  // clamps the OTA outputs to vcm and precharges the sense caps. phi1 stays low, so that the bootstrapped
+  // switches charge their capacitors.
+  function automatic phases_t reset_phases();
     phases_t p;
-    p     = '0;
-    p.cma = 1'b1;
+    p       = '0;
+    p.phi1e = 1'b1;
+    p.hold  = 1'b1;
+    p.phi2b = 1'b1;
+    p.phi2d = 1'b1;
+    p.cma   = 1'b1;
+    p.cmb   = 1'b1;
     return p;
   endfunction
 
@@ -65,8 +76,10 @@ module thumod_ctrl (
   endfunction
 
   // Reset release, frame count and warm-up.
-  // rst_n clears every flop at once; its release passes two flops before the frame starts, and until
-  // then every other flop loads its own reset value, so the release itself needs no timing.
+  // rst_n sets every flop at once to its reset value; its release passes two flops before the frame starts,
+  // and until then every other flop loads its own reset value, so the release itself needs no timing.
+  // The reset levels end in two steps: the falling-edge nets at the falling edge before e0 (the frame's
+  // e15), the rising-edge nets at e0, so no reset level overlaps phi1, which rises at e1.
   logic [1:0] release_sync;
   logic       running;
   logic [2:0] cycle;
@@ -106,8 +119,8 @@ module thumod_ctrl (
   logic [2:0] up_rise, dn_rise, up_fall, dn_fall;
 
   always_comb begin
-    rise_want = go ? phases_after(rise_edge) : idle_phases();
-    fall_want = running ? phases_after(fall_edge) : idle_phases();
+    rise_want = go ? phases_after(rise_edge) : reset_phases();
+    fall_want = running ? phases_after(fall_edge) : go ? '0 : reset_phases();
     for (int b = 0; b < 3; b++) begin
       up_rise[b] = go && rise_edge > decision_edge(b) && decision[b + 1];
       dn_rise[b] = go && rise_edge > decision_edge(b) && !decision[b + 1];
@@ -141,10 +154,10 @@ module thumod_ctrl (
       cycle        <= 3'd7;
       warmup       <= '0;
       pointer      <= '0;
-      phi2d        <= 1'b0;
-      cmb          <= 1'b0;
+      phi2d        <= 1'b1;
+      cmb          <= 1'b1;
       rsti         <= 1'b1;
-      dac_up       <= '0;
+      dac_up       <= '1;
       dac_dn       <= '0;
       code         <= '0;
       valid        <= 1'b0;
@@ -169,6 +182,11 @@ module thumod_ctrl (
       if (go && rise_edge == 4'd14) begin
         dac_up <= selection;
         dac_dn <= ~selection;
+      end else if (!go) begin
+        // in reset every p-side DAC plate sits at vdd and every n-side one at vss, so that the first phi1
+        // takes as much charge from vcm on one side as it gives on the other
+        dac_up <= '1;
+        dac_dn <= '0;
       end else begin
         dac_up <= '0;
         dac_dn <= '0;
@@ -193,10 +211,10 @@ module thumod_ctrl (
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       decision <= '0;
-      phi1e    <= 1'b0;
-      hold     <= 1'b0;
-      phi2b    <= 1'b0;
-      mid      <= '0;
+      phi1e    <= 1'b1;
+      hold     <= 1'b1;
+      phi2b    <= 1'b1;
+      mid      <= '1;
       phi1_f   <= 1'b0;
       strobe_f <= 1'b0;
       phi2_f   <= 1'b0;
@@ -217,7 +235,7 @@ module thumod_ctrl (
       hold  <= fall_want.hold;
       phi2b <= fall_want.phi2b;
       for (int b = 0; b < 3; b++)
-        mid[b] <= running && fall_edge >= 4'd5 && fall_edge < decision_edge(b);
+        mid[b] <= running ? fall_edge >= 4'd5 && fall_edge < decision_edge(b) : !go;
 
       phi1_f   <= fall_want.phi1 ^ phi1_r;
       strobe_f <= fall_want.strobe ^ strobe_r;

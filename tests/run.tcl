@@ -52,6 +52,27 @@ foreach {file vdd x1 x2 code} {
     near "code_error $file" [modulator_dc::code_error_lsb $frames $vdd] $code 1e-6
 }
 
+# a step after conversion 12: the first twelve are judged alone, the rest under large_ names
+# (planted: X1 +4.5 mV in conversion 13, X2 +6 mV in conversion 15, which puts Y 6 mV above code 12)
+lassign [run_script 1.8 [list 0.150 --step 0.450 [file join $cases step.txt]]] status output
+report step_runs [expr {$status == 0}] $output
+foreach {name want} {
+    mean_code 9.3 error_pct_fs 0.5 code_error_lsb 0 x1_step_error_mv 0 x2_step_error_mv 0
+    large_mean_code 13.2 large_code_error_lsb 0.075 large_x1_step_error_mv 4.5 large_x2_step_error_mv 6.0
+} {
+    if {[regexp "(?n)^$name = (\\S+)$" $output -> got]} {
+        near "step $name" $got $want 1e-4
+    } else {
+        report "step $name" 0 "not printed: $output"
+    }
+}
+lassign [run_script 1.8 [list 0.150 [file join $cases step.txt]]] status output
+report "no step: no large_ figures" [expr {$status == 0 && ![regexp {large_} $output]}] $output
+lassign [run_script 1.8 [list 0.150 --step 0.450 [file join $cases step_short.txt]]] status output
+report "rejects too few conversions after the step" [expr {$status != 0}] "exit $status: $output"
+lassign [run_script 1.8 [list 0.150 --step nokit [file join $cases step.txt]]] status output
+report "rejects a step that is no number" [expr {$status != 0}] "exit $status: $output"
+
 # inputs that must fail
 foreach file {garbled.txt truncated.txt mid_level.txt out_of_order.txt short_row.txt no_such_file.txt} {
     lassign [run_script 1.8 [list 0.150 [file join $cases $file]]] status output
