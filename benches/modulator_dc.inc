@@ -5,14 +5,14 @@
 .include ../spice/thumod.sp
 .include modulator_stimulus.inc
 .options num_threads=1
-.param t_release=6u t_first={t_release + 3 * tclk + 4 * frame}
+.param t_first={t_release + 3 * tclk + 4 * frame}
 .param t_step={t_first + (step_after - 1) * frame + 4 * tclk} t_stop={t_first + conversions * frame + tclk}
 .csparam conversions={conversions}
 
 .save v(vdd) v(clk) v(valid) v(code3) v(code2) v(code1) v(code0)
 .save v(xdut.xanalog.csp) v(xdut.xanalog.csn) v(xdut.xanalog.x1p) v(xdut.xanalog.x1n)
 .save v(xdut.xanalog.x2p) v(xdut.xanalog.x2n) v(xdut.xanalog.vcm)
-.tran 1n {t_stop} 0 5n
+.tran 1n {t_stop} 0 {tclk / 25}
 
 .control
 run

@@ -1,9 +1,12 @@
 * thumod stimulus shared by the whole-modulator benches: supply ramp, bias, input, clock, reset, mode,
 * the modulator itself and its output loads
-* parameters: mode (0 fast, 1 slow), vdiff (input from the release), vstep and t_step (input after t_step),
-* t_release (reset held from power-up)
+* parameters from the deck: mode (0 fast, 1 slow), vdiff (input from the start), vstep and t_step (input
+* after t_step)
+* t_release is set here: reset is held for the 1 us supply ramp and 5 us more, while the ladder charges the
+* plates that reset holds on vcm and vcmi (Cs alone is 2 pF between them) through its 79 kOhm vcm tap;
+* vcm_ripple at tt reads vcm 38 mV low at a 3 us release and 3 mV low at 6 us
 
-.param tclk={mode ? 500n : 125n} frame={8 * tclk}
+.param tclk={mode ? 500n : 125n} frame={8 * tclk} t_release=6u
 
 * supply ramp and bias
 vdd vdd 0 pwl(0 0 1u {vdd})
