@@ -3,7 +3,6 @@ ota1 common-mode start-up
 * the modulator's reset, references and phases (benches/ota_startup.inc), then zero input
 
 .param mode=0 start_rail=0 u=0
-.include ../spice/control.sp
 .include ../spice/integrator1.sp
 .include ota_startup.inc
 

@@ -3,7 +3,6 @@ ota2 common-mode start-up
 * the modulator's reset, references and phases (benches/ota_startup.inc), with X1 at rest
 
 .param mode=0 start_rail=0
-.include ../spice/control.sp
 .include ../spice/integrator2.sp
 .include ota_startup.inc
 

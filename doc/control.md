@@ -68,6 +68,8 @@ nets, and `buf_1` for the DAC elements (about 8 fF).
 | bench `control_frame` | `control` through the switch drivers for reset, warm-up and three conversions; `frame_errors`, `worst_edge_ns` |
 | bench `control_gates_frame` | the same checks on `control_gates` |
 
+Both frame benches are a title, the assembly and the instance around one include, benches/control_frame.inc, which holds the stimulus, the analog blocks' gate loads and the frame table they are checked against, the reset levels included.
+
 `control_gates` holds 4,218 transistors: 3,718 in the synthesised logic (345 cells, 81 of them flops),
 62 in its clock and reset buffers and 438 in the switch drivers. It sets `.options trtol=1`, without which
 ngspice steps across clock edges and the flops race (doc/design-notes/gate-level-trtol.md).

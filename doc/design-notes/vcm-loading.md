@@ -1,0 +1,31 @@
+# vcm pulled by the plates switched onto it
+
+The first ladder was 90 units of 14 kΩ (1.4 µA), so its vcm tap had 315 kΩ behind its 6 pF of decoupling, a time constant near 2 µs against a 1 µs frame. Every frame switches plates onto vcm: the DAC bottom plates in phi1, the adder's top plates in phi1e and its bottom plates in `mid` and `hold`, Cs's left plates in phi2d, Cs2's in phi2b, the CMFB refresh capacitors in `cma`. Each connection and each switch's channel charge moves a few tens of femtocoulombs, and the average of that charge is a DC current that the tap turns into an offset. A `modulator_fast` run at tt read vcm at 0.875 V at the release, 0.847 V in the first warm-up frame, 0.908 V at the end of warm-up and 0.887 V after twelve conversions of a constant input.
+
+## What a vcm error costs
+
+The loop is differential, and vcm reaches it only as a common mode:
+- DAC: both plates of an element start each frame on vcm and go to opposite rails, so the differential charge is C · VDD whatever vcm is. An error δ adds a code-independent common-mode charge, and with Cs's left plates moving from the input's common mode (VDD/2) to vcm it shifts OTA1's input common mode by about δ/2 (charge balance on the top node that phi1e resets to vcmi). Through a 0.5 % mismatch of the two sides, 10 mV of δ is 50 µV differential, under a thousandth of an LSB.
+- Adder threshold: a SAR step moves a sub-array from vcm to vrefp on one side and to vrefn on the other, so it is vrefp − vrefn whatever vcm is; δ moves only the comparator's input common mode.
+- OTA common mode: the CMFB holds each OTA's output common mode at vcm plus its own offset and follows a change of vcm by two thirds a frame. The output swing, the adder's sampling switches and the start-up rows' 20 mV are planned around VDD/2, so vcm's error against VDD/2 adds to the CMFB's own offset, which is up to 10 mV at ff_hot (cmfb-common-mode-offset.md).
+
+The row `vcm_error` therefore holds vcm within 10 mV of VDD/2, half of the OTAs' 20 mV common-mode budget, the other half being the CMFB's offset.
+
+## Bench
+
+`vcm_ripple` runs the whole modulator in fast mode with its real ladder, four warm-up frames and eight conversions whose codes swing from the top of the range to the bottom (+450 mV for four, then −450 mV). Its figure `vcm_error_mv` is the worst deviation of vcm from VDD/2 1 ns before each of the 128 clock edges of the conversions, where a switch that opens takes vcm onto a plate. It also prints the release value, the worst of warm-up, the worst instant (`vcm_peak_mv`, the switching spikes between edges) and the ripple of vcmi and of vrefp − vrefn.
+
+## Fix and figures (schematic)
+
+| run | ladder | release | settled, frame start | vcm_error_mv | peak |
+|---|---|---|---|---|---|
+| `vcm_ripple` tt, release at 6 µs | 90 × 14 kΩ, 1.5 µA | −110 mV | −13.9 mV | (not printed) | 30.4 mV |
+| `vcm_ripple` tt, release at 6 µs | 90 × 3.5 kΩ, 6.1 µA | −3.2 mV | −5.5 mV | (not printed) | 17.9 mV |
+| `vcm_ripple` tt, release at 3 µs | 90 × 3.5 kΩ | −38.5 mV | −5.5 mV | 6.42 mV | 17.9 mV |
+| `vcm_ripple` ss_cold, release at 3 µs | 90 × 3.5 kΩ | −123 mV | −4.6 mV | 5.03 mV | 20.5 mV |
+
+The first row is with the reset levels of reset-common-mode.md, which hold plates on vcm and vcmi while the reset is held, so the ladder charges them at power-up (Cs alone is 2 pF between vcm and vcmi) and, with the first ladder, was still 110 mV low at a 6 µs release. The ladder's units are now 1.4 µm wide instead of 0.35 µm, a quarter of the resistance: 79 kΩ at the vcm tap, 6.07 µA and 10.9 µW at tt (an `.op` of the ladder alone), 8.2 µW more than before. Added to the last `power` figures (76.0 µW fast, 24.8 µW slow, tt) that is about 84 µW and 33 µW, under the 120 µW and 40 µW limits; `power` has not been rerun with it.
+
+The reset is held 6 µs from the start of the supply ramp (`t_release` in benches/modulator_stimulus.inc). A 3 µs release was tried: vcm was then 38.5 mV low at tt and 123 mV low at ss_cold, recovering with a time constant of 0.6 to 0.7 µs and settled only in the third warm-up frame, so warm-up did not start settled. Six microseconds leaves the supply ramp and about seven time constants.
+
+The remaining switching spikes between edges (18 to 20 mV at their peak) are charge that the decoupling absorbs within a few nanoseconds; they are not on any plate when its switch opens.
