@@ -231,12 +231,13 @@ foreach net phi1 phi1e hold strobe phi2b phi2 phi2d cma cmb rsti
   let expected[50] = pattern[14]
   let x_$net = expected
 end
-* in reset every plate sits on its reference: phi1e, hold, phi2b, phi2d, cma, cmb and rsti high
+* in reset every plate sits on its reference (phi1e, hold, phi2b, phi2d and rsti high), and cma and cmb
+* follow the clock, which is low at 250 ns
 let x_phi1e[49] = 1
 let x_hold[49] = 1
 let x_phi2b[49] = 1
 let x_phi2d[49] = 1
-let x_cma[49] = 1
+let x_cma[49] = 0
 let x_cmb[49] = 1
 let x_rsti[49] = 1
 let x_rsti[50] = 1

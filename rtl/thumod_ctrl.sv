@@ -2,8 +2,8 @@
 // A counter on the rising edge of clk marks the eight clocks of a frame, and every control net is
 // recomputed on both edges from it: a net that moves on one kind of edge comes straight from a flop,
 // and one that moves on both is the XOR of a rising-edge and a falling-edge flop, so no output glitches.
-// While rst_n is low every capacitor plate is held at a reference: the CMFB clamps both OTA outputs to vcm
-// (cma and cmb together), and the sampling, adder and DAC plates sit where the frame will next take them.
+// While rst_n is low every capacitor plate is held on a reference, and the CMFB keeps refreshing: cma follows
+// clk and cmb its complement, so the OTA outputs settle at the common mode the CMFB holds before warm-up.
 // After reset four warm-up frames run with rsti high, and each later frame converts and drives the DAC
 // with the result's thermometer code rotated from the pointer, which then advances by the code.
 
@@ -54,10 +54,9 @@ module thumod_ctrl (
   endfunction
 
   // Levels in reset and until the frame starts: every plate on a reference. phi1e holds the Cs, DAC and
-  // adder top plates, phi2d the Cs left plates, phi2b the Cs2 plates, hold the adder's fixed X2 units;
-  // cma with cmb connects each CMFB refresh cap from vcm to an OTA output and from vbn to vcmc, which
-  // clamps the OTA outputs to vcm and precharges the sense caps. phi1 stays low, so that the bootstrapped
-  // switches charge their capacitors.
+  // adder top plates, phi2d the Cs left plates, phi2b the Cs2 plates, hold the adder's fixed X2 units,
+  // cma the CMFB refresh caps on vcm and vbn. phi1 stays low, so that the bootstrapped switches charge
+  // their capacitors. While rst_n itself is low, cma and cmb follow the clock instead (below).
   function automatic phases_t reset_phases();
     phases_t p;
     p       = '0;
@@ -66,7 +65,6 @@ module thumod_ctrl (
     p.phi2b = 1'b1;
     p.phi2d = 1'b1;
     p.cma   = 1'b1;
-    p.cmb   = 1'b1;
     return p;
   endfunction
 
@@ -142,7 +140,13 @@ module thumod_ctrl (
   assign phi1   = phi1_r ^ phi1_f;
   assign strobe = strobe_r ^ strobe_f;
   assign phi2   = phi2_r ^ phi2_f;
-  assign cma    = cma_r ^ cma_f;
+
+  // CMFB refresh: from the frame, or from the clock while rst_n is low, so that the OTA common mode settles
+  // through reset (cma in the high half of clk, cmb in the low half). A release while clk is high changes
+  // neither net, since the flops then give cma high and cmb low.
+  logic cmb_frame;
+  assign cma = rst_n ? cma_r ^ cma_f : clk;
+  assign cmb = rst_n ? cmb_frame : !clk;
   assign up     = up_r ^ up_f;
   assign dn     = dn_r ^ dn_f;
 
@@ -155,7 +159,7 @@ module thumod_ctrl (
       warmup       <= '0;
       pointer      <= '0;
       phi2d        <= 1'b1;
-      cmb          <= 1'b1;
+      cmb_frame    <= 1'b0;
       rsti         <= 1'b1;
       dac_up       <= '1;
       dac_dn       <= '0;
@@ -176,7 +180,7 @@ module thumod_ctrl (
       warmup <= warmup_next;
 
       phi2d <= rise_want.phi2d;
-      cmb   <= rise_want.cmb;
+      cmb_frame <= rise_want.cmb;
       rsti  <= warmup_next != 3'(WARMUP_FRAMES);
 
       if (go && rise_edge == 4'd14) begin

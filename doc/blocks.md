@@ -29,15 +29,15 @@ The logic runs on both edges of `clk`. Edges e0 to e15 make one frame, e0 rising
 | phi2b | e5 | e15 | int2 integrates: Cs2 right plate to OTA2 input, left plate to vcm |
 | phi2 | e13 | e16 | Cs and DAC top-plate node to OTA1 input |
 | phi2d | e14 | e16 | Cs left plates to vcm |
-| cma | e1 | e4 | CMFB refresh caps to vcm and vbn; also high while `rst_n` is low |
-| cmb | e6 | e12 | CMFB refresh caps across the OTA outputs and the control node; also high while `rst_n` is low |
+| cma | e1 | e4 | CMFB refresh caps to vcm and vbn; while `rst_n` is low, high with `clk`; high from the release to the first frame |
+| cmb | e6 | e12 | CMFB refresh caps across the OTA outputs and the control node; while `rst_n` is low, high with `clk` low |
 | rsti | reset | e0 after four warm-up frames | integrators in reset: OTA outputs shorted, OTA inputs to vcmi |
 | up<b>, dn<b>, mid<b> | see below | | adder SAR sub-arrays: b = 2 is the 8C (X1), 1 the 4C (U), 0 the 2C (X2) |
 | dac_up<i>, dac_dn<i> | e14 | e16 | DAC element i, from the data-weighted selection |
 
 The SAR decision on the falling edge e7 sets `up2` (decision 1) or `dn2` (decision 0), e9 sets `up1`/`dn1`, e11 sets `up0`/`dn0`, and e13 takes the last bit. `up<b>` raises the quantizer threshold by the weight of sub-array b (4, 2 or 1 LSB) and `dn<b>` lowers it. `mid<b>` holds the sub-array's bottom plates at vcm from e5 until its decision. All of `up`, `dn` and `mid` clear at e0, so the bottom plates float from e0 until phi1 takes them at e1. `q` is high when Y is above the present threshold.
 
-While `rst_n` is low, every capacitor plate is held on a reference: `phi1e`, `hold`, `phi2b`, `phi2d`, `cma`, `cmb`, `rsti`, `mid<2:0>` and every `dac_up<i>` are high, and `phi1`, `strobe`, `phi2`, `up`, `dn` and every `dac_dn<i>` are low. With `cma` and `cmb` both high, each CMFB refresh capacitor joins vcm to an OTA output and vbn to the control node, which clamps both OTA outputs to vcm and precharges the sense capacitors, so warm-up starts with the common mode settled. `phi1` stays low so that the bootstrapped switches charge their capacitors, and the DAC plates sit at the rails with as many at vdd on one side as at vss on the other, so that the first `phi1` draws no net charge from vcm. The falling-edge nets (`phi1e`, `hold`, `phi2b`, `mid`, and `cma`'s falling half) leave their reset levels at the falling edge before e0, the rising-edge nets (`phi2d`, `cmb`, `dac_up`) at e0, so no reset level overlaps `phi1`. The release passes a two-flop synchroniser, so e0 is the third rising edge of `clk` after `rst_n` rises. Four frames then run with `rsti` still high, and `valid` first rises after the first conversion that follows. `code[3:0]` and `valid` change at e14; `valid` is high from e14 to e16.
+While `rst_n` is low, every capacitor plate is held on a reference and the CMFB keeps refreshing: `phi1e`, `hold`, `phi2b`, `phi2d`, `rsti`, `mid<2:0>` and every `dac_up<i>` are high; `phi1`, `strobe`, `phi2`, `up`, `dn` and every `dac_dn<i>` are low; `cma` follows `clk` and `cmb` its complement, so the OTA output common mode settles through reset (the clock must run while `rst_n` is low). `phi1` stays low so that the bootstrapped switches charge their capacitors, and the DAC plates sit at the rails with as many at vdd on one side as at vss on the other, so that the first `phi1` draws no net charge from vcm. From the release to the frame `cma` is high and `cmb` low. The falling-edge nets (`phi1e`, `hold`, `phi2b`, `mid`, and `cma`'s falling half) leave their reset levels at the falling edge before e0, the rising-edge nets (`phi2d`, `dac_up`) at e0, so no reset level overlaps `phi1`. The release passes a two-flop synchroniser, so e0 is the third rising edge of `clk` after `rst_n` rises. Four frames then run with `rsti` still high, and `valid` first rises after the first conversion that follows. `code[3:0]` and `valid` change at e14; `valid` is high from e14 to e16.
 
 ## Port order
 

@@ -22,12 +22,13 @@ with 0 and 1, then all fifteen, and leave the pointer at 2.
 ## Reset
 
 `rst_n` low sets every flop at once to its reset level and holds every capacitor plate on a reference:
-`phi1e`, `hold`, `phi2b`, `phi2d`, `cma`, `cmb`, `rsti`, `mid<2:0>` and every `dac_up<i>` high, the rest low
-(doc/blocks.md gives what each holds). `cma` and `cmb` together clamp both OTA outputs to vcm through the CMFB's
-refresh capacitors and precharge its sense capacitors to vcm − vbn, so the OTAs leave reset at the common mode
-the CMFB holds. The falling-edge nets leave these levels at the falling edge before e0, the rising-edge nets at
-e0, half a clock before `phi1` rises at e1. The counter, the SAR register, the pointer, `code` and `valid` clear
-as before. Its release passes
+`phi1e`, `hold`, `phi2b`, `phi2d`, `rsti`, `mid<2:0>` and every `dac_up<i>` high, the rest low (doc/blocks.md
+gives what each holds). `cma` and `cmb` are the only outputs that are not a flop's while `rst_n` is low: `cma`
+is `clk` and `cmb` its complement, so the CMFB refreshes every clock and the OTA outputs reach the common mode
+that the CMFB holds before warm-up starts. The clock must therefore run during reset. From the release to the
+first frame the flops give `cma` high and `cmb` low, so a release while `clk` is high changes neither. The
+falling-edge nets leave their reset levels at the falling edge before e0, the rising-edge nets at e0, half a
+clock before `phi1` rises at e1. The counter, the SAR register, the pointer, `code` and `valid` clear as before. Its release passes
 a two-flop synchroniser, so e0 of the first frame is the third rising edge of `clk` after `rst_n` rises. Four
 warm-up frames follow with `rsti` high and the phases running; the SAR and the DAC run too, but `code`, `valid`
 and the pointer stay at their reset values. `rsti` falls at e0 of the fifth frame, and `valid` first rises at
