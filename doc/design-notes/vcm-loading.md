@@ -17,15 +17,20 @@ The row `vcm_error` therefore holds vcm within 10 mV of VDD/2, half of the OTAs'
 
 ## Fix and figures (schematic)
 
-| run | ladder | release | settled, frame start | vcm_error_mv | peak |
-|---|---|---|---|---|---|
-| `vcm_ripple` tt, release at 6 µs | 90 × 14 kΩ, 1.5 µA | −110 mV | −13.9 mV | (not printed) | 30.4 mV |
-| `vcm_ripple` tt, release at 6 µs | 90 × 3.5 kΩ, 6.1 µA | −3.2 mV | −5.5 mV | (not printed) | 17.9 mV |
-| `vcm_ripple` tt, release at 3 µs | 90 × 3.5 kΩ | −38.5 mV | −5.5 mV | 6.42 mV | 17.9 mV |
-| `vcm_ripple` ss_cold, release at 3 µs | 90 × 3.5 kΩ | −123 mV | −4.6 mV | 5.03 mV | 20.5 mV |
+The ladder's units are now 1.4 µm wide instead of 0.35 µm, a quarter of the resistance: 79 kΩ at the vcm tap, 6.07 µA and 10.9 µW at tt (an `.op` of the ladder alone), 8.2 µW more than before. Added to the last `power` figures (76.0 µW fast, 24.8 µW slow, tt) that is about 84 µW and 33 µW, under the 120 µW and 40 µW limits; `power` has not been rerun with it. With the reset levels of reset-common-mode.md the plates that reset holds on vcm and vcmi are charged before the release, so the first frame no longer pulls the ladder.
 
-The first row is with the reset levels of reset-common-mode.md, which hold plates on vcm and vcmi while the reset is held, so the ladder charges them at power-up (Cs alone is 2 pF between vcm and vcmi) and, with the first ladder, was still 110 mV low at a 6 µs release. The ladder's units are now 1.4 µm wide instead of 0.35 µm, a quarter of the resistance: 79 kΩ at the vcm tap, 6.07 µA and 10.9 µW at tt (an `.op` of the ladder alone), 8.2 µW more than before. Added to the last `power` figures (76.0 µW fast, 24.8 µW slow, tt) that is about 84 µW and 33 µW, under the 120 µW and 40 µW limits; `power` has not been rerun with it.
+| `vcm_ripple` run | ladder | reset | release | vcm at the first conversion | vcm_error_mv | peak |
+|---|---|---|---|---|---|---|
+| tt, 6 µs | 90 × 14 kΩ | clamp | −110 mV | −20.9 mV | | 30.4 mV |
+| tt, 6 µs | 90 × 3.5 kΩ | clamp | −3.2 mV | −5.3 mV | | 17.9 mV |
+| tt, 3 µs | 90 × 3.5 kΩ | clamp | −38.5 mV | −5.3 mV | 6.42 mV | 17.9 mV |
+| ss_cold, 3 µs | 90 × 3.5 kΩ | clamp | −123 mV | −4.3 mV | 5.03 mV | 20.5 mV |
+| ss_hot, 6 µs | 90 × 3.5 kΩ | clamp | −50.5 mV | −3.8 mV | 4.45 mV | 17.8 mV |
+| tt, 6 µs | 90 × 3.5 kΩ | clocked refresh | +2.2 mV | −5.4 mV | 6.43 mV | 17.9 mV |
+| ss_cold, 6 µs | 90 × 3.5 kΩ | clocked refresh | +0.1 mV | −4.4 mV | 5.12 mV | 20.5 mV |
 
-The reset is held 6 µs from the start of the supply ramp (`t_release` in benches/modulator_stimulus.inc). A 3 µs release was tried: vcm was then 38.5 mV low at tt and 123 mV low at ss_cold, recovering with a time constant of 0.6 to 0.7 µs and settled only in the third warm-up frame, so warm-up did not start settled. Six microseconds leaves the supply ramp and about seven time constants.
+"Clamp" is the first reset fix, which held the OTA outputs on vcm through the CMFB's switches and so carried the OTAs' current imbalance into vcm while the reset was held; the clocked refresh that replaced it draws only switched charge, and vcm is settled at the release.
 
-The remaining switching spikes between edges (18 to 20 mV at their peak) are charge that the decoupling absorbs within a few nanoseconds; they are not on any plate when its switch opens.
+The reset is held 6 µs from the start of the supply ramp (`t_release` in benches/modulator_stimulus.inc). A 3 µs release was tried (with the clamp): vcm was 38.5 mV low at tt, of which about 35 mV was still the ladder charging the plates that reset holds on vcm and vcmi (Cs alone is 2 pF between them), recovering with a time constant of 0.6 to 0.7 µs, so warm-up did not start settled. Six microseconds leaves the 1 µs supply ramp and about seven time constants.
+
+The switching spikes between edges (18 to 20 mV at their peak) are charge that the decoupling absorbs within a few nanoseconds; they are not on any plate when its switch opens. The settled offset of about −5 mV is the average of the switches' charge into the 79 kΩ tap.
