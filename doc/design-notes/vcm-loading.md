@@ -34,3 +34,7 @@ The ladder's units are now 1.4 µm wide instead of 0.35 µm, a quarter of the re
 The reset is held 6 µs from the start of the supply ramp (`t_release` in benches/modulator_stimulus.inc). A 3 µs release was tried (with the clamp): vcm was 38.5 mV low at tt, of which about 35 mV was still the ladder charging the plates that reset holds on vcm and vcmi (Cs alone is 2 pF between them), recovering with a time constant of 0.6 to 0.7 µs, so warm-up did not start settled. Six microseconds leaves the 1 µs supply ramp and about seven time constants.
 
 The switching spikes between edges (18 to 20 mV at their peak) are charge that the decoupling absorbs within a few nanoseconds; they are not on any plate when its switch opens. The settled offset of about −5 mV is the average of the switches' charge into the 79 kΩ tap.
+
+## Leakage of the DAC's vcm switches at ff_hot
+
+The first `vcm_ripple` run at ff_hot read vcm 180 mV high at the release and 37 mV high through the conversions (`vcm_error_mv` 39.2 mV). The DAC's vcm switches were `pfet_01v8_lvt` 0.42/0.35 µm beside an lvt NMOS. With its plate at vdd the PMOS has Vsg = 0 and Vsd = VDD/2, and an `.op` at ff_hot gives 215 nA through one such device (55 pA through the NMOS with its plate at vss, 1.7 nA for the PMOS at 1 µm, 1 pA for a regular-Vt PMOS). Every element has one plate at vdd while the DAC drives (e14 to e16, an eighth of the frame), so fifteen devices push about 0.4 µA into vcm on average, and 3 µA while the reset holds the plates at the rails. The PMOS is now 1 µm long: the lvt NMOS still turns the switch on at ss_cold, and the 22 fF plate settles in nanoseconds of the 190 ns phi1.
