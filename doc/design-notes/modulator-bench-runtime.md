@@ -1,0 +1,18 @@
+# Whole-modulator benches: run time
+
+The whole-modulator benches are the long part of CI after `power`. What was done to keep them short, and what each took (one ngspice thread, the machine shared with other simulations, so the figures are upper bounds):
+
+- One run serves both DC inputs. `modulator_fast` converts twelve times at +150 mV from reset, which is the specification's run unchanged (the same stimulus, and nothing after the twelfth conversion's sampling phase can reach its figures), then steps the input to +450 mV for ten more conversions. `meas/modulator_dc.tcl 0.150 --step 0.450` judges the first twelve for the +150 mV rows and the rest, with the step from conversion 12, under `large_` names. A separate large-input run would repeat the 6 µs power-up and four warm-up frames at every corner.
+- The run stops a clock after the last conversion's code is read, instead of two frames later.
+- The largest time step is `tclk/25`: 5 ns in fast mode as before, 20 ns in slow mode, where every settling is four times slower.
+- Only the nets the measurements read are saved.
+- The reset is held 6 µs from the start of the supply ramp: the ladder charges the plates that reset holds on vcm and vcmi through its 79 kΩ vcm tap, and a 3 µs release left vcm 38 mV low at tt (vcm-loading.md).
+
+| bench | simulated | tt | ss_cold |
+|---|---|---|---|
+| `modulator_fast` (+150 mV, 12 conversions, then +450 mV, 10) | 32 µs | 12.4 min | 12.8 min |
+| `modulator_slow` (+150 mV, 12 conversions) | 71 µs | 8.8 min | |
+| `vcm_ripple` (8 conversions) | 18 µs | 6.1 min | 6.7 min |
+| `ota1_startup` (30 frames, fast mode) | 30 µs | | |
+
+`modulator_slow` now runs at every corner, for its end-of-warm-up common-mode rows.
