@@ -16,9 +16,15 @@ The first fix raised `cma` and `cmb` together through reset, which joins each re
 
 ## Figures (schematic)
 
-| run | before | clamp (first attempt) | clocked refresh |
+Common mode of each OTA against vcm just before the first conversion's e0, OTA1 / OTA2:
+
+| run | before (CI) | clamp (first attempt) | clocked refresh |
 |---|---|---|---|
-| `modulator_fast` tt, OTA1 / OTA2 common mode at the end of warm-up | 36.9 / 23.6 mV (CI) | 2.75 / 3.22 mV | see the report of the run |
-| `modulator_fast` ss_cold, the same | 45.6 / (CI) | 0.02 / 0.44 mV | |
-| `vcm_ripple` ss_hot, vcm at the release (6 µs) | | −50.5 mV | |
-| `ota1_startup` tt, mode 0, start_rail 0, 30 frames after power-up | | 1.03 mV | |
+| `modulator_fast` tt | 36.9 / 23.6 to 39.9 mV | 2.75 / 3.22 mV | 4.34 / 4.79 mV |
+| `modulator_fast` ss_cold | 45.6 mV (OTA1) | 0.02 / 0.44 mV | 2.14 / 2.51 mV |
+| `modulator_fast` ss_hot | 35.4 mV (OTA1) | | 0.07 / 0.30 mV |
+| `modulator_slow` tt | | | 6.15 / 6.69 mV |
+
+vcm at the release (`vcm_release_mv`): with the clamp −50.5 mV at ss_hot; with the clocked refresh +2.2 mV at tt, +0.1 mV at ss_cold, +2.1 mV at ss_hot and +1.8 mV at ff_hot.
+
+Start-up benches with the modulator's sequence, 30 frames after power-up: `ota1_startup` 8.83 mV at ff_hot in slow mode from vss (11.5 mV at the end of warm-up), `ota2_startup` 0.02 mV at tt in fast mode from vdd (2.6 mV at the end of warm-up).
