@@ -16,13 +16,14 @@ The first fix raised `cma` and `cmb` together through reset, which joins each re
 
 ## Figures (schematic)
 
-Common mode of each OTA against vcm just before the first conversion's e0, OTA1 / OTA2:
+Common mode of each OTA against vcm just before the first conversion's e0, OTA1 / OTA2 (the tt, ss_cold and ss_hot runs of the clocked refresh were made before the DAC's vcm switches got their 1 µm PMOS, vcm-loading.md; the ff_hot run after):
 
 | run | before (CI) | clamp (first attempt) | clocked refresh |
 |---|---|---|---|
 | `modulator_fast` tt | 36.9 / 23.6 to 39.9 mV | 2.75 / 3.22 mV | 4.34 / 4.79 mV |
 | `modulator_fast` ss_cold | 45.6 mV (OTA1) | 0.02 / 0.44 mV | 2.14 / 2.51 mV |
 | `modulator_fast` ss_hot | 35.4 mV (OTA1) | | 0.07 / 0.30 mV |
+| `modulator_fast` ff_hot | 50.5 mV (OTA1) | | 2.08 / 2.73 mV |
 | `modulator_slow` tt | | | 6.15 / 6.69 mV |
 
 vcm at the release (`vcm_release_mv`): with the clamp −50.5 mV at ss_hot; with the clocked refresh +2.2 mV at tt, +0.1 mV at ss_cold, +2.1 mV at ss_hot and +1.8 mV at ff_hot.
