@@ -10,9 +10,10 @@ The whole-modulator benches are the long part of CI after `power`. What was done
 
 | bench | simulated | tt | ss_cold |
 |---|---|---|---|
-| `modulator_fast` (+150 mV, 12 conversions, then +450 mV, 10) | 32 µs | 12.4 min | 12.8 min |
-| `modulator_slow` (+150 mV, 12 conversions) | 71 µs | 8.8 min | |
+| `modulator_fast` (+150 mV, 12 conversions, then +450 mV, 10) | 32 µs | 12.4 min | 12.8 min (15.0 at ff_hot) |
+| `modulator_slow` (+150 mV, 12 conversions) | 71 µs | 8.8 min | 7.3 min |
 | `vcm_ripple` (8 conversions) | 18 µs | 6.1 min | 6.7 min |
-| `ota1_startup` (30 frames, fast mode) | 30 µs | | |
+| `ota1_startup` (30 frames, slow mode) | 120 µs | | 2.4 min at ff_hot |
+| `ota2_startup` (30 frames, fast mode) | 30 µs | 0.5 min | |
 
-`modulator_slow` now runs at every corner, for its end-of-warm-up common-mode rows.
+`modulator_slow` now runs at every corner, for its end-of-warm-up common-mode rows. The start-up benches drive the phases from the logic through bench bridges rather than the switch drivers: with the drivers, one `ota1_startup` run took 8 minutes at tt in fast mode, against 2.4 minutes now for a slow-mode run, and the two benches make 32 runs.
