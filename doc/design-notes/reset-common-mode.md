@@ -16,16 +16,17 @@ The first fix raised `cma` and `cmb` together through reset, which joins each re
 
 ## Figures (schematic)
 
-Common mode of each OTA against vcm just before the first conversion's e0, OTA1 / OTA2 (the tt, ss_cold and ss_hot runs of the clocked refresh were made before the DAC's vcm switches got their 1 µm PMOS, vcm-loading.md; the ff_hot run after):
+Common mode of each OTA against vcm just before the first conversion's e0, OTA1 / OTA2 (the ss_cold and ss_hot runs of the clocked refresh were made before the DAC's vcm switches got their 1 µm PMOS, vcm-loading.md; tt read 4.34 / 4.79 mV then):
 
 | run | before (CI) | clamp (first attempt) | clocked refresh |
 |---|---|---|---|
-| `modulator_fast` tt | 36.9 / 23.6 to 39.9 mV | 2.75 / 3.22 mV | 4.34 / 4.79 mV |
+| `modulator_fast` tt | 36.9 mV (OTA1) | 2.75 / 3.22 mV | 4.37 / 4.84 mV |
 | `modulator_fast` ss_cold | 45.6 mV (OTA1) | 0.02 / 0.44 mV | 2.14 / 2.51 mV |
 | `modulator_fast` ss_hot | 35.4 mV (OTA1) | | 0.07 / 0.30 mV |
 | `modulator_fast` ff_hot | 50.5 mV (OTA1) | | 2.08 / 2.73 mV |
 | `modulator_slow` tt | | | 6.15 / 6.69 mV |
+| `modulator_slow` ss_cold | | | 3.97 / 4.49 mV |
 
 vcm at the release (`vcm_release_mv`): with the clamp −50.5 mV at ss_hot; with the clocked refresh +2.2 mV at tt, +0.1 mV at ss_cold, +2.1 mV at ss_hot and +1.8 mV at ff_hot.
 
-Start-up benches with the modulator's sequence, 30 frames after power-up: `ota1_startup` 8.83 mV at ff_hot in slow mode from vss (11.5 mV at the end of warm-up), `ota2_startup` 0.02 mV at tt in fast mode from vdd (2.6 mV at the end of warm-up).
+Start-up benches with the modulator's sequence, 30 frames after power-up: `ota1_startup` 8.83 mV at ff_hot in slow mode from vss (11.5 mV at the end of warm-up); `ota2_startup` at its worst 5.89 mV at tt, 4.85 at ss_cold, 4.05 at ss_hot and 7.58 mV at ff_hot, each in slow mode from vss, over both modes and both rails.
