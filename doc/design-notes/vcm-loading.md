@@ -31,8 +31,9 @@ The ladder's units are now 1.4 µm wide instead of 0.35 µm, a quarter of the re
 | ss_hot, 6 µs | 90 × 3.5 kΩ | clocked refresh | +2.1 mV | −3.9 mV | 4.50 mV | 17.9 mV |
 | ff_hot, 6 µs | 90 × 3.5 kΩ | clocked refresh | +180 mV | +37 mV | 39.2 mV | 42.2 mV |
 | ff_hot, 6 µs, DAC vcm PMOS 1 µm long | 90 × 3.5 kΩ | clocked refresh | +1.8 mV | −6.5 mV | 8.04 mV | 19.4 mV |
+| tt, 6 µs, DAC vcm PMOS 1 µm long | 90 × 3.5 kΩ | clocked refresh | +0.1 mV | −5.8 mV | 6.82 mV | 18.1 mV |
 
-All rows but the last ran with the DAC's vcm switches as first drawn (PMOS 0.35 µm long, see below). "Clamp" is the first reset fix, which held the OTA outputs on vcm through the CMFB's switches and so carried the OTAs' current imbalance into vcm while the reset was held; the clocked refresh that replaced it draws only switched charge, and vcm is settled at the release.
+All rows but the last two ran with the DAC's vcm switches as first drawn (PMOS 0.35 µm long, see below). "Clamp" is the first reset fix, which held the OTA outputs on vcm through the CMFB's switches and so carried the OTAs' current imbalance into vcm while the reset was held; the clocked refresh that replaced it draws only switched charge, and vcm is settled at the release.
 
 The reset is held 6 µs from the start of the supply ramp (`t_release` in benches/modulator_stimulus.inc). A 3 µs release was tried (with the clamp): vcm was 38.5 mV low at tt, of which about 35 mV was still the ladder charging the plates that reset holds on vcm and vcmi (Cs alone is 2 pF between them), recovering with a time constant of 0.6 to 0.7 µs, so warm-up did not start settled. Six microseconds leaves the 1 µs supply ramp and about seven time constants.
 
