@@ -107,6 +107,7 @@ proc main {} {
     foreach {mode name} {0 fast 1 slow} {
         set analog_run($name) [start $folder analog_$name [list \
             ".include $header" ".include $netlist" ".include spice/thumod.sp" ".param mode=$mode" \
+            [slurp [file join $root benches modulator_stimulus.inc]] \
             [slurp [file join $root benches power_analog.inc]]]]
     }
 

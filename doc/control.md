@@ -21,7 +21,14 @@ with 0 and 1, then all fifteen, and leave the pointer at 2.
 
 ## Reset
 
-`rst_n` low clears every flop at once and holds the idle levels (only `cma` and `rsti` high). Its release passes
+`rst_n` low sets every flop at once to its reset level and holds every capacitor plate on a reference:
+`phi1e`, `hold`, `phi2b`, `phi2d`, `rsti`, `mid<2:0>` and every `dac_up<i>` high, the rest low (doc/blocks.md
+gives what each holds). `cma` and `cmb` are the only outputs that are not a flop's while `rst_n` is low: `cma`
+is `clk` and `cmb` its complement, so the CMFB refreshes every clock and the OTA outputs reach the common mode
+that the CMFB holds before warm-up starts. The clock must therefore run during reset. From the release to the
+first frame the flops give `cma` high and `cmb` low, so a release while `clk` is high changes neither. The
+falling-edge nets leave their reset levels at the falling edge before e0, the rising-edge nets at e0, half a
+clock before `phi1` rises at e1. The counter, the SAR register, the pointer, `code` and `valid` clear as before. Its release passes
 a two-flop synchroniser, so e0 of the first frame is the third rising edge of `clk` after `rst_n` rises. Four
 warm-up frames follow with `rsti` high and the phases running; the SAR and the DAC run too, but `code`, `valid`
 and the pointer stay at their reset values. `rsti` falls at e0 of the fifth frame, and `valid` first rises at
@@ -61,6 +68,8 @@ nets, and `buf_1` for the DAC elements (about 8 fF).
 | `make logic-flow`, bench `logic_flow` | the stock OpenROAD flow on sky130hd, then route violations and worst slack at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate |
 | bench `control_frame` | `control` through the switch drivers for reset, warm-up and three conversions; `frame_errors`, `worst_edge_ns` |
 | bench `control_gates_frame` | the same checks on `control_gates` |
+
+Both frame benches are a title, the assembly and the instance around one include, benches/control_frame.inc, which holds the stimulus, the analog blocks' gate loads and the frame table they are checked against, the reset levels included.
 
 `control_gates` holds 4,218 transistors: 3,718 in the synthesised logic (345 cells, 81 of them flops),
 62 in its clock and reset buffers and 438 in the switch drivers. It sets `.options trtol=1`, without which
