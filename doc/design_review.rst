@@ -127,3 +127,94 @@ Second review
        drawn and extracted without regrouping the hierarchy.
      - Not covered yet: the layout, its configuration of kind analog and the
        extracted ``comparator_offset`` run are open in signoff/pending.
+
+Review of the first cut
+-----------------------
+
+The first cut was read from its netlists and its CI run, with one extra run
+of ``modulator_fast`` at tt that printed the common modes and vcm at every
+frame start. Figures in the last column are schematic-level, from the CI
+sign-off run of this revision unless a design note is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The CMFB did not refresh while ``rst_n`` was low, so both OTA outputs
+       sat at 0.01 V at the release and were still 37 to 50 mV (OTA1) off vcm
+       when the first conversion started.
+     - high
+     - While ``rst_n`` is low, ``cma`` follows the clock and ``cmb`` its
+       complement, so the CMFB refreshes eight times a frame through reset
+       with the outputs shorted; the clock must run during reset. Every
+       other plate is held on a reference. The start-up benches run the
+       modulator's reset sequence, ladder and bias.
+       (doc/design-notes/reset-common-mode.md)
+     - rows ``ota1_cm_warmup``, ``ota2_cm_warmup`` (``modulator_fast``) and
+       ``ota1_cm_warmup_slow``, ``ota2_cm_warmup_slow`` (``modulator_slow``)
+       at every corner, ≤ 20 mV; ``ota1_startup``, ``ota2_startup``.
+   * - C2
+     - vcm was loaded by the switching: 0.847 to 0.908 V through warm-up
+       and conversion at tt.
+     - medium
+     - Ladder at a quarter of its resistance (6.1 µA at tt); the DAC's
+       low-Vt vcm switches lengthened to 1 µm against their leakage at
+       ff_hot; plates held on their references through reset.
+       (doc/design-notes/vcm-loading.md)
+     - row ``vcm_error`` on ``vcm_ripple`` at every corner (≤ 10 mV, codes
+       swinging from +450 to −450 mV).
+   * - C3
+     - At ss_cold and +450 mV the 12|13 and 13|14 thresholds read up to
+       0.45 LSB low, and CI never exercised the upper codes.
+     - high
+     - Two causes, both mended: the references drooped through the ladder's
+       300 kΩ taps under the SAR moves (the C2 ladder), and comparator
+       kickback turned differential (kick-cancelling devices at the
+       comparator inputs).
+       (doc/design-notes/quantizer-upper-thresholds.md)
+     - ``modulator_fast`` steps to +450 mV after its twelve conversions at
+       +150 mV; rows ``loop_large_code_error``, ``loop_large_x1_step``,
+       ``loop_large_x2_step`` at every corner.
+   * - C4
+     - OTA1's flicker noise, mostly from its 1.5/1 µm folding sinks, gave
+       3.4e-9 V² at U in band, more than 76 dB allows.
+     - high
+     - By area, with no change of architecture: each sink and top-source
+       unit is a series-parallel string of the reference unit (a 6/4 µm
+       equivalent sink), the pair is 90/1.5 µm, 50 fF across the outputs
+       keeps the margin. (doc/design-notes/ota1-noise-and-offset.md,
+       doc/design-notes/noise-budget.md)
+     - rows ``ota1_noise`` (≤ 20 µV) and ``ota2_noise`` (≤ 10 µV), in band
+       at U, both modes, every corner: an estimate from ``.noise``.
+   * - C5
+     - OTA1's random offset was 3.6 mV σ (4.8 mV at U) against a 3 mV
+       budget, and its row saw only the systematic part.
+     - high
+     - The larger pair of C4; the offset was almost all the pair's.
+     - row ``ota1_random_offset`` on ``ota1_mismatch``, 30 fixed-seed
+       samples, σ ≤ 3 mV at U.
+   * - C6
+     - The bootstrapped switch shorted its input to VSS at turn-off, about
+       1 pC a frame at ff_hot.
+     - medium
+     - The input reaches the boost capacitor's bottom plate through a
+       transmission gate on phi1, cut on the edge that ends sampling.
+       (doc/design-notes/bootstrap-turn-off.md)
+     - row ``bootstrap_input_charge`` on ``bootstrap`` at every corner
+       (≤ 0.05 pC).
+   * - C7
+     - The stress check watched four pairs on one switch; 2.09 V stood
+       across M1's gate and bulk at ff_hot.
+     - medium
+     - Every terminal pair of every device of both switches is checked;
+       the gated devices sit in deep n-well tied to the bottom plate.
+       (doc/design-notes/bootstrap-terminal-stress.md)
+     - row ``bootstrap_stress`` at every corner (≤ 1.98 V). Not met at
+       ff_hot: the switch drivers' phi1 and phi1_b overshoot the 1.98 V
+       supply on their edges. Listed in signoff/pending.

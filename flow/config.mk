@@ -7,8 +7,8 @@ export VERILOG_FILES = $(THUMOD_ROOT)/rtl/thumod_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(THUMOD_ROOT)/flow/thumod_ctrl.sdc
 
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY = 0.6
+export CORE_UTILIZATION = 25
+export PLACE_DENSITY = 0.5
 
 # repair at both corners of the sign-off
 export CORNERS = slow fast

@@ -54,8 +54,8 @@ module thumod (
     inout  vdd, vss,          // 1.8 V supply
     input  inp, inn,          // input, common mode VDD/2, 1.2 Vppd full scale at 1.8 V
     input  ibias,             // 1 uA sunk by a diode-connected NMOS
-    input  clk,               // 8 MHz fast, 2 MHz slow, 50 % duty
-    input  rst_n,             // asynchronous reset, active low
+    input  clk,               // 8 MHz fast, 2 MHz slow, 50 % duty; runs while rst_n is low
+    input  rst_n,             // asynchronous reset, active low; the CMFB refreshes on clk meanwhile
     input  slow,              // 0 fast mode, 1 slow mode
     output [3:0] code,        // quantizer code, level (code - 7.5) x 80 mV at 1.8 V
     output valid              // one clock high per frame, code valid from here to the next
