@@ -93,6 +93,7 @@ CI (`.ci/run`) installs its packages, builds everything from source with an empt
 | `logic-reset` | Icarus reset test: no output unknown after reset |
 | `logic-flow` | the stock OpenROAD flow on `thumod_ctrl`, with slack at the slow and fast corners |
 | `test` | tests of the project's own measurement scripts |
+| `crossings` | each block's shortest bench at the range crossings that the sign-off corners leave out (outside CI, recorded in [doc/crossings.md](doc/crossings.md)) |
 | `clean` | removes `build/` |
 
 ## Layout of the repository
@@ -105,7 +106,8 @@ CI (`.ci/run`) installs its packages, builds everything from source with an empt
 | `benches/` | one ngspice deck a bench |
 | `meas/` | measurement scripts in Tcl |
 | `signoff/` | `thumod.toml`, the locked limits and the pending list |
+| `sweeps/` | configurations outside CI: the corner crossings |
 | `doc/` | block contract, design review, design notes |
-| `tests/` | tests of the measurement scripts, with `cases/` written here |
+| `tests/` | tests of the measurement scripts, with `cases/` written here, and `faults/`, the planted faults |
 
 The loop follows "A 22.4 µW 80 dB SNDR ΣΔ Modulator with Passive Analog Adder and SAR Quantizer for EMG Application" (Chen et al.), Section II, moved to 1.8 V and a synchronous eight-clock frame.
