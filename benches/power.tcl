@@ -48,7 +48,8 @@ proc copy_assemblies {root folder} {
 proc start {folder name lines} {
     set deck [file join $folder $name.sp]
     spit $deck "thumod power, $name\n[join $lines \n]\n.end\n"
-    return [open "|ngspice -b $deck >& [file join $folder $name.log]" r]
+    # opened for writing, since the output goes to the log; close waits for the run and reports its exit
+    return [open "|ngspice -b $deck >& [file join $folder $name.log]" w]
 }
 
 proc finish {channel folder name wanted} {
