@@ -50,14 +50,17 @@ r_phi2d phi2d_drv phi2d 200
 v_phi2d_b phi2d_b_drv 0 dc {vdd} pulse({vdd} 0 {trel+14*th} {tr} {tr} {2*th-tr} {tf})
 r_phi2d_b phi2d_b_drv phi2d_b 200
 v_cma cma_drv cma_rst dc 0 pulse(0 {vdd} {trel+1*th} {tr} {tr} {3*th-tr} {tf})
-v_cma_rst cma_rst 0 dc {vdd} pwl(0 {vdd} {trel} {vdd} {trel+tr} 0)
+* through reset the CMFB refreshes every clock, cma with the clock high and cmb with it low, as the logic does
+v_cma_rst cma_rst 0 dc 0 pulse(0 {vdd} 0 {tr} {tr} {th-tr} {2*th} {trel/(2*th)})
 r_cma cma_drv cma 200
 v_cma_b cma_b_drv cma_b_rst dc {vdd} pulse({vdd} 0 {trel+1*th} {tr} {tr} {3*th-tr} {tf})
-v_cma_b_rst cma_b_rst 0 dc {-vdd} pwl(0 {-vdd} {trel} {-vdd} {trel+tr} 0)
+v_cma_b_rst cma_b_rst 0 dc 0 pulse(0 {-vdd} 0 {tr} {tr} {th-tr} {2*th} {trel/(2*th)})
 r_cma_b cma_b_drv cma_b 200
-v_cmb cmb_drv 0 dc 0 pulse(0 {vdd} {trel+6*th} {tr} {tr} {6*th-tr} {tf})
+v_cmb cmb_drv cmb_rst dc 0 pulse(0 {vdd} {trel+6*th} {tr} {tr} {6*th-tr} {tf})
+v_cmb_rst cmb_rst 0 dc 0 pulse(0 {vdd} {th} {tr} {tr} {th-tr} {2*th} {trel/(2*th)})
 r_cmb cmb_drv cmb 200
-v_cmb_b cmb_b_drv 0 dc {vdd} pulse({vdd} 0 {trel+6*th} {tr} {tr} {6*th-tr} {tf})
+v_cmb_b cmb_b_drv cmb_b_rst dc {vdd} pulse({vdd} 0 {trel+6*th} {tr} {tr} {6*th-tr} {tf})
+v_cmb_b_rst cmb_b_rst 0 dc 0 pulse(0 {-vdd} {th} {tr} {tr} {th-tr} {2*th} {trel/(2*th)})
 r_cmb_b cmb_b_drv cmb_b 200
 v_rsti rsti_drv 0 dc {vdd} pwl(0 {vdd} {trel+4*tf} {vdd} {trel+4*tf+tr} 0)
 r_rsti rsti_drv rsti 200

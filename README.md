@@ -44,7 +44,7 @@ Figures are schematic-level: no block is drawn yet, so none is from an extracted
 | worst terminal pair of the bootstrapped switches | ≤ 1.98 V | 2.039 V (not met) | ff_hot | `bootstrap`, CI |
 | total power, fast and slow mode (analog part) | ≤ 120, 40 µW | 61.0, 27.4 µW plus the logic | tt | `power`, sim (the logic's share was still running) |
 | Cs-to-vcm switch resistance | ≤ 5 kΩ | 1.81 kΩ | ss_cold | `switch_ron`, CI |
-| X1 steps of two equal codes, difference | ≤ 2 mV | 2.61 mV (not met) | ff_hot | `int1_step`, CI |
+| X1 steps of two equal codes, difference | ≤ 2 mV | 0.022 mV | ff_hot | `int1_step`, sim, after the bench took the logic's reset refresh (CI read 2.61 mV before, see doc/design-notes/ota1-noise-and-offset.md) |
 | quantizer core alone, miscoded sweep points | 0 | 2 (not met) | ss_hot | `quantizer_levels`, CI |
 | control drivers off the frame | 0 | 0 | every corner | `control_frame`, CI |
 | logic: unknown outputs after reset (Icarus) | 0 | 0 | RTL | `logic_reset`, CI |

@@ -68,4 +68,4 @@ The long sinks put 256 gates of 1.5/1 on vcmc, about 1.3 pF, where the first cut
 
 ## int1_step at ff_hot
 
-The CI run of this revision read `int1_equal_steps` 2.61 mV at ff_hot (limit 2 mV): the first step after `rsti` falls was 4 % short (−67.2 mV against −70 mV), the second within 0.3 %. The same bench with the first cut's OTA1 reads 0.057 mV at ff_hot, so the cause is the new OTA1's slower common mode (1.3 pF of sink gates on vcmc) in a bench that still runs the first cut's reset, with no CMFB refresh while reset is held. In the whole modulator, where the CMFB refreshes through reset, the loop rows are met at every corner. The bench is to follow the modulator's reset, and the CMFB's caps are to be sized for the new load; until then the row is listed in signoff/pending.
+The CI run of this revision read `int1_equal_steps` 2.61 mV at ff_hot (limit 2 mV): the first step after `rsti` fell was 4 % short (−67.2 mV against −70 mV), the second within 0.3 %. The same bench with the first cut's OTA1 read 0.057 mV at ff_hot. The new OTA1's common mode settles more slowly (1.3 pF of sink gates on vcmc), and `int1_step` still ran the first cut's reset, with no CMFB refresh while reset is held. The bench now refreshes the CMFB every clock through reset, as the logic does (cma with the clock high, cmb with it low): 0.014 mV at tt, 0.0068 at ss_cold, 0.0065 at ss_hot and 0.022 at ff_hot (`signoff sim`, schematic), and the planted fault `dac_top_plates_unreset` still reads 175 mV at ff_hot. The CMFB's caps are still those sized for the first cut's 16 gates; the modulator, which refreshes through reset, meets its warm-up rows with them.
