@@ -34,7 +34,7 @@ Figures are schematic-level: no block is drawn yet, so none is from an extracted
 | OTA1, OTA2 phase margin, lowest switch state, both modes | ≥ 60° | 67.9°, 76.7° | ff_hot slow, ss_hot fast | `ota1_ac`, `ota2_ac`, CI |
 | OTA1, OTA2 output common mode 30 frames after power-up | ≤ 20 mV | 4.81, 7.58 mV | ff_hot, slow | `ota1_startup`, `ota2_startup`, CI |
 | OTA1 in-band noise referred to U, both modes (estimate) | ≤ 20 µV | 18.0 µV (tt slow); 19.0 µV at ff_hot | tt; ff_hot | `ota1_noise`, CI; ff_hot from the OTA1 design runs |
-| OTA2 in-band noise referred to U (estimate) | ≤ 10 µV | 1.66 µV | ff_hot | `ota2_noise`, OTA1 design runs |
+| OTA2 in-band noise referred to U (estimate) | ≤ 10 µV | 1.66 µV | ff_hot | `ota2_noise`, CI |
 | OTA1 random offset referred to U, 30 samples | ≤ 3 mV σ | 1.96 mV | ss_cold | `ota1_mismatch`, OTA1 design runs |
 | OTA1 systematic input-referred offset | ≤ 3 mV | 0.009 mV | ff_hot | `ota1_ac`, CI |
 | comparator offset sigma, 30 fixed-seed samples | ≤ 8 mV | 3.76 mV | tt | `comparator_offset`, CI |
@@ -51,7 +51,7 @@ Figures are schematic-level: no block is drawn yet, so none is from an extracted
 | logic: route violations, setup and hold slack (slow and fast, 5 % derate) | 0, ≥ 0, ≥ 0 | 0, 29.1 ns, 0.098 ns | stock flow | `logic_flow`, `make logic-flow` |
 | SNDR at −3 dBFS, each mode; DR, fast | ≥ 76 dB; ≥ 81 dB | not measured | | model, not built yet |
 
-The power bench sums three runs made side by side (doc/design-notes/power-bench-runtime.md): the analog part with its logic in d_cosim, in each mode, and the synthesised logic alone as kit cells at transistor level in fast mode, whose energy per frame gives its slow-mode share. Its last whole figures were 76.0 and 24.8 µW on the first cut; the reference ladder now draws 8 µW more. The slow-mode DC run (`modulator_slow`) and its warm-up common-mode rows were run at tt and ss_cold while the blocks were designed (0.5 and 1.5 %FS, common modes within 6.7 mV). Every open item is listed with its reason in signoff/pending. The corner crossings are in [doc/crossings.md](doc/crossings.md) and the noise budget in doc/design-notes/noise-budget.md.
+The power bench sums three runs made side by side (doc/design-notes/power-bench-runtime.md): the analog part with its logic in d_cosim, in each mode, and the synthesised logic alone as kit cells at transistor level in fast mode, whose energy per frame gives its slow-mode share. Its last whole figures were 76.0 and 24.8 µW on the first cut; the reference ladder now draws 8 µW more. The slow-mode DC run (`modulator_slow`) read 0.50 %FS at tt in CI, with OTA1 3.3 mV off vcm at the end of warm-up; ss_cold gave 1.5 %FS while the blocks were designed, and ss_hot and ff_hot had not finished. Every open item is listed with its reason in signoff/pending. The corner crossings are in [doc/crossings.md](doc/crossings.md) and the noise budget in doc/design-notes/noise-budget.md.
 
 ## Ports
 
@@ -88,7 +88,7 @@ and the project's own tests with
 make test
 ```
 
-CI (`.ci/run`) installs its packages, builds everything from source with an empty HOME, runs `make test`, and then `signoff run` on every configuration in `signoff/`. The last CI run on a clean clone had not finished 40 minutes after its start on 8 cores, so the 30-minute aim is not met: the four +150 mV/+450 mV modulator runs take about 15 minutes each under load and start only after the OTA benches, and the gate-level logic in `power` takes about 25 minutes.
+CI (`.ci/run`) installs its packages, builds everything from source with an empty HOME, runs `make test`, and then `signoff run` on every configuration in `signoff/`. The last CI run on a clean clone had not finished 50 minutes after its start on 8 cores (with up to three bench runs of the same revision beside it), so the 30-minute aim is not met: the four +150 mV/+450 mV modulator runs take about 15 minutes each under load and start only after the OTA benches, and the gate-level logic in `power` takes about 25 minutes.
 
 | target | what it does |
 |---|---|
