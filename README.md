@@ -51,7 +51,7 @@ Figures are schematic-level: no block is drawn yet, so none is from an extracted
 | logic: route violations, setup and hold slack (slow and fast, 5 % derate) | 0, ≥ 0, ≥ 0 | 0, 29.1 ns, 0.098 ns | stock flow | `logic_flow`, `make logic-flow` |
 | SNDR at −3 dBFS, each mode; DR, fast | ≥ 76 dB; ≥ 81 dB | not measured | | model, not built yet |
 
-The power bench sums three runs made side by side (doc/design-notes/power-bench-runtime.md): the analog part with its logic in d_cosim, in each mode, and the synthesised logic alone as kit cells at transistor level in fast mode, whose energy per frame gives its slow-mode share. Its last whole figures were 76.0 and 24.8 µW on the first cut; the reference ladder now draws 8 µW more. The slow-mode DC run (`modulator_slow`) read 0.50 %FS at tt in CI, with OTA1 3.3 mV off vcm at the end of warm-up; ss_cold gave 1.5 %FS while the blocks were designed, and ss_hot and ff_hot had not finished. Every open item is listed with its reason in signoff/pending. The corner crossings are in [doc/crossings.md](doc/crossings.md) and the noise budget in doc/design-notes/noise-budget.md.
+The power bench sums three runs made side by side (doc/design-notes/power-bench-runtime.md): the analog part with its logic in d_cosim, in each mode, and the synthesised logic alone as kit cells at transistor level in fast mode, whose energy per frame gives its slow-mode share. Its last whole figures were 76.0 and 24.8 µW on the first cut; the reference ladder now draws 8 µW more. The slow-mode DC run (`modulator_slow`) read 0.50 %FS at tt in CI, with OTA1 3.3 mV off vcm at the end of warm-up; ss_cold gave 1.5 %FS while the blocks were designed, and `signoff sim` gave 1.5 %FS at ss_hot and 1.83 %FS at ff_hot, with both OTAs within 5.5 mV of vcm at the end of warm-up. Every open item is listed with its reason in signoff/pending. The corner crossings are in [doc/crossings.md](doc/crossings.md) and the noise budget in doc/design-notes/noise-budget.md.
 
 ## Ports
 
