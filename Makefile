@@ -7,9 +7,9 @@ NETLIST := build/netlist
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEM_HOME := $(abspath build/xschem-home)
 
-.PHONY: all netlist logic logic-reset logic-gates logic-flow test crossings clean
+.PHONY: all netlist logic logic-reset logic-gates logic-power logic-flow test crossings clean
 
-all: netlist logic logic-gates
+all: netlist logic logic-gates logic-power
 
 # leaf netlists from xschem
 netlist: $(LEAVES:%=$(NETLIST)/%.spice)
@@ -48,6 +48,18 @@ $(LOGIC)/thumod_ctrl_gates.v: rtl/thumod_ctrl.sv synth/thumod_ctrl.tcl
 $(LOGIC)/thumod_ctrl_gates.spice: $(LOGIC)/thumod_ctrl_gates.v synth/gates_spice.tcl
 	tclsh synth/gates_spice.tcl $< $(KIT_CELLS) $@
 
+# the synthesised logic behind its clock and reset buffers, and the gate-level bench whose activity
+# gives OpenSTA the logic's power (benches/power.tcl)
+KIT_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/verilog
+
+logic-power: $(LOGIC)/thumod_ctrl_power.v $(LOGIC)/power_logic_tb.vvp
+
+$(LOGIC)/thumod_ctrl_power.v: $(LOGIC)/thumod_ctrl_gates.v synth/power_wrapper.tcl
+	tclsh synth/power_wrapper.tcl $< $@
+
+$(LOGIC)/power_logic_tb.vvp: benches/power_logic_tb.sv $(LOGIC)/thumod_ctrl_power.v $(LOGIC)/thumod_ctrl_gates.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $@ $^ $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+
 # stock OpenROAD flow, then slack at the slow and fast corners and route violations
 FLOW_WORK := $(abspath build/flow)
 FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/thumod_ctrl/base
@@ -60,13 +72,13 @@ logic-flow:
 		openroad -no_init -exit flow/slack.tcl
 
 # the project's own tests
-test:
+test: logic-power
 	tclsh tests/run.tcl
 
 # each block's shortest bench at the range crossings that the sign-off corners leave out (not in CI);
 # the table lands in build/signoff/crossings/spec/table.md and is recorded in doc/crossings.md
 CROSSINGS := ss_cold_high,ff_hot_low,ss_cold_lowrc,ff_hot_highrc
-CROSSING_BENCHES := ota1_ac ota2_ac ota1_noise ota1_startup int1_step switch_ron vcm_ripple \
+CROSSING_BENCHES := ota1_ac ota2_ac ota1_noise ota1_startup int1_step switch_ron modulator_fast \
 	comparator_offset quantizer_levels bootstrap control_frame
 
 crossings: all

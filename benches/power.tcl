@@ -1,10 +1,14 @@
 #!/usr/bin/env tclsh
-# Total supply power in each mode: the analog part with its logic in d_cosim, plus the logic alone as kit cells.
+# Total supply power in each mode: the analog part with its logic in d_cosim (ngspice), plus the logic's
+# own share from OpenSTA at the typical corner, with the activity of a gate-level run at each mode's clock.
 #
-# The whole modulator with the logic at transistor level ran past 30 minutes for the two modes, so the
-# logic's share comes from a run of its own, in fast mode: its energy per frame sets its share in slow
-# mode, where the same frame runs four times slower, and its current with the clock stopped is added
-# as leakage.
+#   tclsh benches/power.tcl                    fast_uw and slow_uw, analog and logic parts
+#   tclsh benches/power.tcl --logic-transistor the logic's share from a transistor-level run of its kit
+#                                              cells instead (benches/power_logic.inc, about 30 minutes),
+#                                              as a cross-check of the OpenSTA figure
+#
+# The whole modulator with the logic at transistor level ran past 30 minutes for the two modes, and the
+# logic alone past 60 minutes under load; doc/design-notes/logic-power.md compares the two methods.
 
 proc need {name} {
     global env
@@ -89,7 +93,30 @@ proc logic_share {energy_pj idle_uw} {
     return [list $fast $slow]
 }
 
-proc main {} {
+# the logic's power at one clock period: activity of eight frames after warm-up, then OpenSTA
+proc logic_sta {root folder name period_ns} {
+    set logic [file join $root build logic]
+    set bench [file join $logic power_logic_tb.vvp]
+    if {![file exists $bench]} {
+        error "no $bench: run make logic-power"
+    }
+    set vcd [file join $folder logic_$name.vcd]
+    set log [file join $folder logic_$name.log]
+    if {[catch {exec vvp -n $bench +period_ns=$period_ns +frames=8 +vcd=$vcd >& $log} message]} {
+        error "the activity run at $period_ns ns failed: $message; see $log"
+    }
+    set ::env(POWER_NETLIST) [file join $logic thumod_ctrl_gates.v]
+    set ::env(POWER_WRAPPER) [file join $logic thumod_ctrl_power.v]
+    set ::env(POWER_VCD) $vcd
+    set ::env(POWER_PERIOD_NS) $period_ns
+    set script [file join $root benches power_logic.tcl]
+    if {[catch {exec sta -no_init -exit $script >>& $log} message]} {
+        error "OpenSTA failed at $period_ns ns: $message; see $log"
+    }
+    return [dict get [figures [slurp $log] logic_uw] logic_uw]
+}
+
+proc main {transistor} {
     global env
     set root [pwd]
     set folder [need SIGNOFF_DIR]
@@ -99,24 +126,29 @@ proc main {} {
     copy_assemblies $root $folder
     cd $folder
 
-    # the three runs side by side, the logic first since it is the longest; the kit cells go after
-    # the netlist, which already defines the switch drivers' own
-    set cells [file join $env(PDK_ROOT) $env(PDK) libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-    set logic_run [start $folder logic [list \
-        ".include $header" ".include $netlist" ".include $cells" ".include spice/control_gates.sp" \
-        [slurp [file join $root benches power_logic.inc]]]]
+    # the two analog runs side by side, then the logic's share while they run
     foreach {mode name} {0 fast 1 slow} {
         set analog_run($name) [start $folder analog_$name [list \
             ".include $header" ".include $netlist" ".include spice/thumod.sp" ".param mode=$mode" \
             [slurp [file join $root benches modulator_stimulus.inc]] \
             [slurp [file join $root benches power_analog.inc]]]]
     }
+    if {$transistor} {
+        # the kit cells go after the netlist, which already defines the switch drivers' own
+        set cells [file join $env(PDK_ROOT) $env(PDK) libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+        set logic_run [start $folder logic [list \
+            ".include $header" ".include $netlist" ".include $cells" ".include spice/control_gates.sp" \
+            [slurp [file join $root benches power_logic.inc]]]]
+        set logic [finish $logic_run $folder logic {frame_energy_pj idle_uw}]
+        lassign [logic_share [dict get $logic frame_energy_pj] [dict get $logic idle_uw]] logic_fast logic_slow
+    } else {
+        set logic_fast [logic_sta $root $folder fast 125]
+        set logic_slow [logic_sta $root $folder slow 500]
+    }
 
     foreach name {fast slow} {
         set analog($name) [dict get [finish $analog_run($name) $folder analog_$name analog_uw] analog_uw]
     }
-    set logic [finish $logic_run $folder logic {frame_energy_pj idle_uw}]
-    lassign [logic_share [dict get $logic frame_energy_pj] [dict get $logic idle_uw]] logic_fast logic_slow
 
     puts [format "analog_fast_uw = %.4f" $analog(fast)]
     puts [format "analog_slow_uw = %.4f" $analog(slow)]
@@ -127,7 +159,12 @@ proc main {} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch main message]} {
+    set transistor [expr {$argv eq "--logic-transistor"}]
+    if {!$transistor && $argv ne ""} {
+        puts stderr "usage: tclsh benches/power.tcl \[--logic-transistor\]"
+        exit 1
+    }
+    if {[catch {main $transistor} message]} {
         puts stderr "power: $message"
         exit 1
     }

@@ -4,7 +4,7 @@
 * its loads) before these lines
 
 .options num_threads=1
-.param vdiff=0.15 vstep=0.15 t_step=1u
+.param vdiff=0.15 vstep=0.15 t_step=1u vstep2=0.15 t_step2=2u
 
 .save v(vdd) i(vdd) v(valid)
 .tran 1n {t_release + 10 * frame} 0 5n

@@ -167,8 +167,8 @@ sign-off run of this revision unless a design note is named.
        low-Vt vcm switches lengthened to 1 µm against their leakage at
        ff_hot; plates held on their references through reset.
        (doc/design-notes/vcm-loading.md)
-     - row ``vcm_error`` on ``vcm_ripple`` at every corner (≤ 10 mV, codes
-       swinging from +450 to −450 mV).
+     - row ``vcm_error`` on ``modulator_fast`` at every corner (≤ 10 mV,
+       every conversion, codes swinging from +450 to −450 mV at the end).
    * - C3
      - At ss_cold and +450 mV the 12|13 and 13|14 thresholds read up to
        0.45 LSB low, and CI never exercised the upper codes.

@@ -4,7 +4,7 @@
 # usage: tclsh meas/modulator_dc.tcl INPUT_V [--step STEP_V] [FRAMES_FILE]
 # FRAMES_FILE defaults to $SIGNOFF_DIR/frames.txt; the supply comes from SIGNOFF_VDD.
 # Conversions 1 to 12 are judged against INPUT_V. With --step, the input stepped to STEP_V after
-# conversion 12, and the conversions after it are judged again under names that begin with large_
+# conversion 12 (and may step again later), and the conversions after it are judged again under names that begin with large_
 # (at least large_codes of them); each of their loop checks starts from conversion 12.
 # Each row of the table is one conversion after warm-up:
 #   frame t_valid b3 b2 b1 b0 u x1 x2
@@ -197,7 +197,7 @@ proc modulator_dc::main {arguments} {
         foreach frame $codes {
             set sum [expr {$sum + [dict get $frame code]}]
         }
-        puts "codes after the step to $step V: [lmap frame $codes {dict get $frame code}]"
+        puts "codes after conversion 12, the first step to $step V: [lmap frame $codes {dict get $frame code}]"
         puts [format "large_mean_code = %.4f" [expr {$sum / [llength $codes]}]]
         puts [format "large_code_error_lsb = %.4f" [code_error_lsb $codes $vdd]]
         puts [format "large_x1_step_error_mv = %.4f" [x1_step_error_mv $after $vdd]]

@@ -97,5 +97,46 @@ foreach file {failed_measure.log no_figure.log} {
     report "power rejects $file" [catch {figures $text analog_uw}] "accepted"
 }
 
+# the logic's power in OpenSTA: the same activity at four times the clock period costs a quarter
+# (leakage is five orders below), and a window or clock the script did not read right must fail
+set logic [file join $root build logic]
+set scratch [file join $root build tests power_logic]
+file mkdir $scratch
+proc logic_power {vcd period} {
+    global env root logic
+    set env(POWER_NETLIST) [file join $logic thumod_ctrl_gates.v]
+    set env(POWER_WRAPPER) [file join $logic thumod_ctrl_power.v]
+    set env(POWER_VCD) $vcd
+    set env(POWER_PERIOD_NS) $period
+    set status [catch {exec sta -no_init -exit [file join $root benches power_logic.tcl] 2>@1} output]
+    if {$status == 0 && [regexp {(?n)^logic_uw = (\S+)$} $output -> value]} {
+        return $value
+    }
+    return "failed: $output"
+}
+foreach {name period} {fast 125 slow 500} {
+    set vcd($name) [file join $scratch $name.vcd]
+    exec vvp -n [file join $logic power_logic_tb.vvp] +period_ns=$period +frames=2 +vcd=$vcd($name)
+    set power($name) [logic_power $vcd($name) $period]
+}
+if {[string is double -strict $power(fast)] && [string is double -strict $power(slow)]} {
+    near "logic power a quarter at a quarter of the clock" [expr {$power(fast) / $power(slow)}] 4.0 0.02
+} else {
+    report "logic power in both modes" 0 "fast: $power(fast); slow: $power(slow)"
+}
+report "logic power rejects a clock unlike the run's" \
+    [expr {![string is double -strict [logic_power $vcd(fast) 500]]}] "accepted"
+report "logic power rejects a missing activity file" \
+    [expr {![string is double -strict [logic_power [file join $scratch no_such.vcd] 125]]}] "accepted"
+set channel [open $vcd(fast)]
+set text [read $channel]
+close $channel
+set truncated [file join $scratch truncated.vcd]
+set channel [open $truncated w]
+puts -nonewline $channel [string range $text 0 [expr {[string first {$enddefinitions} $text] - 1}]]
+close $channel
+report "logic power rejects an activity file cut before its values" \
+    [expr {![string is double -strict [logic_power $truncated 125]]}] "accepted"
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

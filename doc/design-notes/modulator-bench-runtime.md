@@ -2,7 +2,7 @@
 
 The whole-modulator benches are the long part of CI after `power`. What was done to keep them short, and what each took (one ngspice thread, the machine shared with other simulations, so the figures are upper bounds):
 
-- One run serves both DC inputs. `modulator_fast` converts twelve times at +150 mV from reset, which is the specification's run unchanged (the same stimulus, and nothing after the twelfth conversion's sampling phase can reach its figures), then steps the input to +450 mV for ten more conversions. `meas/modulator_dc.tcl 0.150 --step 0.450` judges the first twelve for the +150 mV rows and the rest, with the step from conversion 12, under `large_` names. A separate large-input run would repeat the 6 µs power-up and four warm-up frames at every corner.
+- One run serves both DC inputs. `modulator_fast` converts twelve times at +150 mV from reset, which is the specification's run unchanged (the same stimulus, and nothing after the twelfth conversion's sampling phase can reach its figures), then steps the input to +450 mV for six more conversions and to −450 mV for four. `meas/modulator_dc.tcl 0.150 --step 0.450` judges the first twelve for the +150 mV rows and the rest, with the step from conversion 12, under `large_` names. A separate large-input run would repeat the 6 µs power-up and four warm-up frames at every corner, and so did `vcm_ripple`, whose vcm check now runs on every conversion of `modulator_fast` (vcm-loading.md).
 - The run stops a clock after the last conversion's code is read, instead of two frames later.
 - The largest time step is `tclk/25`: 5 ns in fast mode as before, 20 ns in slow mode, where every settling is four times slower.
 - Only the nets the measurements read are saved.
@@ -10,10 +10,20 @@ The whole-modulator benches are the long part of CI after `power`. What was done
 
 | bench | simulated | tt | ss_cold |
 |---|---|---|---|
-| `modulator_fast` (+150 mV, 12 conversions, then +450 mV, 10) | 32 µs | 12.4 min | 12.8 min (15.0 at ff_hot) |
+| `modulator_fast` (+150 mV, 12 conversions, then +450 mV, 10; before the −450 mV part) | 32 µs | 12.4 min | 12.8 min (15.0 at ff_hot) |
 | `modulator_slow` (+150 mV, 12 conversions) | 71 µs | 8.8 min | 7.3 min |
 | `vcm_ripple` (8 conversions) | 18 µs | 6.1 min | 6.7 min |
 | `ota1_startup` (30 frames, slow mode) | 120 µs | | 2.4 min at ff_hot |
 | `ota2_startup` (30 frames, fast mode) | 30 µs | 0.5 min | |
 
 `modulator_slow` now runs at every corner, for its end-of-warm-up common-mode rows. The start-up benches drive the phases from the logic through bench bridges rather than the switch drivers: with the drivers, one `ota1_startup` run took 8 minutes at tt in fast mode, against 2.4 minutes now for a slow-mode run, and the two benches make 32 runs.
+
+## After the first whole CI runs
+
+The first CI run of the reset and noise work took 76 minutes and failed on `power`, whose gate-level logic had not finished in its 60 minutes (logic-power.md). Three changes brought the run back toward its 30-minute aim:
+
+- The logic's share of `power` comes from OpenSTA with the activity of a gate-level Icarus run, in seconds instead of 25 minutes or more.
+- OTA1 draws each position of its long series strings once with the kit's `mult` instead of one instance a unit (ota1-noise-and-offset.md), 21 transistors instead of 310, with the same figures. `ota1_startup` went from about 6.5 minutes a run under CI load to about 2 minutes.
+- `vcm_ripple` is folded into `modulator_fast` (four runs fewer), whose input now ends at −450 mV.
+
+With nine simulations side by side, `modulator_fast` with 27 conversions took 19 to 20 minutes a corner, so it was cut to 22 (six at +450 mV, four at −450 mV), the length it had before the merge.

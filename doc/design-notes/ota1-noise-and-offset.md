@@ -41,6 +41,8 @@ The long sinks load the folding node with four drains a unit and the pole there 
 
 The currents are unchanged (12 µA tail, 2 µA folding branches, 16 µA from the supply in fast mode, 4 µA in slow), so the power is as before.
 
+The schematic first drew every unit as its own instance, 310 transistors in all, which made OTA1 the largest block in every bench that holds it. It now draws each position of a series string once with the kit's `mult` (each of the four sink positions 32 times a side, each of the three top-source positions 6 times, the tail 12 times), so the strings share their series nodes, 21 transistors in all. This is the same circuit for the simulator: `ota1_startup` at tt read the same common-mode error to seven digits (1.0345040 mV fast, rail 0), `ota1_noise` the same 17.7 / 18.0 µV. The kit's mismatch divides each draw by √(W·L·mult), so a position's draw has the spread of the mean of its 32 units; 30 samples of `ota1_mismatch` at tt gave σ = 1.87 mV at U, against 1.95 mV with separate units. The pair and the two sides stay separate instances, as they are the devices that must match.
+
 ## Figures
 
 Schematic, `signoff sim signoff/thumod.toml BENCH --corner ...`:

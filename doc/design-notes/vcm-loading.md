@@ -13,7 +13,9 @@ The row `vcm_error` therefore holds vcm within 10 mV of VDD/2, half of the OTAs'
 
 ## Bench
 
-`vcm_ripple` runs the whole modulator in fast mode with its real ladder, four warm-up frames and eight conversions whose codes swing from the top of the range to the bottom (+450 mV for four, then −450 mV). Its figure `vcm_error_mv` is the worst deviation of vcm from VDD/2 1 ns before each of the 128 clock edges of the conversions, where a switch that opens takes vcm onto a plate. It also prints the release value, the worst of warm-up, the worst instant (`vcm_peak_mv`, the switching spikes between edges) and the ripple of vcmi and of vrefp − vrefn.
+The figures below were made by `vcm_ripple`, which ran the whole modulator in fast mode with its real ladder, four warm-up frames and eight conversions whose codes swing from the top of the range to the bottom (+450 mV for four, then −450 mV). Its figure `vcm_error_mv` is the worst deviation of vcm from VDD/2 1 ns before each of the 128 clock edges of the conversions, where a switch that opens takes vcm onto a plate. It also printed the release value, the worst of warm-up, the worst instant (`vcm_peak_mv`, the switching spikes between edges) and the ripple of vcmi and of vrefp − vrefn.
+
+That run repeated the 6 µs power-up and the warm-up of `modulator_fast` at every corner, so its check now lives in `modulator_fast`, whose input ends with four conversions at −450 mV after six at +450 mV. `modulator_dc.inc` prints `vcm_error_mv` over all 22 conversions (352 clock edges), with `vcm_warmup_mv` and `vcm_peak_mv`; `modulator_slow` prints the same figures over its twelve.
 
 ## Fix and figures (schematic)
 

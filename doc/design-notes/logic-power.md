@@ -1,0 +1,15 @@
+# Logic power: the transistor-level run timed out in CI
+
+The power bench took the logic's share from a transistor-level run of the synthesised `thumod_ctrl` (374 kit cells with `.options trtol=1`, see gate-level-trtol.md), 7 µs of simulated time. Alone at tt it took about 25 minutes; in the CI run it shared the machine with seven other simulations and had not finished after the bench's 60 minutes, so `power_fast` and `power_slow` gave no value and CI failed.
+
+The logic's power now comes from OpenSTA, the usual way for a synthesised block. `benches/power_logic_tb.sv` runs the same gate netlist in Icarus with the kit's functional cell models, behind the clock and reset buffers of the transistor-level deck (`thumod_ctrl_power`, written by synth/power_wrapper.tcl), with reset, the four warm-up frames and a decision that toggles every clock, as in benches/power_logic.inc. Its VCD holds eight frames from the first conversion. `benches/power_logic.tcl` reads the typical-corner liberty (tt, 1.8 V, 25 °C), the netlist and the VCD, and prints the internal, switching and leakage power of every cell. It fails unless every pin has its activity from the VCD and the decision's toggle rate read back is one a clock, which catches a wrong window or time unit. Each mode runs at its own clock, 125 ns and 500 ns, so the slow-mode share is measured rather than scaled. The two runs take about two seconds.
+
+| `power` at tt | fast | slow |
+|---|---|---|
+| analog part, ngspice, logic in d_cosim | 61.0 µW | 27.4 µW |
+| logic, OpenSTA with the gate-level activity | 42.2 µW | 10.6 µW |
+| total | 103.2 µW (≤ 120) | 38.0 µW (≤ 40) |
+
+The logic figures are liberty-level estimates: wires are left out (the outputs carry the constraints' 10 fF each, as the transistor-level deck had no wires either), and a zero-delay run has no glitches. Of the fast-mode 42.2 µW, 30.8 µW is the 81 flops and 6.5 µW the clock buffer and the clock pins it drives. The slow-mode margin is 2 µW, so the logic is the first place to look if the analog part grows.
+
+The transistor-level run stays available as a cross-check, `tclsh benches/power.tcl --logic-transistor` (about 30 minutes alone). On the first cut (345 cells) it gave 22.5 µW in fast mode.
