@@ -95,7 +95,8 @@ CI (`.ci/run`) installs its packages, builds everything from source with an empt
 | `all` | leaf netlists from xschem, the logic for d_cosim, and the logic as kit cells |
 | `netlist` | `build/netlist/CELL.spice` from each `xschem/CELL.sch` |
 | `logic` | `thumod_ctrl` compiled for ngspice's d_cosim (Icarus) |
-| `logic-gates` | `thumod_ctrl` synthesised to sky130_fd_sc_hd cells, written as SPICE for the power bench |
+| `logic-gates` | `thumod_ctrl` synthesised to sky130_fd_sc_hd cells, and written as SPICE for the transistor-level logic benches |
+| `logic-power` | the synthesised logic behind its clock and reset buffers, and the gate-level Icarus bench whose activity gives OpenSTA the logic's power |
 | `logic-reset` | Icarus reset test: no output unknown after reset |
 | `logic-flow` | the stock OpenROAD flow on `thumod_ctrl`, with slack at the slow and fast corners |
 | `test` | tests of the project's own measurement scripts |

@@ -12,4 +12,4 @@ The logic's power now comes from OpenSTA, the usual way for a synthesised block.
 
 The logic figures are liberty-level estimates: wires are left out (the outputs carry the constraints' 10 fF each, as the transistor-level deck had no wires either), and a zero-delay run has no glitches. Of the fast-mode 42.2 µW, 30.8 µW is the 81 flops and 6.5 µW the clock buffer and the clock pins it drives. The slow-mode margin is 2 µW, so the logic is the first place to look if the analog part grows.
 
-The transistor-level run stays available as a cross-check, `tclsh benches/power.tcl --logic-transistor` (about 30 minutes alone). On the first cut (345 cells) it gave 22.5 µW in fast mode.
+The transistor-level run stays available as a cross-check, bench `power_logic_transistor` (`tclsh benches/power.tcl --logic-transistor`, by hand with `signoff sim`; about 25 minutes alone on the first cut). On the first cut (345 cells) it gave 22.5 µW in fast mode; on this revision a run at tt beside seven other simulations had not finished in its 60 minutes, so there is no transistor-level figure for the present logic. The two methods are not expected to agree closely: the kit's SPICE netlist of the cells has no junction areas and no parasitic capacitance (dfrtp_1, for one, is 28 bare transistors), so the transistor-level run counts only the gate and load charge, while the liberty tables are the kit's own characterisation of each cell. The switch drivers, which are kit cells in the analog part, carry the same gap for their internal nodes; their loads, the analog blocks' switches, have their junctions.

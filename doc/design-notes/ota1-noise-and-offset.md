@@ -66,7 +66,7 @@ The first `ota1_ac` run of attempt 11 failed at ff_hot: the bench measured a uni
 
 ## Common mode after the warm-up
 
-The long sinks put 256 gates of 1.5/1 on vcmc, about 1.3 pF, where the first cut had 16. The switched-capacitor CMFB (50 fF sense, 100 fF refresh caps) moves vcmc by charge sharing each frame, so from a start at a rail the output common mode now converges over more frames. `ota1_startup` (schematic) still meets its row at 30 frames (7.4 mV at tt, 4.2 mV at ss_cold), but at the end of the four warm-up frames the error is 0.8 V at tt with the outputs starting at vss (0.18 V at ss_cold), and it is within 20 mV only after 10 to 12 frames at tt (6 to 9 at ss_cold). The same deck at tt (fast, outputs from vss) with the first cut's OTA1, in a scratch copy, left 17 mV at the end of the warm-up and settled in 5 frames. The modulator benches, which convert from the end of the warm-up, were not rerun with this OTA1. Scaling the CMFB's caps with the sink gate, or a shorter warm-up target, is left open in `signoff/pending`.
+The long sinks put 256 gates of 1.5/1 on vcmc, about 1.3 pF, where the first cut had 16. The switched-capacitor CMFB (50 fF sense, 100 fF refresh caps) moves vcmc by charge sharing each frame, so from a start at a rail the output common mode now converges over more frames. `ota1_startup` (schematic) still meets its row at 30 frames (7.4 mV at tt, 4.2 mV at ss_cold), but at the end of the four warm-up frames the error is 0.8 V at tt with the outputs starting at vss (0.18 V at ss_cold), and it is within 20 mV only after 10 to 12 frames at tt (6 to 9 at ss_cold). The same deck at tt (fast, outputs from vss) with the first cut's OTA1, in a scratch copy, left 17 mV at the end of the warm-up and settled in 5 frames. That start-up ran the first cut's reset, with no refresh while reset is held. Since the CMFB refreshes every clock through reset (reset-common-mode.md), the outputs reach their common mode before the release, and every start-up and warm-up row is met with the CMFB's caps unchanged (README, CI). Scaling those caps with the sink gate would speed the CMFB after a disturbance during conversion; it has not been done.
 
 ## int1_step at ff_hot
 
