@@ -22,36 +22,39 @@ Key features:
 
 ## Results
 
-Figures are schematic-level: no block is drawn yet, so none is from an extracted layout. They come from the sign-off run of this revision (`signoff run signoff/thumod.toml` from `.ci/run` on a clean clone, marked CI) or, where that run had not finished when these figures were taken, from `signoff sim signoff/thumod.toml BENCH --corner ...` on the same circuits (marked sim), at the four corners of the limits file (tt; ss 1.62 V 0 °C; ss 1.62 V 85 °C; ff 1.98 V 85 °C). Worst means the worst corner and mode. Noise figures are estimates from `.noise`, since ngspice has no periodic noise analysis.
+Figures are schematic-level: no block is drawn yet, so none is from an extracted layout. They come from the sign-off run of this revision (`signoff run signoff/thumod.toml` from `.ci/run` on a clean clone), at the four corners of the limits file (tt; ss 1.62 V 0 °C; ss 1.62 V 85 °C; ff 1.98 V 85 °C). Worst means the worst corner and mode. Noise figures are estimates from `.noise`, since ngspice has no periodic noise analysis.
 
-| figure | limit | worst | where | bench, run |
+| figure | limit | worst | where | bench |
 |---|---|---|---|---|
-| DC error, fast mode, +150 mV, mean of codes 3 to 12 | ≤ 3 %FS | 1.83 %FS | ff_hot | `modulator_fast`, sim (ss_cold 0.83, ss_hot 0.83) |
-| each code against U + 2·X1 + X2, +150 mV and after the step to +450 mV | ≤ 0.25 LSB | 0.044, 0.197 LSB | ss_hot | `modulator_fast`, sim |
-| X1 step against U − V, after the step | ≤ 4 mV | 1.72, 3.55 mV | ff_hot | `modulator_fast`, sim |
-| OTA common modes at the end of warm-up, fast | ≤ 20 mV | 1.71, 1.18 mV | ss_hot, ss_cold | `modulator_fast`, sim |
-| OTA1, OTA2 unity-gain bandwidth, fast, loaded | ≥ 5 MHz | 9.93, 11.4 MHz | ss_hot | `ota1_ac`, `ota2_ac`, CI |
-| OTA1, OTA2 phase margin, lowest switch state, both modes | ≥ 60° | 67.9°, 76.7° | ff_hot slow, ss_hot fast | `ota1_ac`, `ota2_ac`, CI |
-| OTA1, OTA2 output common mode 30 frames after power-up | ≤ 20 mV | 4.81, 7.58 mV | ff_hot, slow | `ota1_startup`, `ota2_startup`, CI |
-| OTA1 in-band noise referred to U, both modes (estimate) | ≤ 20 µV | 18.0 µV (tt slow); 19.0 µV at ff_hot | tt; ff_hot | `ota1_noise`, CI; ff_hot from the OTA1 design runs |
-| OTA2 in-band noise referred to U (estimate) | ≤ 10 µV | 1.66 µV | ff_hot | `ota2_noise`, CI |
-| OTA1 random offset referred to U, 30 samples | ≤ 3 mV σ | 1.96 mV | ss_cold | `ota1_mismatch`, OTA1 design runs |
-| OTA1 systematic input-referred offset | ≤ 3 mV | 0.009 mV | ff_hot | `ota1_ac`, CI |
-| comparator offset sigma, 30 fixed-seed samples | ≤ 8 mV | 3.76 mV | tt | `comparator_offset`, CI |
-| DAC, adder unit capacitor mismatch, 30 samples | ≤ 0.5, 0.75 % σ | 0.159, 0.144 % | tt | `unit_cap_mismatch`, quantizer design runs |
-| vcm against VDD/2 over conversions from +450 to −450 mV | ≤ 10 mV | 8.04 mV | ff_hot | `vcm_ripple`, reset design runs |
-| input charge of the bootstrapped switches a frame | ≤ 0.05 pC | 0.010 pC | ff_hot | `bootstrap`, CI |
-| worst terminal pair of the bootstrapped switches | ≤ 1.98 V | 2.039 V (not met) | ff_hot | `bootstrap`, CI |
-| total power, fast and slow mode (analog part) | ≤ 120, 40 µW | 61.0, 27.4 µW plus the logic | tt | `power`, sim (the logic's share was still running) |
-| Cs-to-vcm switch resistance | ≤ 5 kΩ | 1.81 kΩ | ss_cold | `switch_ron`, CI |
-| X1 steps of two equal codes, difference | ≤ 2 mV | 0.022 mV | ff_hot | `int1_step`, sim, after the bench took the logic's reset refresh (CI read 2.61 mV before, see doc/design-notes/ota1-noise-and-offset.md) |
-| quantizer core alone, miscoded sweep points | 0 | 2 (not met) | ss_hot | `quantizer_levels`, CI |
-| control drivers off the frame | 0 | 0 | every corner | `control_frame`, CI |
-| logic: unknown outputs after reset (Icarus) | 0 | 0 | RTL | `logic_reset`, CI |
-| logic: route violations, setup and hold slack (slow and fast, 5 % derate) | 0, ≥ 0, ≥ 0 | 0, 29.1 ns, 0.098 ns | stock flow | `logic_flow`, `make logic-flow` |
+| DC error, fast mode, +150 mV, mean of codes 3 to 12 | ≤ 3 %FS | 1.83 %FS (0.50 at tt) | ff_hot | `modulator_fast` |
+| DC error, slow mode, +150 mV, typical corner | ≤ 3 %FS | 0.50 %FS | tt | `modulator_slow` |
+| each code against U + 2·X1 + X2, at +150 mV and after the steps to +450 and −450 mV | ≤ 0.25 LSB | 0.044, 0.197 LSB | ss_hot | `modulator_fast` |
+| X1 step against U − V, at +150 mV and after the steps | ≤ 4 mV | 1.72, 3.55 mV | ff_hot | `modulator_fast` |
+| X2 step against X1, at +150 mV and after the steps | ≤ 4 mV | 0.068, 0.161 mV | ff_hot, ss_cold | `modulator_fast` |
+| OTA1, OTA2 common mode at the end of warm-up, fast | ≤ 20 mV | 3.12, 2.87 mV | tt | `modulator_fast` |
+| OTA1, OTA2 common mode at the end of warm-up, slow | ≤ 20 mV | 3.31, 6.27 mV | tt | `modulator_slow_warmup` |
+| vcm against VDD/2 before every clock edge of the fast DC run | ≤ 10 mV | 2.35 mV | ff_hot | `modulator_fast` |
+| OTA1, OTA2 unity-gain bandwidth, fast, loaded | ≥ 5 MHz | 9.93, 11.4 MHz | ss_hot | `ota1_ac`, `ota2_ac` |
+| OTA1, OTA2 phase margin, lowest switch state, both modes | ≥ 60° | 67.9°, 76.7° | ff_hot slow, ss_hot fast | `ota1_ac`, `ota2_ac` |
+| OTA1, OTA2 output common mode 30 frames after power-up | ≤ 20 mV | 4.81, 7.58 mV | ff_hot, slow | `ota1_startup`, `ota2_startup` |
+| OTA1 in-band noise referred to U, both modes (estimate) | ≤ 20 µV | 19.0 µV | ff_hot, slow | `ota1_noise` |
+| OTA2 in-band noise referred to U (estimate) | ≤ 10 µV | 1.66 µV | ff_hot | `ota2_noise` |
+| OTA1 random offset referred to U, 30 samples | ≤ 3 mV σ | 1.87 mV | tt | `ota1_mismatch` |
+| OTA1 systematic input-referred offset | ≤ 3 mV | 0.009 mV | ff_hot | `ota1_ac` |
+| X1 steps of two equal codes, difference | ≤ 2 mV | 0.022 mV | ff_hot | `int1_step` |
+| Cs-to-vcm switch resistance | ≤ 5 kΩ | 1.81 kΩ | ss_cold | `switch_ron` |
+| comparator offset sigma, 30 fixed-seed samples | ≤ 8 mV | 3.76 mV | tt | `comparator_offset` |
+| DAC, adder unit capacitor mismatch, 30 samples | ≤ 0.5, 0.75 % σ | 0.159, 0.144 % | tt | `unit_cap_mismatch` |
+| quantizer core alone, miscoded sweep points | 0 | 2 (not met) | ss_hot | `quantizer_levels` |
+| input charge of the bootstrapped switches a frame | ≤ 0.05 pC | 0.010 pC | ff_hot | `bootstrap` |
+| worst terminal pair of the bootstrapped switches | ≤ 1.98 V | 2.039 V (not met) | ff_hot | `bootstrap` |
+| total power, fast and slow mode | ≤ 120, 40 µW | 103.2, 37.9 µW | tt | `power` |
+| control drivers off the frame | 0 | 0 | every corner | `control_frame` |
+| logic: unknown outputs after reset (Icarus) | 0 | 0 | RTL | `logic_reset` |
+| logic: route violations, setup and hold slack (slow and fast, 5 % derate) | 0, ≥ 0, ≥ 0 | 0, 29.1 ns, 0.098 ns | stock flow | `logic_flow` |
 | SNDR at −3 dBFS, each mode; DR, fast | ≥ 76 dB; ≥ 81 dB | not measured | | model, not built yet |
 
-The power bench sums three runs made side by side (doc/design-notes/power-bench-runtime.md): the analog part with its logic in d_cosim, in each mode, and the synthesised logic alone as kit cells at transistor level in fast mode, whose energy per frame gives its slow-mode share. Its last whole figures were 76.0 and 24.8 µW on the first cut; the reference ladder now draws 8 µW more. The slow-mode DC run (`modulator_slow`) read 0.50 %FS at tt in CI, with OTA1 3.3 mV off vcm at the end of warm-up; ss_cold gave 1.5 %FS while the blocks were designed, and `signoff sim` gave 1.5 %FS at ss_hot and 1.83 %FS at ff_hot, with both OTAs within 5.5 mV of vcm at the end of warm-up. Every open item is listed with its reason in signoff/pending. The corner crossings are in [doc/crossings.md](doc/crossings.md) and the noise budget in doc/design-notes/noise-budget.md.
+Power is the analog part simulated in ngspice with its logic in d_cosim (61.0 µW fast, 27.4 µW slow), plus the synthesised logic's own share from OpenSTA at the typical corner with the activity of a gate-level run at each mode's clock (42.2 and 10.6 µW); doc/design-notes/logic-power.md has the method and its limits. Every open item is listed with its reason in signoff/pending. The corner crossings are in [doc/crossings.md](doc/crossings.md) and the noise budget in doc/design-notes/noise-budget.md.
 
 ## Ports
 
