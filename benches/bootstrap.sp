@@ -2,8 +2,10 @@ bootstrapped input switches
 * charge drawn from the input per frame after phi1 falls (worst side, worst frame) and the largest voltage across
 * any two terminals of any device of both switches over the frames; the quantizer core with Cs, the DAC and int2 loads
 .param mode=0 vdiff=0.3
-.options num_threads=1 method=gear
+.options num_threads=1 method=gear trtol=1
 * gear integration: trapezoidal ringing at the 100 ps edges would read as overshoot in the stress figure
+* trtol=1: with the default of 7 the time steps straddle the edges' peaks and read them 10 to 12 mV low at ff_hot;
+* trtol=1 and reltol=1e-4 agree within 1.3 mV
 .include ../spice/quantizer_core.sp
 .param half={mode ? 250n : 62.5n} frame={16 * half} t0=2u nframe=4
 .csparam half={half} frame={frame} t0={t0} nframe={nframe}

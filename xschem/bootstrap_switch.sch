@@ -37,14 +37,14 @@ C {devices/lab_pin.sym} 1680 -30 0 0 {name=l9 sig_type=std_logic lab=gm}
 C {devices/lab_pin.sym} 1680 30 0 0 {name=l10 sig_type=std_logic lab=vdd}
 T {estimate: p-well of M3 to its deep n-well (vdd)} 1740 -20 0 0 0 0.2 0.2 {}
 T {edge ballast} -40 60 0 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 130 0 0 {name=C2 model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 130 0 0 {name=C2 model=cap_mim_m3_1 W=3.1 L=3.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 100 0 0 {name=l11 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 840 160 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {10 fF on x: holds x under vdd when phi1 rises through M6, M7} 900 110 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 130 0 0 {name=C3 model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
+T {20 fF on x: holds x under vdd when phi1 rises through M6, M7 and as ctop recovers at turn-off; 10 fF left 2.007 V at ff_hot} 900 110 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 130 0 0 {name=C3 model=cap_mim_m3_1 W=3.1 L=3.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 100 0 0 {name=l13 sig_type=std_logic lab=gm}
 C {devices/lab_pin.sym} 1680 160 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {10 fF on gm: holds gm under vdd when M12 lets go at turn-off} 1740 110 0 0 0 0.2 0.2 {}
+T {20 fF on gm: holds gm under vdd when phi1_b rises through M12, M4 at turn-off; 10 fF left 2.015 V at ff_hot} 1740 110 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 130 0 0 {name=C4 model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 100 0 0 {name=l15 sig_type=std_logic lab=n9}
 C {devices/lab_pin.sym} 2520 160 0 0 {name=l16 sig_type=std_logic lab=vss}

@@ -156,12 +156,12 @@ C {devices/opin.sym} 700 2840 0 0 {name=p147 lab=dac_dn13_b}
 C {devices/opin.sym} 700 2860 0 0 {name=p148 lab=dac_dn14}
 C {devices/opin.sym} 700 2900 0 0 {name=p149 lab=dac_dn14_b}
 C {sky130_stdcells/buf_8.sym} 200 -20 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 160 -20 0 0 {name=l1 sig_type=std_logic lab=d_phi1}
+C {devices/lab_pin.sym} 160 -20 0 0 {name=l1 sig_type=std_logic lab=phi1_s}
 C {devices/lab_pin.sym} 240 -20 0 0 {name=l2 sig_type=std_logic lab=phi1}
 C {sky130_stdcells/inv_8.sym} 200 20 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 160 20 0 0 {name=l3 sig_type=std_logic lab=d_phi1}
+C {devices/lab_pin.sym} 160 20 0 0 {name=l3 sig_type=std_logic lab=phi1_s}
 C {devices/lab_pin.sym} 240 20 0 0 {name=l4 sig_type=std_logic lab=phi1_b}
-T {phi1: about 160 fF: 30 DAC bottom-plate TGs, both bootstrap switches, the X1 and X2 sub-array switches, Cs2, wire; buf_8 and inv_8} 300 -30 0 0 0.3 0.3 {}
+T {phi1: about 160 fF: 30 DAC bottom-plate TGs, both bootstrap switches, the X1 and X2 sub-array switches, Cs2, wire; buf_8 and inv_8 behind the pre-driver (right)} 300 -30 0 0 0.3 0.3 {}
 C {sky130_stdcells/buf_4.sym} 200 40 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 160 40 0 0 {name=l5 sig_type=std_logic lab=d_phi1e}
 C {devices/lab_pin.sym} 240 40 0 0 {name=l6 sig_type=std_logic lab=phi1e}
@@ -461,3 +461,21 @@ C {devices/lab_pin.sym} 240 2860 0 0 {name=l194 sig_type=std_logic lab=dac_dn14}
 C {sky130_stdcells/inv_1.sym} 200 2900 0 0 {name=x98 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 160 2900 0 0 {name=l195 sig_type=std_logic lab=d_dac_dn14}
 C {devices/lab_pin.sym} 240 2900 0 0 {name=l196 sig_type=std_logic lab=dac_dn14_b}
+T {phi1 pre-driver: the 160 fF net's final cells take their input from a slew-limited stage of their own, not from the logic's edge:} 1100 -200 0 0 0.3 0.3 {}
+T {a fast edge into buf_8 and inv_8 couples through their Miller capacitance past the rails, and the bootstrapped switches' devices see it.} 1100 -180 0 0 0.3 0.3 {}
+C {sky130_stdcells/inv_1.sym} 1200 -80 0 0 {name=x99 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1160 -80 0 0 {name=l197 sig_type=std_logic lab=d_phi1}
+C {devices/lab_pin.sym} 1240 -80 0 0 {name=l198 sig_type=std_logic lab=phi1_i}
+T {inv_1: a 1x load for the logic's cell, and the polarity that the slow stage inverts back} 1300 -90 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 20 0 0 {name=Msn L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -10 0 0 {name=l199 sig_type=std_logic lab=phi1_s}
+C {devices/lab_pin.sym} 1180 20 0 0 {name=l200 sig_type=std_logic lab=phi1_i}
+C {devices/lab_pin.sym} 1220 50 0 0 {name=l201 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 20 0 0 {name=l202 sig_type=std_logic lab=vss}
+T {W/L = 0.42/0.5: long channel sets a 0.2 ns edge (ff_hot) into the 24 fF of buf_8 and inv_8} 1300 10 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 120 0 0 {name=Msp L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 90 0 0 {name=l203 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1180 120 0 0 {name=l204 sig_type=std_logic lab=phi1_i}
+C {devices/lab_pin.sym} 1220 150 0 0 {name=l205 sig_type=std_logic lab=phi1_s}
+C {devices/lab_pin.sym} 1220 120 0 0 {name=l206 sig_type=std_logic lab=vdd}
+T {W/L = 0.84/0.5: twice the NMOS width for about equal rise and fall} 1300 110 0 0 0.3 0.3 {}
