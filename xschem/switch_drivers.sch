@@ -472,10 +472,10 @@ C {devices/lab_pin.sym} 1220 -10 0 0 {name=l199 sig_type=std_logic lab=phi1_s}
 C {devices/lab_pin.sym} 1180 20 0 0 {name=l200 sig_type=std_logic lab=phi1_i}
 C {devices/lab_pin.sym} 1220 50 0 0 {name=l201 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 20 0 0 {name=l202 sig_type=std_logic lab=vss}
-T {W/L = 0.42/0.5: long channel sets a 0.2 ns edge (ff_hot) into the 24 fF of buf_8 and inv_8} 1300 10 0 0 0.3 0.3 {}
+T {W/L = 0.42/0.5: long channel, a 0.5 ns fall (10-90 %, ff_hot) into the 24 fF of buf_8 and inv_8, where a kit cell gives 0.1 ns} 1300 10 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 120 0 0 {name=Msp L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 90 0 0 {name=l203 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 120 0 0 {name=l204 sig_type=std_logic lab=phi1_i}
 C {devices/lab_pin.sym} 1220 150 0 0 {name=l205 sig_type=std_logic lab=phi1_s}
 C {devices/lab_pin.sym} 1220 120 0 0 {name=l206 sig_type=std_logic lab=vdd}
-T {W/L = 0.84/0.5: twice the NMOS width for about equal rise and fall} 1300 110 0 0 0.3 0.3 {}
+T {W/L = 0.84/0.5: a 0.9 ns rise (ff_hot), the edge on which inv_8 takes phi1_b down from vdd: its kick past vdd goes from 59 to 10 mV} 1300 110 0 0 0.3 0.3 {}
