@@ -37,10 +37,10 @@ C {devices/lab_pin.sym} 1680 -30 0 0 {name=l9 sig_type=std_logic lab=gm}
 C {devices/lab_pin.sym} 1680 30 0 0 {name=l10 sig_type=std_logic lab=vdd}
 T {estimate: p-well of M3 to its deep n-well (vdd)} 1740 -20 0 0 0 0.2 0.2 {}
 T {edge ballast} -40 60 0 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 130 0 0 {name=C2 model=cap_mim_m3_1 W=3.1 L=3.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 130 0 0 {name=C2 model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 100 0 0 {name=l11 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 840 160 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {20 fF on x: holds x under vdd when phi1 rises through M6, M7 and as ctop recovers at turn-off; 10 fF left 2.007 V at ff_hot} 900 110 0 0 0 0.2 0.2 {}
+T {10 fF on x: holds x under vdd when phi1 rises through M6, M7; 20 fF, its charge dumped into cbot at turn-on, lifted ctop 2.12 V over g at ss, 0 C, 1.98 V} 900 110 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 130 0 0 {name=C3 model=cap_mim_m3_1 W=3.1 L=3.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 100 0 0 {name=l13 sig_type=std_logic lab=gm}
 C {devices/lab_pin.sym} 1680 160 0 0 {name=l14 sig_type=std_logic lab=vss}
