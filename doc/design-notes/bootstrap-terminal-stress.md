@@ -61,6 +61,6 @@ At the corner crossings, `signoff sim sweeps/crossings.toml bootstrap --corner s
 | ss_cold_lowrc (ss, 1.62 V, 0 °C, low RC) | 1.679 / 1.679 V | M9n gate to bulk | 1.680 V | 1.768 V |
 | ff_hot_highrc (ff, 1.98 V, 85 °C, high RC) | 2.001 / 2.006 V | M9n gate to bulk; M9 gate to source | 2.039 V | 2.039 V |
 
-With a 1.62 V supply every crossing is met; with 1.98 V the row misses as at ff_hot, worst at ss_cold_high.
+With a 1.62 V supply every crossing is met; with 1.98 V the row misses as at ff_hot, and ss_cold_high (2.063 V, at turn-on) is the worst case of the whole range.
 
-Cost elsewhere: `quantizer_codes` (`quantizer_levels`, tt) is unchanged at 1 case; `switch_ron` and `quantizer_levels` drive the switches from the bench, not through `switch_drivers`. `control_frame` (tt, the logic in d_cosim through the drivers) has no frame errors, and its slowest driver edge is 0.42 ns. For `power` (not run): the pre-driver and the slower edges into `buf_8` and `inv_8` draw 49 fC more from vdd per `phi1` cycle on 160 fF a side (tt, 693 against 644 fC), 0.09 µW at 1 MS/s, and the extra 10 fF on gm of both switches, recharged by about vdd each frame, 0.06 µW more; a quarter of both in slow mode, against the 120 µW of `power_fast`.
+Cost elsewhere: `quantizer_codes` (`quantizer_levels`, tt, the kept cell) is unchanged at 1 case, threshold error 0.040 LSB; `switch_ron_cs` (`switch_ron`, ss_cold) reads 1.81 kOhm against 5 kOhm. Both benches drive the switches from the bench, not through `switch_drivers`, and `switch_ron` has no bootstrapped switch. `control_frame` (tt, the logic in d_cosim through the drivers) has no frame errors, and its slowest driver edge is 0.42 ns. For `power` (not run): the pre-driver and the slower edges into `buf_8` and `inv_8` draw 49 fC more from vdd per `phi1` cycle on 160 fF a side (tt, 693 against 644 fC), 0.09 µW at 1 MS/s, and the extra 10 fF on gm of both switches, recharged by about vdd each frame, 0.06 µW more; a quarter of both in slow mode, against the 120 µW of `power_fast`.
