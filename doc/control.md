@@ -58,6 +58,11 @@ gate delay at most. The sizes follow the estimated gate loads noted in the schem
 160 fF), `buf_4` for phi1e, strobe, phi2, phi2d and rsti (60 to 100 fF), `buf_2` for the other phases and the SAR
 nets, and `buf_1` for the DAC elements (about 8 fF).
 
+phi1 is the exception. Its `buf_8` and `inv_8` are fed from `d_phi1` through a pre-driver, an `inv_1` and then a
+long-channel inverter (0.42/0.5 µm NMOS, 0.84/0.5 µm PMOS), so that their input edge is slow and their outputs are
+kicked less far past the rails (doc/design-notes/bootstrap-terminal-stress.md). Both edges of the pair move about
+1.2 ns later at turn-on and 0.6 ns at turn-off at ss_cold.
+
 ## Builds and benches
 
 | target or bench | what it does |

@@ -29,8 +29,9 @@ The runs were made on the block designs of this revision, bench by bench, each w
 | comparator | `comparator_offset`, sigma of 30 samples | ≤ 8 mV | 3.83 | 3.73 | 3.82 | 4.10 |
 | adder_array | `quantizer_levels`, miscoded points | 0 | **2** | 0 | **1** | 0 |
 | bootstrap_switch | `bootstrap`, input charge a frame | ≤ 0.05 pC | 0.0102 | 0.0071 | 0.0082 | 0.0084 |
-| bootstrap_switch | `bootstrap`, worst terminal pair | ≤ 1.98 V | **2.064** | 1.695 | 1.768 | **2.039** |
+| bootstrap_switch | `bootstrap`, worst terminal pair (first drivers) | ≤ 1.98 V | **2.064** | 1.695 | 1.768 | **2.039** |
+| bootstrap_switch | `bootstrap`, worst terminal pair (phi1 pre-driver, trtol=1) | ≤ 1.98 V | **2.063** | 1.651 | 1.679 | **2.006** |
 
-Every block works at every crossing. Two rows miss there as they miss at the sign-off corners, and both stay listed in signoff/pending. `quantizer_codes` misses points within 0.1 to 0.2 LSB of a threshold (three attempts in doc/design-notes/quantizer-kickback.md). `bootstrap_stress` misses wherever the supply is 1.98 V, because the switch drivers' phi1 and phi1_b overshoot the supply on their edges (doc/design-notes/bootstrap-terminal-stress.md). No new row was needed for a crossing, since each crossing figure belongs to a row that already runs at every sign-off corner.
+Every block works at every crossing. Two rows miss there as they miss at the sign-off corners, and both stay listed in signoff/pending. `quantizer_codes` misses points within 0.1 to 0.2 LSB of a threshold (three attempts in doc/design-notes/quantizer-kickback.md). `bootstrap_stress` misses wherever the supply is 1.98 V. With the first drivers phi1 and phi1_b overshot the supply on their edges; behind the phi1 pre-driver (second bootstrap row, worst of both vdiff values) the kicks left are on the switch's own nodes, and at ss_cold_high on M1's drain against its gate at turn-on (doc/design-notes/bootstrap-terminal-stress.md). No new row was needed for a crossing, since each crossing figure belongs to a row that already runs at every sign-off corner.
 
 `vcm_ripple` has since been folded into `modulator_fast`, which now ends with the same swing from +450 mV to −450 mV (doc/design-notes/vcm-loading.md), so `make crossings` runs `modulator_fast` for the ladder. The ladder figures above are from `vcm_ripple` and have not been rerun in that form.
