@@ -28,15 +28,15 @@ Figures are schematic-level: no block is drawn yet, so none is from an extracted
 |---|---|---|---|---|
 | DC error, fast mode, +150 mV, mean of codes 3 to 12 | ≤ 3 %FS | 1.83 %FS (0.50 at tt) | ff_hot | `modulator_fast` |
 | DC error, slow mode, +150 mV, typical corner | ≤ 3 %FS | 0.50 %FS | tt | `modulator_slow` |
-| each code against U + 2·X1 + X2, at +150 mV and after the steps to +450 and −450 mV | ≤ 0.25 LSB | 0.044, 0.197 LSB | ss_hot | `modulator_fast` |
-| X1 step against U − V, at +150 mV and after the steps | ≤ 4 mV | 1.72, 3.55 mV | ff_hot | `modulator_fast` |
-| X2 step against X1, at +150 mV and after the steps | ≤ 4 mV | 0.068, 0.161 mV | ff_hot, ss_cold | `modulator_fast` |
+| each code against U + 2·X1 + X2, at +150 mV and after the steps to +450 and −450 mV | ≤ 0.25 LSB | 0.044, 0.195 LSB | ss_hot | `modulator_fast` |
+| X1 step against U − V, at +150 mV and after the steps | ≤ 4 mV | 1.72, 3.54 mV | ff_hot | `modulator_fast` |
+| X2 step against X1, at +150 mV and after the steps | ≤ 4 mV | 0.069, 0.169 mV | ff_hot, ss_cold | `modulator_fast` |
 | OTA1, OTA2 common mode at the end of warm-up, fast | ≤ 20 mV | 3.12, 2.87 mV | tt | `modulator_fast` |
-| OTA1, OTA2 common mode at the end of warm-up, slow | ≤ 20 mV | 3.31, 6.27 mV | tt | `modulator_slow_warmup` |
-| vcm against VDD/2 before every clock edge of the fast DC run | ≤ 10 mV | 2.35 mV | ff_hot | `modulator_fast` |
+| OTA1, OTA2 common mode at the end of warm-up, slow | ≤ 20 mV | 3.03, 5.97 mV | tt | `modulator_slow_warmup` |
+| vcm against VDD/2 before every clock edge of the fast DC run | ≤ 10 mV | 2.79 mV | ff_hot | `modulator_fast` |
 | OTA1, OTA2 unity-gain bandwidth, fast, loaded | ≥ 5 MHz | 9.93, 11.4 MHz | ss_hot | `ota1_ac`, `ota2_ac` |
 | OTA1, OTA2 phase margin, lowest switch state, both modes | ≥ 60° | 67.9°, 76.7° | ff_hot slow, ss_hot fast | `ota1_ac`, `ota2_ac` |
-| OTA1, OTA2 output common mode 30 frames after power-up | ≤ 20 mV | 4.81, 7.58 mV | ff_hot, slow | `ota1_startup`, `ota2_startup` |
+| OTA1, OTA2 output common mode 30 frames after power-up | ≤ 20 mV | 4.86, 7.58 mV | ff_hot, slow | `ota1_startup`, `ota2_startup` |
 | OTA1 in-band noise referred to U, both modes (estimate) | ≤ 20 µV | 19.0 µV | ff_hot, slow | `ota1_noise` |
 | OTA2 in-band noise referred to U (estimate) | ≤ 10 µV | 1.66 µV | ff_hot | `ota2_noise` |
 | OTA1 random offset referred to U, 30 samples | ≤ 3 mV σ | 1.87 mV | tt | `ota1_mismatch` |
@@ -45,16 +45,16 @@ Figures are schematic-level: no block is drawn yet, so none is from an extracted
 | Cs-to-vcm switch resistance | ≤ 5 kΩ | 1.81 kΩ | ss_cold | `switch_ron` |
 | comparator offset sigma, 30 fixed-seed samples | ≤ 8 mV | 3.76 mV | tt | `comparator_offset` |
 | DAC, adder unit capacitor mismatch, 30 samples | ≤ 0.5, 0.75 % σ | 0.159, 0.144 % | tt | `unit_cap_mismatch` |
-| quantizer core alone, miscoded sweep points | 0 | 2 (not met) | ss_hot | `quantizer_levels` |
-| input charge of the bootstrapped switches a frame | ≤ 0.05 pC | 0.010 pC | ff_hot | `bootstrap` |
-| worst terminal pair of the bootstrapped switches | ≤ 1.98 V | 2.039 V (not met) | ff_hot | `bootstrap` |
-| total power, fast and slow mode | ≤ 120, 40 µW | 103.2, 37.9 µW | tt | `power` |
+| quantizer core alone, miscoded sweep points | 0 | 2 (not met, out of reach after three attempts) | ss_hot | `quantizer_levels` |
+| input charge of the bootstrapped switches a frame | ≤ 0.05 pC | 0.011 pC | ff_hot | `bootstrap` |
+| worst terminal pair of the bootstrapped switches | ≤ 1.98 V | 2.006 V (not met, out of reach after three attempts) | ff_hot | `bootstrap` |
+| total power, fast and slow mode | ≤ 120, 40 µW | 103.4, 38.0 µW | tt | `power` |
 | control drivers off the frame | 0 | 0 | every corner | `control_frame` |
 | logic: unknown outputs after reset (Icarus) | 0 | 0 | RTL | `logic_reset` |
 | logic: route violations, setup and hold slack (slow and fast, 5 % derate) | 0, ≥ 0, ≥ 0 | 0, 29.1 ns, 0.098 ns | stock flow | `logic_flow` |
 | SNDR at −3 dBFS, each mode; DR, fast | ≥ 76 dB; ≥ 81 dB | not measured | | model, not built yet |
 
-Power is the analog part simulated in ngspice with its logic in d_cosim (61.0 µW fast, 27.4 µW slow), plus the synthesised logic's own share from OpenSTA at the typical corner with the activity of a gate-level run at each mode's clock (42.2 and 10.6 µW); doc/design-notes/logic-power.md has the method and its limits. Every open item is listed with its reason in signoff/pending. The corner crossings are in [doc/crossings.md](doc/crossings.md) and the noise budget in doc/design-notes/noise-budget.md.
+Power is the analog part simulated in ngspice with its logic in d_cosim (61.2 µW fast, 27.4 µW slow), plus the synthesised logic's own share from OpenSTA at the typical corner with the activity of a gate-level run at each mode's clock (42.2 and 10.6 µW); doc/design-notes/logic-power.md has the method and its limits. Every open item is listed with its reason in signoff/pending. The corner crossings are in [doc/crossings.md](doc/crossings.md) and the noise budget in doc/design-notes/noise-budget.md.
 
 ## Ports
 
@@ -91,7 +91,7 @@ and the project's own tests with
 make test
 ```
 
-CI (`.ci/run`) installs its packages, builds everything from source with an empty HOME, runs `make test`, and then `signoff run` on every configuration in `signoff/`. The last CI run on a clean clone had not finished 50 minutes after its start on 8 cores (with up to three bench runs of the same revision beside it), so the 30-minute aim is not met: the four +150 mV/+450 mV modulator runs take about 15 minutes each under load and start only after the OTA benches, and the gate-level logic in `power` takes about 25 minutes.
+CI (`.ci/run`) installs its packages, builds everything from source with an empty HOME, runs `make test`, and then `signoff run` on every configuration in `signoff/`. The run of this revision on a clean clone took 25 minutes on 8 cores and ended SIGNOFF OPEN: everything that failed is on the pending list. The four fast-mode DC runs (`modulator_fast`, about 16 minutes each beside the other benches) are the longest part.
 
 | target | what it does |
 |---|---|

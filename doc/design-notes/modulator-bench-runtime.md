@@ -29,3 +29,5 @@ The first CI run of the reset and noise work took 76 minutes and failed on `powe
 With nine simulations side by side, `modulator_fast` with 27 conversions took 19 to 20 minutes a corner, so it was cut to 22 (six at +450 mV, four at −450 mV), the length it had before the merge.
 
 The whole CI run of that revision on a clean clone took 36 minutes, with two `bootstrap` runs of other work beside it on the 8 cores, and ended SIGNOFF OPEN. Its simulations summed to 235 CPU minutes, of which `modulator_fast` took 72 (19 minutes a corner under that load), `modulator_slow` 46, `ota1_startup` 45, `bootstrap` 15 and `power` 10. The last runs to finish were `modulator_slow` at ss_cold, ss_hot and ff_hot: signoff starts a bench's runs in the order of the rows that use them, the locked rows first, and the slow-mode warm-up rows came late in the project's list. Those corners only feed the warm-up rows, so they now run `modulator_slow_warmup`, which stops after the first slow-mode conversion (22 µs of simulated time instead of 71 µs, the same common-mode figures at tt: 3.314 and 6.274 mV), and its rows come first among the project's. `modulator_slow` itself runs at tt alone, where its DC row is held.
+
+The CI run with these changes (and the phi1 pre-driver, whose `bootstrap` runs now use `trtol=1`) took 25 minutes on a clean clone with nothing else on the machine, SIGNOFF OPEN. Its simulations summed to 197 CPU minutes: `modulator_fast` 66 (16.4 minutes a corner), `ota1_startup` 39, `bootstrap` 21, `modulator_slow_warmup` 16, `modulator_slow` 9 and `power` 9. `modulator_fast` starts 7.3 minutes in, after the locked rows' OTA, start-up and comparator benches, and is the last long run to finish, at 24 minutes.
