@@ -105,6 +105,12 @@ proc logic_sta {root folder name period_ns} {
     if {[catch {exec vvp -n $bench +period_ns=$period_ns +frames=8 +vcd=$vcd >& $log} message]} {
         error "the activity run at $period_ns ns failed: $message; see $log"
     }
+    return [sta_logic_power $root $vcd $period_ns $log]
+}
+
+# OpenSTA's logic power for the activity in a VCD at one clock period; its output is added to the log
+proc sta_logic_power {root vcd period_ns log} {
+    set logic [file join $root build logic]
     set ::env(POWER_NETLIST) [file join $logic thumod_ctrl_gates.v]
     set ::env(POWER_WRAPPER) [file join $logic thumod_ctrl_power.v]
     set ::env(POWER_VCD) $vcd

@@ -103,16 +103,13 @@ set logic [file join $root build logic]
 set scratch [file join $root build tests power_logic]
 file mkdir $scratch
 proc logic_power {vcd period} {
-    global env root logic
-    set env(POWER_NETLIST) [file join $logic thumod_ctrl_gates.v]
-    set env(POWER_WRAPPER) [file join $logic thumod_ctrl_power.v]
-    set env(POWER_VCD) $vcd
-    set env(POWER_PERIOD_NS) $period
-    set status [catch {exec sta -no_init -exit [file join $root benches power_logic.tcl] 2>@1} output]
-    if {$status == 0 && [regexp {(?n)^logic_uw = (\S+)$} $output -> value]} {
-        return $value
+    global root scratch
+    set log [file join $scratch [file rootname [file tail $vcd]]_$period.log]
+    file delete $log
+    if {[catch {sta_logic_power $root $vcd $period $log} value]} {
+        return "failed: $value"
     }
-    return "failed: $output"
+    return $value
 }
 foreach {name period} {fast 125 slow 500} {
     set vcd($name) [file join $scratch $name.vcd]
@@ -128,13 +125,9 @@ report "logic power rejects a clock unlike the run's" \
     [expr {![string is double -strict [logic_power $vcd(fast) 500]]}] "accepted"
 report "logic power rejects a missing activity file" \
     [expr {![string is double -strict [logic_power [file join $scratch no_such.vcd] 125]]}] "accepted"
-set channel [open $vcd(fast)]
-set text [read $channel]
-close $channel
+set text [slurp $vcd(fast)]
 set truncated [file join $scratch truncated.vcd]
-set channel [open $truncated w]
-puts -nonewline $channel [string range $text 0 [expr {[string first {$enddefinitions} $text] - 1}]]
-close $channel
+spit $truncated [string range $text 0 [expr {[string first {$enddefinitions} $text] - 1}]]
 report "logic power rejects an activity file cut before its values" \
     [expr {![string is double -strict [logic_power $truncated 125]]}] "accepted"
 
