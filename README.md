@@ -22,7 +22,7 @@ Key features:
 
 ## Results
 
-Figures are schematic-level: no block is drawn yet, so none is from an extracted layout. They come from the sign-off run of this revision (`signoff run signoff/thumod.toml` from `.ci/run` on a clean clone), at the four corners of the limits file (tt; ss 1.62 V 0 °C; ss 1.62 V 85 °C; ff 1.98 V 85 °C). Worst means the worst corner and mode. Noise figures are estimates from `.noise`, since ngspice has no periodic noise analysis.
+Figures are schematic-level: no block is drawn yet, so none is from an extracted layout. They come from the sign-off run of commit a816153 (`signoff run signoff/thumod.toml` from `.ci/run` on a clean clone; the commits after it change no circuit, bench or row), at the four corners of the limits file (tt; ss 1.62 V 0 °C; ss 1.62 V 85 °C; ff 1.98 V 85 °C). Worst means the worst corner and mode. Noise figures are estimates from `.noise`, since ngspice has no periodic noise analysis.
 
 | figure | limit | worst | where | bench |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ Figures are schematic-level: no block is drawn yet, so none is from an extracted
 | logic: route violations, setup and hold slack (slow and fast, 5 % derate) | 0, ≥ 0, ≥ 0 | 0, 29.1 ns, 0.098 ns | stock flow | `logic_flow` |
 | SNDR at −3 dBFS, each mode; DR, fast | ≥ 76 dB; ≥ 81 dB | not measured | | model, not built yet |
 
-Power is the analog part simulated in ngspice with its logic in d_cosim (61.2 µW fast, 27.4 µW slow), plus the synthesised logic's own share from OpenSTA at the typical corner with the activity of a gate-level run at each mode's clock (42.2 and 10.6 µW); doc/design-notes/logic-power.md has the method and its limits. Every open item is listed with its reason in signoff/pending. The corner crossings are in [doc/crossings.md](doc/crossings.md) and the noise budget in doc/design-notes/noise-budget.md.
+Power is the analog part simulated in ngspice with its logic in d_cosim (61.2 µW fast, 27.4 µW slow), plus the synthesised logic's own share from OpenSTA at the typical corner, a liberty-level estimate rather than a schematic figure, with the activity of a gate-level run at each mode's clock (42.2 and 10.6 µW); doc/design-notes/logic-power.md has the method and its limits. Every open item is listed with its reason in signoff/pending. The corner crossings are in [doc/crossings.md](doc/crossings.md) and the noise budget in doc/design-notes/noise-budget.md.
 
 ## Ports
 
