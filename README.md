@@ -91,7 +91,7 @@ and the project's own tests with
 make test
 ```
 
-CI (`.ci/run`) installs its packages, builds everything from source with an empty HOME, runs `make test`, and then `signoff run` on every configuration in `signoff/`. The last two runs on a clean clone took 25 and 26 minutes on 8 cores and ended SIGNOFF OPEN: everything that failed is on the pending list. The four fast-mode DC runs (`modulator_fast`, about 16 minutes each beside the other benches) are the longest part.
+CI (`.ci/run`) installs its packages, builds everything from source with an empty HOME, runs `make test`, and then `signoff run` on every configuration in `signoff/`. The last three runs on a clean clone took 25, 26 and 22 minutes on 8 cores (the last on f806146) and each ended SIGNOFF OPEN: everything that failed is on the pending list. The four fast-mode DC runs (`modulator_fast`, about 16 minutes each beside the other benches) are the longest part.
 
 | target | what it does |
 |---|---|
