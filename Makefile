@@ -7,9 +7,24 @@ NETLIST := build/netlist
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEM_HOME := $(abspath build/xschem-home)
 
-.PHONY: all netlist logic logic-reset logic-gates logic-power logic-flow test crossings clean
+.PHONY: all netlist layout logic logic-reset logic-gates logic-power logic-flow test crossings clean
 
-all: netlist logic logic-gates logic-power
+all: netlist layout logic logic-gates logic-power
+
+# the quantizer core in Magic: one script a leaf cell, and the core as their placement;
+# each cell is drawn in its own folder (the kit's generators save their devices beside it)
+LAYOUT := build/layout
+LAYOUT_LEAVES := comparator adder_array bootstrap_switch
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: $(LAYOUT_LEAVES:%=$(LAYOUT)/%/%.gds)
+
+define draw
+$(LAYOUT)/$(1)/$(1).gds: layout/$(1).tcl layout/lib.tcl layout/run.tcl
+	@rm -rf $(LAYOUT)/$(1) && mkdir -p $(LAYOUT)/$(1)
+	cd $(LAYOUT)/$(1) && $(MAGIC) $(abspath layout/run.tcl) $(1) </dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s $$@
+endef
+$(foreach c,$(LAYOUT_LEAVES),$(eval $(call draw,$(c))))
 
 # leaf netlists from xschem
 netlist: $(LEAVES:%=$(NETLIST)/%.spice)
