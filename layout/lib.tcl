@@ -188,14 +188,57 @@ proc lay::tbox {name key {i {}}} {
 proc lay::cx {b} { expr {([lindex $b 0] + [lindex $b 2]) / 2.0} }
 proc lay::cy {b} { expr {([lindex $b 1] + [lindex $b 3]) / 2.0} }
 
-# Start a cell, and finish it: save the .mag files of the cell and its devices and write its GDS
+# the ports of a drawn cell, from its saved .mag: name -> {layer x1 y1 x2 y2} in the cell's microns
+# (a port drawn in several pieces keeps its first)
+proc lay::ports {file} {
+    variable u
+    set f [open $file]
+    set lines [split [read $f] \n]
+    close $f
+    set out [dict create]
+    for {set i 0} {$i < [llength $lines] - 1} {incr i} {
+        set line [lindex $lines $i]
+        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> l a b c d name]
+            && [string match {port *} [lindex $lines [expr {$i + 1}]]] && ![dict exists $out $name]} {
+            dict set out $name [list $l [expr {$a/$u}] [expr {$b/$u}] [expr {$c/$u}] [expr {$d/$u}]]
+        }
+    }
+    if {[dict size $out] == 0} { error "lay::ports: $file has no ports" }
+    return $out
+}
+
+# Place a drawn cell (its .mag in folder dir) as instance name with its origin at (x,y) um.
+# Returns its ports in the parent's microns, and its bounding box under the key {}
+proc lay::place {cell dir name x y} {
+    variable u
+    addpath $dir
+    lay::area $x $y $x $y
+    getcell $cell child 0 0
+    identify $name
+    lassign [magic::box values] a b c d
+    set out [dict create {} [list [expr {$a/$u}] [expr {$b/$u}] [expr {$c/$u}] [expr {$d/$u}]]]
+    dict for {port v} [lay::ports [file join $dir $cell.mag]] {
+        lassign $v l p q r t
+        dict set out $port [list $l [expr {$p+$x}] [expr {$q+$y}] [expr {$r+$x}] [expr {$t+$y}]]
+    }
+    select clear
+    return $out
+}
+
+# Start a cell, and finish it: save the .mag files of the cell and its devices (or, for a placement
+# of drawn cells, of the cell alone) and write its GDS
 proc lay::begin {cell} {
     load $cell -silent
     select top cell
     erase *
 }
-proc lay::finish {cell} {
+proc lay::finish {cell {only_self 0}} {
     select top cell
-    writeall force
+    if {$only_self} {
+        # a placement of drawn cells: save only itself, its children stay as their scripts drew them
+        save $cell
+    } else {
+        writeall force
+    }
     gds write $cell.gds
 }
