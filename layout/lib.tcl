@@ -149,7 +149,7 @@ proc lay::device {name type x y args} {
     set stripes {}
     foreach r $um {
         lassign $r a b c d
-        if {($d - $b) > 2.0 * ($c - $a) || [llength $um] <= 2} { lappend stripes $r }
+        if {($d - $b) > 1.5 * ($c - $a) || [llength $um] <= 2} { lappend stripes $r }
     }
     set sy1 1e9; set sy2 -1e9; set sx1 1e9; set sx2 -1e9
     foreach r $stripes {

@@ -96,27 +96,7 @@ T {X2 fixed} 2860 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 600 0 0 {name=Cp16 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3000 570 0 0 {name=l31 sig_type=std_logic lab=topp}
 C {devices/lab_pin.sym} 3000 630 0 0 {name=l32 sig_type=std_logic lab=bhp}
-T {p side: estimated wire loads} -40 760 0 0 0.4 0.4 {}
-C {devices/capa.sym} 0 850 0 0 {name=cw_topp m=1 value=10f}
-C {devices/lab_pin.sym} 0 820 0 0 {name=l33 sig_type=std_logic lab=topp}
-C {devices/lab_pin.sym} 0 880 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {estimated wire load} 60 830 0 0 0.2 0.2 {}
-C {devices/capa.sym} 420 850 0 0 {name=cw_b2p m=1 value=8f}
-C {devices/lab_pin.sym} 420 820 0 0 {name=l35 sig_type=std_logic lab=b2p}
-C {devices/lab_pin.sym} 420 880 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {estimated wire load (with the bottom plates)} 480 830 0 0 0.2 0.2 {}
-C {devices/capa.sym} 840 850 0 0 {name=cw_up m=1 value=6f}
-C {devices/lab_pin.sym} 840 820 0 0 {name=l37 sig_type=std_logic lab=up_p}
-C {devices/lab_pin.sym} 840 880 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {estimated wire load} 900 830 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1260 850 0 0 {name=cw_b0p m=1 value=3f}
-C {devices/lab_pin.sym} 1260 820 0 0 {name=l39 sig_type=std_logic lab=b0p}
-C {devices/lab_pin.sym} 1260 880 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {estimated wire load} 1320 830 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1680 850 0 0 {name=cw_bhp m=1 value=3f}
-C {devices/lab_pin.sym} 1680 820 0 0 {name=l41 sig_type=std_logic lab=bhp}
-C {devices/lab_pin.sym} 1680 880 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {estimated wire load} 1740 830 0 0 0.2 0.2 {}
+T {Wire loads are not estimated here: the layout (layout/adder_array.tcl) is extracted; see doc/design-notes/adder-array-layout.md} -40 760 0 0 0.4 0.4 {}
 T {p side: top plate to vcm and sampling switches} -40 1010 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MNtopp L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1070 0 0 {name=l43 sig_type=std_logic lab=topp}
@@ -325,27 +305,6 @@ T {X2 fixed} 2860 2380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 2400 0 0 {name=Cn16 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3000 2370 0 0 {name=l185 sig_type=std_logic lab=topn}
 C {devices/lab_pin.sym} 3000 2430 0 0 {name=l186 sig_type=std_logic lab=bhn}
-T {n side: estimated wire loads} -40 2560 0 0 0.4 0.4 {}
-C {devices/capa.sym} 0 2650 0 0 {name=cw_topn m=1 value=10f}
-C {devices/lab_pin.sym} 0 2620 0 0 {name=l187 sig_type=std_logic lab=topn}
-C {devices/lab_pin.sym} 0 2680 0 0 {name=l188 sig_type=std_logic lab=vss}
-T {estimated wire load} 60 2630 0 0 0.2 0.2 {}
-C {devices/capa.sym} 420 2650 0 0 {name=cw_b2n m=1 value=8f}
-C {devices/lab_pin.sym} 420 2620 0 0 {name=l189 sig_type=std_logic lab=b2n}
-C {devices/lab_pin.sym} 420 2680 0 0 {name=l190 sig_type=std_logic lab=vss}
-T {estimated wire load (with the bottom plates)} 480 2630 0 0 0.2 0.2 {}
-C {devices/capa.sym} 840 2650 0 0 {name=cw_un m=1 value=6f}
-C {devices/lab_pin.sym} 840 2620 0 0 {name=l191 sig_type=std_logic lab=up_n}
-C {devices/lab_pin.sym} 840 2680 0 0 {name=l192 sig_type=std_logic lab=vss}
-T {estimated wire load} 900 2630 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1260 2650 0 0 {name=cw_b0n m=1 value=3f}
-C {devices/lab_pin.sym} 1260 2620 0 0 {name=l193 sig_type=std_logic lab=b0n}
-C {devices/lab_pin.sym} 1260 2680 0 0 {name=l194 sig_type=std_logic lab=vss}
-T {estimated wire load} 1320 2630 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1680 2650 0 0 {name=cw_bhn m=1 value=3f}
-C {devices/lab_pin.sym} 1680 2620 0 0 {name=l195 sig_type=std_logic lab=bhn}
-C {devices/lab_pin.sym} 1680 2680 0 0 {name=l196 sig_type=std_logic lab=vss}
-T {estimated wire load} 1740 2630 0 0 0.2 0.2 {}
 T {n side: top plate to vcm and sampling switches} -40 2810 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2900 0 0 {name=MNtopn L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2870 0 0 {name=l197 sig_type=std_logic lab=topn}
