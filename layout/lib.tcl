@@ -199,3 +199,37 @@ proc lay::finish {cell} {
     writeall force
     gds write $cell.gds
 }
+
+# A MOS device as lay::device, with its guard-ring metal on the left or right side (viagl/viagr):
+# lay::device reads a side ring's tall metal1 piece as a source/drain stripe. Here ring pieces are
+# those centred on the fixed box's edge, stripes are the remaining boxes that start lowest (they span
+# the diffusion), and gate pads lie wholly above (gt) or below (gb) them.
+proc lay::mos {name type x y args} {
+    variable term
+    set t [lay::device $name $type $x $y {*}$args]
+    lassign [dict get $t box] bx1 by1 bx2 by2
+    set all [concat [dict get $t sd] [dict get $t gt] [dict get $t gb] [dict get $t ring]]
+    set ring {}; set rest {}
+    foreach r $all {
+        set cx [lay::cx $r]; set cy [lay::cy $r]
+        if {abs($cx-$bx1) < 0.05 || abs($cx-$bx2) < 0.05 || abs($cy-$by1) < 0.05 || abs($cy-$by2) < 0.05} {
+            lappend ring $r
+        } else {
+            lappend rest $r
+        }
+    }
+    set ylow 1e9
+    foreach r $rest { set ylow [expr {min($ylow, [lindex $r 1])}] }
+    set sd {}
+    foreach r $rest { if {abs([lindex $r 1] - $ylow) < 0.01} { lappend sd $r } }
+    set sy1 1e9; set sy2 -1e9
+    foreach r $sd { set sy1 [expr {min($sy1,[lindex $r 1])}]; set sy2 [expr {max($sy2,[lindex $r 3])}] }
+    set gt {}; set gb {}
+    foreach r $rest {
+        if {$r in $sd} continue
+        if {[lindex $r 1] >= $sy2} { lappend gt $r } elseif {[lindex $r 3] <= $sy1} { lappend gb $r }
+    }
+    foreach k {sd gt gb ring} { dict set t $k [lsort -real -index 0 [set $k]] }
+    set term($name) $t
+    return $t
+}

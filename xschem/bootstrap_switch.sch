@@ -20,22 +20,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=15.65 L=
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=ctop}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=cbot}
 T {0.5 pF: gate boost 0.95 vdd against about 25 fF on g} 60 -20 0 0 0 0.2 0.2 {}
-C {devices/capa.sym} 420 0 0 0 {name=cw_cbot m=1 value=10f}
-C {devices/lab_pin.sym} 420 -30 0 0 {name=l3 sig_type=std_logic lab=cbot}
-C {devices/lab_pin.sym} 420 30 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {estimated wire load (with the bottom plate)} 480 -20 0 0 0 0.2 0.2 {}
-C {devices/capa.sym} 840 0 0 0 {name=cw_g m=1 value=5f}
-C {devices/lab_pin.sym} 840 -30 0 0 {name=l5 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 840 30 0 0 {name=l6 sig_type=std_logic lab=vss}
-T {estimated wire load} 900 -20 0 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1260 0 0 0 {name=cw_pwb m=1 value=8f}
-C {devices/lab_pin.sym} 1260 -30 0 0 {name=l7 sig_type=std_logic lab=cbot}
-C {devices/lab_pin.sym} 1260 30 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {estimate: p-well of M8, M10, M11 to its deep n-well (vdd)} 1320 -20 0 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1680 0 0 0 {name=cw_pwm m=1 value=2f}
-C {devices/lab_pin.sym} 1680 -30 0 0 {name=l9 sig_type=std_logic lab=gm}
-C {devices/lab_pin.sym} 1680 30 0 0 {name=l10 sig_type=std_logic lab=vdd}
-T {estimate: p-well of M3 to its deep n-well (vdd)} 1740 -20 0 0 0 0.2 0.2 {}
 T {edge ballast} -40 60 0 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 130 0 0 {name=C2 model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 100 0 0 {name=l11 sig_type=std_logic lab=x}
