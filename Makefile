@@ -16,7 +16,7 @@ all: netlist layout logic logic-gates logic-power
 LAYOUT := build/layout
 LAYOUT_LEAVES := comparator adder_array bootstrap_switch
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: $(LAYOUT_LEAVES:%=$(LAYOUT)/%/%.gds)
+layout: $(foreach c,$(LAYOUT_LEAVES),$(LAYOUT)/$(c)/$(c).gds)
 
 define draw
 $(LAYOUT)/$(1)/$(1).gds: layout/$(1).tcl layout/lib.tcl layout/run.tcl
