@@ -64,7 +64,7 @@ set yptop 39.9                                   ;# PMOS boxes' top edge, on the
 set AY 36.3                                      ;# array's south edge: 1.34 above the buses' metal3 (capm.11)
 
 # channel track order, the same in both halves and both banks (the n bank carries the n nets)
-set tracks {vrefn vrefp vcm x2 x1 top bh b0 up b2}
+set tracks {vrefn vrefp vcm x2 x1 bh b0 up b2 top}   ;# top last: its short track lies at the channel's edge
 proc trk {net} {
     set i [lsearch -exact $::tracks $net]
     if {$i < 0} { error "no track $net" }
@@ -132,6 +132,11 @@ set xB [expr {$W - $xA}]                                  ;# the buses' east end
 proc xs {side u {w 0}} { expr {$side eq "p" ? $u : $::W - $u - $w} }
 
 # ---------------------------------------------------------------- helpers
+proc reached {key x side} {
+    upvar #0 reach r
+    set u [expr {$side eq "p" ? $x : $::W - $x}]
+    if {![info exists r($key)] || $u < $r($key)} { set r($key) $u }
+}
 proc vbar {layer w x y1 y2} { lay::wire $layer $w $x $y1 $x $y2 }
 proc hbar {layer w y x1 x2} { lay::wire $layer $w $x1 $y $x2 $y }
 
@@ -140,6 +145,7 @@ foreach side {p n} {
     # ------------------------------------------------ devices and their wiring
     set u $bank0
     set pxmin 1e9; set pxmax -1e9; set pymin 1e9
+    array unset reach    ;# outermost via of each track, as a distance from the bank's outer edge
     set i 0
     foreach s $slices {
         lassign $s ta tb wn gn wp np gp gates
@@ -171,6 +177,7 @@ foreach side {p n} {
             set y [yl [trk $net]]
             lay::rect m1 [lindex $st 0] [lindex $st 3] [lindex $st 2] [expr {$y + 0.13}]
             lay::via 1 [lay::cx $st] $y
+            reached l$net [lay::cx $st] $side
             incr k
         }
         set k 0
@@ -179,6 +186,7 @@ foreach side {p n} {
             set y [yu [trk $net]]
             lay::rect m1 [lindex $st 0] [expr {$y - 0.13}] [lindex $st 2] [lindex $st 1]
             lay::via 1 [lay::cx $st] $y
+            reached u$net [lay::cx $st] $side
             incr k
         }
         # gates: a via stack on the pad and a metal3 line down to the control track
@@ -207,11 +215,10 @@ foreach side {p n} {
         set sn [sidenet $net $side]
         set xjk [xs $side [xj $k]]
         set port [expr {$net in {x1 x2 up} || ($side eq "p" && $net in {vcm vrefp vrefn})}]
-        set outer [xs $side [expr {$port ? 0.0 : 0.5}]]
-        # NMOS half, to the junction
-        hbar m2 $tw [yl $k] $outer $xjk
-        # PMOS half, to the junction or on to the buses' end
-        hbar m2 $tw [yu $k] $outer $xjk
+        # each track runs from its outermost switch (the PMOS half of a port net: from the edge) to the
+        # junction, and no further: the top-plate track is a few microns long, beside no other net's
+        hbar m2 $tw [yl $k] [xs $side [expr {$reach(l$net) - 0.2}]] $xjk
+        hbar m2 $tw [yu $k] [xs $side [expr {$port ? 0.0 : $reach(u$net) - 0.2}]] $xjk
         vbar m3 0.3 $xjk [yl $k] [yu $k]
         lay::via 2 $xjk [yl $k]
         lay::via 2 $xjk [yu $k]
@@ -228,7 +235,7 @@ foreach side {p n} {
             set xe [xs $side [expr {$xA + 0.3}]]
             hbar m2 $tw $y $xjk $xe
             lay::via 2 $xe $y
-            if {$side eq "p" || $net ni {vcm vrefp vrefn}} { hbar m3 0.3 $y [expr {$xA + 0.1}] [expr {$xB - 0.1}] }
+            if {$side eq "p" && $net in {vcm vrefp vrefn}} { hbar m3 0.3 $y [expr {$xA + 0.1}] [expr {$xB - 0.1}] }
         }
     }
 }
@@ -292,8 +299,20 @@ for {set c 1} {$c < $ncols - 1} {incr c} {
         set side [expr {[string index $net end] eq "p" ? "p" : "n"}]
         set base [expr {$net in {up_p up_n} ? "up" : [string range $net 0 1]}]
         set y [expr {$side eq "p" ? [yu [trk $base]] : [yl [trk $base]]}]
-        vbar m2 0.2 $x $y $top
+        vbar m2 0.14 $x $y $top
         lay::via 2 $x $y
+        lappend busx($net) $x
+    }
+}
+
+# bottom-plate buses (metal3), each from its bank's junction to its farthest column track
+foreach net [array names busx] {
+    if {[string index $net end] eq "p"} {
+        set base [expr {$net eq "up_p" ? "up" : [string range $net 0 1]}]
+        hbar m3 0.3 [yu [trk $base]] [expr {$xA + 0.1}] [expr {[tcl::mathfunc::max {*}$busx($net)] + 0.3}]
+    } else {
+        set base [expr {$net eq "up_n" ? "up" : [string range $net 0 1]}]
+        hbar m3 0.3 [yl [trk $base]] [expr {[tcl::mathfunc::min {*}$busx($net)] - 0.3}] [expr {$xB - 0.1}]
     }
 }
 
@@ -319,19 +338,19 @@ for {set c 1} {$c < $ncols - 1} {incr c} {
     } else {
         vbar m5 1.6 $x $y0 $ynv
         lay::via 4 $x $ynv
-        vbar m4 1.0 $x $ynv $ynb
+        vbar m4 0.5 $x $ynv $ynb
         set nmin [expr {min($nmin, $x)}]
     }
 }
 hbar m5 1.6 $ypb $xtp [expr {$pmax}]
 lay::via 4 $xtp $ypb
-vbar m4 0.6 $xtp [yu [trk top]] $ypb
+vbar m4 0.4 $xtp [yu [trk top]] $ypb
 lay::via 3 $xtp [yu [trk top]]
-hbar m4 1.0 $ynb $nmin $xtn
-vbar m4 0.6 $xtn [yu [trk top]] $ynb
+hbar m4 0.5 $ynb $nmin $xtn
+vbar m4 0.4 $xtn [yu [trk top]] $ynb
 lay::via 3 $xtn [yu [trk top]]
 lay::pin topp m5 [expr {$xtp - 0.8}] [expr {$ypb - 0.8}] [expr {$xtp + 0.8}] [expr {$ypb + 0.8}]
-lay::pin topn m4 [expr {$xtn - 0.5}] [expr {$ynb - 0.5}] [expr {$xtn + 0.5}] [expr {$ynb + 0.5}]
+lay::pin topn m4 [expr {$xtn - 0.25}] [expr {$ynb - 0.25}] [expr {$xtn + 0.25}] [expr {$ynb + 0.25}]
 
 # ---------------------------------------------------------------- rails and controls
 hbar m1 0.4 [expr {$yvss - 0.1}] 0.3 [expr {$W - 0.3}]
