@@ -19,15 +19,13 @@ lay::begin bootstrap_switch
 
 set P 0.7                           ;# metal2 track pitch (0.3 wide, 0.4 apart)
 
-# ---- trunk column: vss first, so that C1's bottom-plate strap (below the vss trunk's end) and the
-# small capacitors' vss strap (above the cbot trunk's end) each reach their trunk without a crossing
-set T0 18.4
+# ---- trunks: cbot just left of the rows (C1's strap reaches it without a crossing), the others over
+# the rows 1.4 apart, each moving net between quiet ones: x, n9 beside vdd and vss; vin between phi1
+# and phi1_b, whose opposite edges cancel in what they couple into it
+set D0 20.0                         ;# left edge of the device rows
+set tx(cbot) [expr {$D0 - 0.9}]
 set i 0
-foreach n {vss cbot x gm n9 vin g vdd phi1 phi1_b} {
-    set tx($n) [expr {$T0 + $i * $P + ($i >= 2 ? 0.2 : 0)}]  ;# 0.4 um from C1's wide strap on cbot
-    incr i
-}
-set D0 [expr {$tx(phi1_b) + 1.2}]   ;# left edge of the device rows
+foreach n {x vdd n9 vss gm g phi1 vin phi1_b} { set tx($n) [expr {$D0 + 0.4 + $i * 1.4}]; incr i }
 
 # Devices of one well sit 0.5 apart: abutted rings would put two cells' tap contacts closer than
 # licon.2 allows. A local-interconnect bridge along the bottom ring joins the rings into one tap.
@@ -49,11 +47,12 @@ proc row {type y list} {
 proc tracks {ch y0 nets} {
     global P trk
     set k 0
-    foreach n $nets { set trk($ch,$n) [expr {$y0 + $k * $P}]; incr k }
+    foreach n $nets { if {$n ne "-"} { set trk($ch,$n) [expr {$y0 + $k * $P}] }; incr k }
 }
+# "-" leaves a track empty: vin keeps a quiet net or an empty track on each side
 # ch0 under row A: cs and add go straight to their pins on the bottom edge, the others to tracks
-tracks 0 0.6 {gm g x cbot n9 vin}
-set Ay 4.6                          ;# row A: stripes start 0.475 above, clear of the vin track
+tracks 0 0.6 {vin - gm x cbot g n9}
+set Ay [expr {$trk(0,n9) + 0.5}]                         ;# row A: stripes start 0.475 above, clear of the vin track
 
 # ---- row A in the deep n-well: boxes abut so the four rings of the cbot well are one tap
 set x [row sky130_fd_pr__nfet_01v8 $Ay {M10 3 {viagl 100} M11 1 {} M9 2 {} M8 0.5 {}}]
@@ -69,7 +68,7 @@ sky130::deep_nwell_draw             ;# dnwell, its n-well ring (0.4 out, 1.03 in
 lay::rect nwell $divx1 $yd1 $divx2 $yd2
 
 # ch1: row A's gates below, row B's sources and drains above (vdd shared)
-tracks 1 [expr {$yd2 + 0.6}] {g vdd x vin n9 gm}
+tracks 1 [expr {$yd2 + 0.6}] {g vdd vin - n9 x gm}
 set By [expr {$trk(1,gm) + 0.01}]
 
 # ---- row B: vdd PMOS, n-well joined to the deep n-well's ring (surrounds it, so no 4.5 um rule)
@@ -78,7 +77,7 @@ set Btop [expr {[lindex [lay::tbox M9p box] 3] + 0.265}]
 lay::rect nwell [expr {$D0 - 0.265}] [expr {$yd2 + 0.01}] [expr {$x + 0.265}] $Btop
 
 # ch2: row B's gates, then row C's sources, drains and bulk
-tracks 2 [expr {$Btop + 0.5}] {phi1 phi1_b cbot vss x gm vin n9}
+tracks 2 [expr {$Btop + 0.5}] {phi1 phi1_b cbot vss vin - x gm n9}
 set Cy [expr {$trk(2,n9) - 0.1}]
 
 # ---- row C: substrate NMOS, bulk vss
@@ -167,7 +166,7 @@ set ext(cbot) {1.0 15.0}
 # any bottom plate, capm.2b) and run on metal2 at heights inside row D's span, where no track lies
 set ycap [expr {$Cy - 0.5}]
 set cx0 0
-foreach {n w net ys} [list C2 2.1 x [expr {$Dy + 1.9}] C3 3.1 gm [expr {$Dy + 1.2}] C4 2.1 n9 [expr {$Dy + 0.5}]] {
+foreach {n w net ys} [list C3 3.1 gm [expr {$Dy + 0.4}] C4 2.1 n9 [expr {$Dy + 1.6}] C2 2.1 x [expr {$Dy + 2.8}]] {
     lay::device $n sky130_fd_pr__cap_mim_m3_1 $cx0 $ycap w $w l $w
     set tp [lay::tbox $n top]
     set px [lay::cx $tp]
@@ -180,15 +179,22 @@ foreach {n w net ys} [list C2 2.1 x [expr {$Dy + 1.9}] C3 3.1 gm [expr {$Dy + 1.
     lappend ext($net) $ys
     set cx0 [expr {[lindex [lay::tbox $n bot] 2] + 1.4}]   ;# capm.11: 1.34 um to the next plate
 }
-lay::rect m3 0 $ycap [expr {$tx(vss) + 0.15}] [expr {$ycap + 0.4}]
-lappend ext(vss) $ycap
+# the vss strap rises left of the cbot trunk and crosses the trunks on metal2, inside row C's span
+set vsx 17.3
+set vsy [expr {$Cy + 1.2}]
+lay::rect m3 0 $ycap [expr {$vsx + 0.25}] [expr {$ycap + 0.4}]
+lay::wire m3 0.5 $vsx $ycap $vsx $vsy
+lay::via 2 $vsx $vsy
+lay::wire m2 0.3 $vsx $vsy $tx(vss) $vsy
+lay::via 2 $tx(vss) $vsy
+lappend ext(vss) $vsy
 # ctop: C1's top plate (metal4) leaves upward left of the bottom plate's metal4 contact strip, runs
 # right above that strip's end, over row B, and drops onto row D's ctop track right of M5
 set c1t [lay::tbox C1 top]
 set ctx [expr {[lindex $c1t 2] - 0.6}]
 set cty $trk(3,ctop)
 set cry [expr {[lindex [lay::tbox C1 box] 3] + 0.6}]
-set dropx [expr {[lindex [lay::tbox M5 box] 2] + 0.9}]
+set dropx $tx(vin)                  ;# the vin trunk ends below ch3: its x is free there
 lay::rect m4 [expr {$ctx - 0.3}] [expr {[lindex $c1t 3] - 1.0}] [expr {$ctx + 0.3}] [expr {$cry + 0.3}]
 lay::rect m4 [expr {$ctx - 0.3}] [expr {$cry - 0.3}] [expr {$dropx + 0.3}] [expr {$cry + 0.3}]
 lay::rect m4 [expr {$dropx - 0.3}] [expr {$cry - 0.3}] [expr {$dropx + 0.3}] [expr {$cty + 0.3}]
@@ -207,6 +213,12 @@ foreach key [array names span] {
     if {$net ne "ctop"} {
         lay::via 2 $tx($net) $y
         lappend ext($net) $y
+        # a via1 close beside the via2 on one track: one metal2 patch over both, no notch (m2.2)
+        foreach sx $span($key) {
+            if {abs($sx - $tx($net)) < 0.8} {
+                lay::rect m2 [expr {min($sx,$tx($net)) - 0.25}] [expr {$y - 0.25}] [expr {max($sx,$tx($net)) + 0.25}] [expr {$y + 0.25}]
+            }
+        }
     }
 }
 # trunks (metal3); vin reaches the bottom edge, vss, vdd, phi1, phi1_b the top edge, as pins
@@ -222,5 +234,6 @@ foreach n {vss vdd phi1 phi1_b} {
     lay::pin $n m3 [expr {$tx($n) - 0.15}] [expr {$ytop - 0.4}] [expr {$tx($n) + 0.15}] $ytop
 }
 
+foreach k [lsort [array names trk]] { puts "TRK $k $trk($k)" }
 puts "bootstrap_switch: [format %.2f $xright] x [format %.2f $ytop] um"
 lay::finish bootstrap_switch
