@@ -234,6 +234,10 @@ foreach n {vss vdd phi1 phi1_b} {
     lay::pin $n m3 [expr {$tx($n) - 0.15}] [expr {$ytop - 0.4}] [expr {$tx($n) + 0.15}] $ytop
 }
 
-foreach k [lsort [array names trk]] { puts "TRK $k $trk($k)" }
+# the two isolated p-wells (deep n-well less its n-well ring and divider), for their junction load
+set ph [expr {($yd2 - 1.03) - ($yd1 + 1.03)}]
+foreach {w a b} [list cbot [expr {$xd1 + 1.03}] $divx1 gm $divx2 [expr {$xd2 - 1.03}]] {
+    puts [format "p-well %s: %.2f x %.2f um, %.1f um2, perimeter %.1f um" $w [expr {$b - $a}] $ph [expr {($b - $a) * $ph}] [expr {2 * ($b - $a + $ph)}]]
+}
 puts "bootstrap_switch: [format %.2f $xright] x [format %.2f $ytop] um"
 lay::finish bootstrap_switch
