@@ -7,7 +7,7 @@ NETLIST := build/netlist
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEM_HOME := $(abspath build/xschem-home)
 
-.PHONY: all netlist layout logic logic-reset logic-gates logic-power logic-flow test crossings clean
+.PHONY: all netlist layout layout-png logic logic-reset logic-gates logic-power logic-flow test crossings clean
 
 all: netlist layout logic logic-gates logic-power
 
@@ -16,7 +16,7 @@ all: netlist layout logic logic-gates logic-power
 LAYOUT := build/layout
 LAYOUT_LEAVES := comparator adder_array bootstrap_switch
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: $(foreach c,$(LAYOUT_LEAVES),$(LAYOUT)/$(c)/$(c).gds)
+layout: $(foreach c,$(LAYOUT_LEAVES) quantizer_core,$(LAYOUT)/$(c)/$(c).gds)
 
 define draw
 $(LAYOUT)/$(1)/$(1).gds: layout/$(1).tcl layout/lib.tcl layout/run.tcl
@@ -24,7 +24,12 @@ $(LAYOUT)/$(1)/$(1).gds: layout/$(1).tcl layout/lib.tcl layout/run.tcl
 	cd $(LAYOUT)/$(1) && $(MAGIC) $(abspath layout/run.tcl) $(1) </dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s $$@
 endef
-$(foreach c,$(LAYOUT_LEAVES),$(eval $(call draw,$(c))))
+$(foreach c,$(LAYOUT_LEAVES) quantizer_core,$(eval $(call draw,$(c))))
+$(LAYOUT)/quantizer_core/quantizer_core.gds: $(foreach c,$(LAYOUT_LEAVES),$(LAYOUT)/$(c)/$(c).gds)
+
+# the picture of the core in doc/ (committed; redrawn by hand after a layout change)
+layout-png: $(LAYOUT)/quantizer_core/quantizer_core.gds
+	$${PYTHON_EXE:-python3} layout/png.py $< doc/quantizer_core_layout.png
 
 # leaf netlists from xschem
 netlist: $(LEAVES:%=$(NETLIST)/%.spice)
