@@ -22,39 +22,43 @@ Key features:
 
 ## Results
 
-Figures are schematic-level: no block is drawn yet, so none is from an extracted layout. They come from the sign-off run of commit a816153 (`signoff run signoff/thumod.toml` from `.ci/run` on a clean clone; the commits after it change no circuit, bench or row), at the four corners of the limits file (tt; ss 1.62 V 0 °C; ss 1.62 V 85 °C; ff 1.98 V 85 °C). Worst means the worst corner and mode. Noise figures are estimates from `.noise`, since ngspice has no periodic noise analysis.
+The quantizer core's three cells (comparator, adder array, bootstrapped input switches) are drawn in Magic and simulated from their extracted layouts (capacitance only); every other block is simulated from its schematic. The column "netlist" says which: "extracted core" where the bench instantiates a drawn cell, "schematic" where it does not (the OTA AC, noise and offset benches load the first integrator through a stand-in sampling switch, not the core). The figures come from the sign-off run of commit c83da4c (`signoff run signoff/thumod.toml` from `.ci/run` on a clean clone; the commits after it change no circuit, layout, bench or row), at the four corners of the limits file (tt; ss 1.62 V 0 °C; ss 1.62 V 85 °C; ff 1.98 V 85 °C). Worst means the worst corner and mode. Noise figures are estimates from `.noise`, since ngspice has no periodic noise analysis. The previous column gives the schematic figure of the run of a816153, before the core was drawn, where the extracted one differs.
 
-| figure | limit | worst | where | bench |
-|---|---|---|---|---|
-| DC error, fast mode, +150 mV, mean of codes 3 to 12 | ≤ 3 %FS | 1.83 %FS (0.50 at tt) | ff_hot | `modulator_fast` |
-| DC error, slow mode, +150 mV, typical corner | ≤ 3 %FS | 0.50 %FS | tt | `modulator_slow` |
-| each code against U + 2·X1 + X2, at +150 mV and after the steps to +450 and −450 mV | ≤ 0.25 LSB | 0.044, 0.195 LSB | ss_hot | `modulator_fast` |
-| X1 step against U − V, at +150 mV and after the steps | ≤ 4 mV | 1.72, 3.54 mV | ff_hot | `modulator_fast` |
-| X2 step against X1, at +150 mV and after the steps | ≤ 4 mV | 0.069, 0.169 mV | ff_hot, ss_cold | `modulator_fast` |
-| OTA1, OTA2 common mode at the end of warm-up, fast | ≤ 20 mV | 3.12, 2.87 mV | tt | `modulator_fast` |
-| OTA1, OTA2 common mode at the end of warm-up, slow | ≤ 20 mV | 3.03, 5.97 mV | tt | `modulator_slow_warmup` |
-| vcm against VDD/2 before every clock edge of the fast DC run | ≤ 10 mV | 2.79 mV | ff_hot | `modulator_fast` |
-| OTA1, OTA2 unity-gain bandwidth, fast, loaded | ≥ 5 MHz | 9.93, 11.4 MHz | ss_hot | `ota1_ac`, `ota2_ac` |
-| OTA1, OTA2 phase margin, lowest switch state, both modes | ≥ 60° | 67.9°, 76.7° | ff_hot slow, ss_hot fast | `ota1_ac`, `ota2_ac` |
-| OTA1, OTA2 output common mode 30 frames after power-up | ≤ 20 mV | 4.86, 7.58 mV | ff_hot, slow | `ota1_startup`, `ota2_startup` |
-| OTA1 in-band noise referred to U, both modes (estimate) | ≤ 20 µV | 19.0 µV | ff_hot, slow | `ota1_noise` |
-| OTA2 in-band noise referred to U (estimate) | ≤ 10 µV | 1.66 µV | ff_hot | `ota2_noise` |
-| OTA1 random offset referred to U, 30 samples | ≤ 3 mV σ | 1.87 mV | tt | `ota1_mismatch` |
-| OTA1 systematic input-referred offset | ≤ 3 mV | 0.009 mV | ff_hot | `ota1_ac` |
-| X1 steps of two equal codes, difference | ≤ 2 mV | 0.022 mV | ff_hot | `int1_step` |
-| Cs-to-vcm switch resistance | ≤ 5 kΩ | 1.81 kΩ | ss_cold | `switch_ron` |
-| comparator offset sigma, 30 fixed-seed samples | ≤ 8 mV | 3.76 mV | tt | `comparator_offset` |
-| DAC, adder unit capacitor mismatch, 30 samples | ≤ 0.5, 0.75 % σ | 0.159, 0.144 % | tt | `unit_cap_mismatch` |
-| quantizer core alone, miscoded sweep points | 0 | 2 (not met, out of reach after three attempts) | ss_hot | `quantizer_levels` |
-| input charge of the bootstrapped switches a frame | ≤ 0.05 pC | 0.011 pC | ff_hot | `bootstrap` |
-| worst terminal pair of the bootstrapped switches | ≤ 1.98 V | 2.006 V (not met, out of reach after three attempts) | ff_hot | `bootstrap` |
-| total power, fast and slow mode | ≤ 120, 40 µW | 103.4, 38.0 µW | tt | `power` |
-| control drivers off the frame | 0 | 0 | every corner | `control_frame` |
-| logic: unknown outputs after reset (Icarus) | 0 | 0 | RTL | `logic_reset` |
-| logic: route violations, setup and hold slack (slow and fast, 5 % derate) | 0, ≥ 0, ≥ 0 | 0, 29.1 ns, 0.098 ns | stock flow | `logic_flow` |
-| SNDR at −3 dBFS, each mode; DR, fast | ≥ 76 dB; ≥ 81 dB | not measured | | model, not built yet |
+| figure | limit | worst | where | netlist | schematic before | bench |
+|---|---|---|---|---|---|---|
+| DC error, fast mode, +150 mV, mean of codes 3 to 12 | ≤ 3 %FS | 1.83 %FS (0.50 at tt) | ff_hot | extracted core | same | `modulator_fast` |
+| DC error, slow mode, +150 mV, typical corner | ≤ 3 %FS | 0.50 %FS | tt | extracted core | same | `modulator_slow` |
+| each code against U + 2·X1 + X2, at +150 mV and after the steps to +450 and −450 mV | ≤ 0.25 LSB | 0.111, 0.245 LSB | ss_cold | extracted core | 0.044, 0.195 | `modulator_fast` |
+| X1 step against U − V, at +150 mV and after the steps | ≤ 4 mV | 1.37, 3.54 mV | ff_hot | extracted core | 1.72, 3.54 | `modulator_fast` |
+| X2 step against X1, at +150 mV and after the steps | ≤ 4 mV | 0.297, 0.233 mV | ff_hot, ss_cold | extracted core | 0.069, 0.169 | `modulator_fast` |
+| OTA1, OTA2 common mode at the end of warm-up, fast | ≤ 20 mV | 5.07, 5.25 mV | ff_hot | extracted core | 3.12, 2.87 | `modulator_fast` |
+| OTA1, OTA2 common mode at the end of warm-up, slow | ≤ 20 mV | 8.39, 12.45 mV | ff_hot | extracted core | 3.03, 5.97 | `modulator_slow_warmup` |
+| vcm against VDD/2 before every clock edge of the fast DC run | ≤ 10 mV | 2.36 mV | ff_hot | extracted core | 2.79 | `modulator_fast` |
+| OTA1, OTA2 unity-gain bandwidth, fast, loaded | ≥ 5 MHz | 9.93, 11.4 MHz | ss_hot | schematic | | `ota1_ac`, `ota2_ac` |
+| OTA1, OTA2 phase margin, lowest switch state, both modes | ≥ 60° | 67.9°, 76.7° | ff_hot slow, ss_hot fast | schematic | | `ota1_ac`, `ota2_ac` |
+| OTA1, OTA2 output common mode 30 frames after power-up | ≤ 20 mV | 4.47, 7.58 mV | ff_hot, slow | extracted switches (OTA1), schematic (OTA2) | 4.86, 7.58 | `ota1_startup`, `ota2_startup` |
+| OTA1 in-band noise referred to U, both modes (estimate) | ≤ 20 µV | 19.0 µV | ff_hot, slow | schematic | | `ota1_noise` |
+| OTA2 in-band noise referred to U (estimate) | ≤ 10 µV | 1.66 µV | ff_hot | schematic | | `ota2_noise` |
+| OTA1 random offset referred to U, 30 samples | ≤ 3 mV σ | 1.87 mV | tt | schematic | | `ota1_mismatch` |
+| OTA1 systematic input-referred offset | ≤ 3 mV | 0.009 mV | ff_hot | schematic | | `ota1_ac` |
+| X1 steps of two equal codes, difference | ≤ 2 mV | 0.022 mV | ff_hot | schematic | | `int1_step` |
+| Cs-to-vcm switch resistance | ≤ 5 kΩ | 1.81 kΩ | ss_cold | schematic | | `switch_ron` |
+| comparator offset sigma, 30 fixed-seed samples | ≤ 8 mV | 3.65 mV | tt | extracted core | 3.76 | `comparator_offset` |
+| DAC, adder unit capacitor mismatch, 30 samples | ≤ 0.5, 0.75 % σ | 0.159, 0.144 % | tt | the bench's own MIM units | | `unit_cap_mismatch` |
+| quantizer core alone, miscoded sweep points | 0 | 5 (not met, out of reach after three attempts) | ss_cold, ff_hot | extracted core | 2 | `quantizer_levels` |
+| input charge of the bootstrapped switches a frame | ≤ 0.05 pC | 0.0138 pC | tt | extracted core | 0.011 | `bootstrap` |
+| worst terminal pair of the bootstrapped switches | ≤ 1.98 V | 2.066 V (not met, out of reach after three attempts) | ff_hot | extracted core | 2.006 | `bootstrap` |
+| total power, fast and slow mode | ≤ 120, 40 µW | 108.4, 39.2 µW | tt | extracted core | 103.4, 38.0 | `power` |
+| control drivers off the frame | 0 | 0 | every corner | schematic | | `control_frame` |
+| logic: unknown outputs after reset (Icarus) | 0 | 0 | RTL | | | `logic_reset` |
+| logic: route violations, setup and hold slack (slow and fast, 5 % derate) | 0, ≥ 0, ≥ 0 | 0, 29.1 ns, 0.098 ns | stock flow | | | `logic_flow` |
+| SNDR at −3 dBFS, each mode; DR, fast | ≥ 76 dB; ≥ 81 dB | not measured | | | | model, not built yet |
 
-Power is the analog part simulated in ngspice with its logic in d_cosim (61.2 µW fast, 27.4 µW slow), plus the synthesised logic's own share from OpenSTA at the typical corner, a liberty-level estimate rather than a schematic figure, with the activity of a gate-level run at each mode's clock (42.2 and 10.6 µW); doc/design-notes/logic-power.md has the method and its limits. Every open item is listed with its reason in signoff/pending. The corner crossings are in [doc/crossings.md](doc/crossings.md) and the noise budget in doc/design-notes/noise-budget.md.
+The drawn core, `signoff run signoff/quantizer_core.toml` in the same CI run: zero DRC errors in KLayout's deck and Magic's full rules, LVS match and SIGNOFF PASS for the comparator (652 µm²), the adder array (12 570 µm²) and the bootstrapped switch (1 208 µm²); comparator offset on the extracted comparator 3.65 mV σ over 30 fixed-seed samples (limit 8 mV); the planted layout fault (tests/faults/adder_b0_on_bh.patch) caught by LVS. The core's own cell places the three but draws no wire between them (signoff/pending, `core_wiring`). Its layout:
+
+![quantizer core layout](doc/quantizer_core_layout.png)
+
+Power is the analog part simulated in ngspice with its logic in d_cosim (66.2 µW fast, 28.7 µW slow; the extracted core's wiring added 5.0 and 1.3 µW, charged by the switch drivers), plus the synthesised logic's own share from OpenSTA at the typical corner, a liberty-level estimate rather than a schematic figure, with the activity of a gate-level run at each mode's clock (42.2 and 10.6 µW); doc/design-notes/logic-power.md has the method and its limits. Every open item is listed with its reason in signoff/pending. The corner crossings are in [doc/crossings.md](doc/crossings.md) (schematic, before the core was drawn) and the noise budget in doc/design-notes/noise-budget.md.
 
 ## Ports
 
@@ -75,7 +79,7 @@ Full scale is ratiometric to VDD, since the feedback DAC switches between the ra
 
 ## Sign-off
 
-The project needs the `signoff` command (`signoff help`), which judges every figure against the specification's limits in `signoff/thumod.limits.toml`. Only a last line of SIGNOFF PASS is signed off. Everything that is not met or not built yet is listed, with its reason, in [signoff/pending](signoff/pending), which CI prints.
+The project needs the `signoff` command (`signoff help`), which judges every figure against the specification's limits in `signoff/thumod.limits.toml` (the modulator) and `signoff/quantizer_core.limits.toml` (the drawn quantizer core, configuration `signoff/quantizer_core.toml`). Only a last line of SIGNOFF PASS is signed off. Everything that is not met or not built yet is listed, with its reason, in [signoff/pending](signoff/pending), which CI prints.
 
 ## Set-up
 
@@ -91,11 +95,13 @@ and the project's own tests with
 make test
 ```
 
-CI (`.ci/run`) installs its packages, builds everything from source with an empty HOME, runs `make test`, and then `signoff run` on every configuration in `signoff/`. The last three runs on a clean clone took 25, 26 and 22 minutes on 8 cores (the last on f806146) and each ended SIGNOFF OPEN: everything that failed is on the pending list. The four fast-mode DC runs (`modulator_fast`, about 16 minutes each beside the other benches) are the longest part.
+CI (`.ci/run`) installs its packages, builds everything from source with an empty HOME, runs `make test`, and then `signoff run` on every configuration in `signoff/`. The last three runs on a clean clone took 26, 22 and 27 minutes on 8 cores (the last on c83da4c, the first with the drawn core: SIGNOFF PASS for quantizer_core, SIGNOFF OPEN for thumod) and each ended with everything that failed on the pending list. The four fast-mode DC runs (`modulator_fast`, about 16 minutes each beside the other benches) are the longest part.
 
 | target | what it does |
 |---|---|
-| `all` | leaf netlists from xschem, the logic for d_cosim, and the logic as kit cells |
+| `all` | leaf netlists from xschem, the drawn core, the logic for d_cosim, and the logic as kit cells |
+| `layout` | the quantizer core's leaf cells and their placement, drawn in Magic by `layout/CELL.tcl`, under `build/layout/CELL/` |
+| `layout-png` | redraws `doc/quantizer_core_layout.png` from the core's GDS (KLayout) |
 | `netlist` | `build/netlist/CELL.spice` from each `xschem/CELL.sch` |
 | `logic` | `thumod_ctrl` compiled for ngspice's d_cosim (Icarus) |
 | `logic-gates` | `thumod_ctrl` synthesised to sky130_fd_sc_hd cells, and written as SPICE for the transistor-level logic benches |
@@ -112,10 +118,11 @@ CI (`.ci/run`) installs its packages, builds everything from source with an empt
 |---|---|
 | `xschem/` | leaf schematics |
 | `spice/` | the top, the integrators, the quantizer core and the control assemblies |
+| `layout/` | the Magic scripts of the quantizer core's cells, their shared procs, and the picture script |
 | `rtl/`, `synth/`, `flow/` | the logic, its synthesis script and its flow set-up |
 | `benches/` | one ngspice deck a bench |
 | `meas/` | measurement scripts in Tcl |
-| `signoff/` | `thumod.toml`, the locked limits and the pending list |
+| `signoff/` | `thumod.toml`, `quantizer_core.toml`, the locked limits and the pending list |
 | `sweeps/` | configurations outside CI: the corner crossings |
 | `doc/` | block contract, design review, design notes |
 | `tests/` | tests of the measurement scripts, with `cases/` written here, and `faults/`, the planted faults |

@@ -64,3 +64,9 @@ At the corner crossings, `signoff sim sweeps/crossings.toml bootstrap --corner s
 With a 1.62 V supply every crossing is met; with 1.98 V the row misses as at ff_hot, and ss_cold_high (2.063 V, at turn-on) is the worst case of the whole range.
 
 Cost elsewhere: `quantizer_codes` (`quantizer_levels`, tt, the kept cell) is unchanged at 1 case, threshold error 0.040 LSB; `switch_ron_cs` (`switch_ron`, ss_cold) reads 1.81 kOhm against 5 kOhm. Both benches drive the switches from the bench, not through `switch_drivers`, and `switch_ron` has no bootstrapped switch. `control_frame` (tt, the logic in d_cosim through the drivers) has no frame errors, and its slowest driver edge is 0.42 ns. For `power` (not run): the pre-driver and the slower edges into `buf_8` and `inv_8` draw 49 fC more from vdd per `phi1` cycle on 160 fF a side (tt, 693 against 644 fC), 0.09 µW at 1 MS/s, and the extra 10 fF on gm of both switches, recharged by about vdd each frame, 0.06 µW more; a quarter of both in slow mode, against the 120 µW of `power_fast`.
+
+## On the drawn core
+With the core drawn and extracted, the CI run of c83da4c reads 1.899 V at tt, 1.724 V at ss_cold,
+1.706 V at ss_hot and 2.066 V at ff_hot (both vdiff within 0.3 mV): the drivers of phi1/phi1_b now
+also charge the extracted wiring of the adder array and both switches, and the worst pair at ff_hot is
+a gate-to-source pair on the p side. The row stays out of reach with the three attempts above.

@@ -19,3 +19,10 @@ Attempt 3 also showed that, once the comparator's kick is cut, most of what is l
 | attempt 3, ladder at a quarter of its resistance (scratch) | 1 | 0 | 2 | 1 |
 
 The row stays listed in signoff/pending. With the ladder as it is, most of its errors are reference droop, which lies outside the quantizer core; the attempt-3 runs also carry the reworked bootstrapped switch (`bootstrap-turn-off.md`). The errors left with the stiff ladder are the comparator's own, on 1.6 to 2 mV at its input: Y = 3.9 and 6.9 LSB after up moves read high at tt and ss_hot (kick still turned differential), Y = 7.1 LSB reads low at ff_hot (the cancelling devices give back a little more than the pair takes there). Without the cancelling devices the same stiff-ladder run miscodes 3 cases at ss_cold and 1 at tt. Equal bottom-plate impedances on the two sides by construction remain the next remedy for the core itself. Quantizer errors of this size are shaped by the loop, but `loop_code_error` in the large-input run does see them.
+
+## On the drawn core
+With the three cells of the core drawn and extracted (capacitance only), the CI run of c83da4c reads
+4, 5, 4, 5 miscoded points at tt, ss_cold, ss_hot and ff_hot. The top plates' wiring to vss (about
+17 fF a side, doc/design-notes/adder-array-layout.md) divides the residue before the comparator by 8 to
+9 % more than the schematic's 10 fF estimate did, so more points sit within the comparator's kickback
+of a threshold. The row stays out of reach with the three attempts above; the next remedy is unchanged.
