@@ -125,8 +125,11 @@ Second review
      - The core (adder array, bootstrapped switches, comparator) is one
        subcircuit, ``quantizer_core``, from the first cut on, so it can be
        drawn and extracted without regrouping the hierarchy.
-     - Not covered yet: the layout, its configuration of kind analog and the
-       extracted ``comparator_offset`` run are open in signoff/pending.
+     - ``signoff/quantizer_core.toml``: the three leaf cells drawn in Magic
+       pass DRC and LVS, and ``comparator_offset`` on the extracted
+       comparator reads 3.65 mV sigma over 30 samples (CI run of c83da4c);
+       every modulator bench runs on the extracted cells. The wires between
+       the cells are not drawn (``core_wiring`` in signoff/pending).
 
 Review of the first cut
 -----------------------
