@@ -95,7 +95,7 @@ and the project's own tests with
 make test
 ```
 
-CI (`.ci/run`) installs its packages, builds everything from source with an empty HOME, runs `make test`, and then `signoff run` on every configuration in `signoff/`. The last three runs on a clean clone took 26, 22 and 27 minutes on 8 cores (the last on c83da4c, the first with the drawn core: SIGNOFF PASS for quantizer_core, SIGNOFF OPEN for thumod) and each ended with everything that failed on the pending list. The four fast-mode DC runs (`modulator_fast`, about 16 minutes each beside the other benches) are the longest part.
+CI (`.ci/run`) installs its packages, builds everything from source with an empty HOME, runs `make test`, and then `signoff run` on every configuration in `signoff/`. The last three runs on a clean clone took 22, 27 and 26 minutes on 8 cores (on f806146, then c83da4c and 5662d93 with the drawn core: SIGNOFF PASS for quantizer_core, SIGNOFF OPEN for thumod, with the same figures) and each ended with everything that failed on the pending list. The four fast-mode DC runs (`modulator_fast`, about 16 minutes each beside the other benches) are the longest part.
 
 | target | what it does |
 |---|---|
