@@ -7,9 +7,9 @@ NETLIST := build/netlist
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEM_HOME := $(abspath build/xschem-home)
 
-.PHONY: all netlist layout layout-png logic logic-reset logic-gates logic-power logic-flow test crossings clean
+.PHONY: all netlist layout layout-png logic logic-reset logic-gates logic-power logic-flow model test crossings clean
 
-all: netlist layout logic logic-gates logic-power
+all: netlist layout logic logic-gates logic-power model
 
 # the quantizer core in Magic: one script a leaf cell, and the core as their placement;
 # each cell is drawn in its own folder (the kit's generators save their devices beside it)
@@ -79,6 +79,20 @@ $(LOGIC)/thumod_ctrl_power.v: $(LOGIC)/thumod_ctrl_gates.v synth/power_wrapper.t
 
 $(LOGIC)/power_logic_tb.vvp: benches/power_logic_tb.sv $(LOGIC)/thumod_ctrl_power.v $(LOGIC)/thumod_ctrl_gates.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $@ $^ $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+
+# the real-number model in Verilator: the logic as written around the analog loop
+MODEL := build/model
+MODEL_SOURCES := model/noise.sv rtl/thumod_ctrl.sv model/thumod_analog.sv model/thumod_model.sv
+# the model's processes are behavioural (blocking, variable delays) and read only the nets that they act on
+VERILATOR_FLAGS := --binary --timing -Wall -Wno-DECLFILENAME -Wno-BLKSEQ -Wno-PROCASSINIT -Wno-ZERODLY \
+	-Wno-UNUSEDSIGNAL
+
+model: $(MODEL)/obj/thumod_model
+
+$(MODEL)/obj/thumod_model: $(MODEL_SOURCES)
+	@mkdir -p $(MODEL)
+	verilator $(VERILATOR_FLAGS) --top-module thumod_model -Mdir $(MODEL)/obj -o thumod_model $^ \
+		> $(MODEL)/build.log 2>&1 || { tail -30 $(MODEL)/build.log; exit 1; }
 
 # stock OpenROAD flow, then slack at the slow and fast corners and route violations
 FLOW_WORK := $(abspath build/flow)
