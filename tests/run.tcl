@@ -131,5 +131,203 @@ spit $truncated [string range $text 0 [expr {[string first {$enddefinitions} $te
 report "logic power rejects an activity file cut before its values" \
     [expr {![string is double -strict [logic_power $truncated 125]]}] "accepted"
 
+# spectrum: SNDR, DR, mean code and the worst corner from a code record (meas/spectrum.tcl)
+source [file join $root meas spectrum.tcl]
+set spectrum_cases [file join $root tests cases spectrum]
+set spectrum_scratch [file join $root build tests spectrum]
+file mkdir $spectrum_scratch
+set pi [expr {acos(-1.0)}]
+
+# fixed-seed uniform numbers in [0, 1): a 32-bit linear congruence (a = 1664525, c = 1013904223)
+set lcg_state 20261223
+proc uniform {} {
+    global lcg_state
+    set lcg_state [expr {(1664525 * $lcg_state + 1013904223) & 0xFFFFFFFF}]
+    return [expr {$lcg_state / 4294967296.0}]
+}
+
+# n levels at fs: the sum of sines {peak_lsb frequency_hz phase_rad}
+proc sines {n fs components} {
+    global pi
+    set levels [lrepeat $n 0.0]
+    foreach component $components {
+        lassign $component peak frequency phase
+        set step [expr {2.0 * $pi * $frequency / $fs}]
+        set i 0
+        set levels [lmap level $levels {
+            set level [expr {$level + $peak * sin($step * $i + $phase)}]
+            incr i
+            set level
+        }]
+    }
+    return $levels
+}
+
+proc dbfs {power} {
+    return [expr {10.0 * log10($power / (7.5 * 7.5 / 2.0))}]
+}
+
+# the transform: an impulse is flat, a cosine on bin 1 of 8 gives N/2 there, lengths must match
+lassign [spectrum::fft {1 0 0 0} {0 0 0 0}] re im
+report "fft of an impulse" [expr {$re eq {1.0 1.0 1.0 1.0} && $im eq {0.0 0.0 0.0 0.0}}] "$re / $im"
+set cosine [lmap i {0 1 2 3 4 5 6 7} {expr {cos(2.0 * $pi * $i / 8)}}]
+lassign [spectrum::fft $cosine [lrepeat 8 0.0]] re im
+near "fft cosine on bin 1" [lindex $re 1] 4.0 1e-12
+near "fft cosine, bin 2 empty" [expr {abs([lindex $re 2]) + abs([lindex $im 2])}] 0.0 1e-12
+near "fft cosine on bin 7" [lindex $re 7] 4.0 1e-12
+report "fft rejects a length that is no power of two" [catch {spectrum::fft {1 2 3} {0 0 0}}] "accepted"
+report "fft rejects unequal parts" [catch {spectrum::fft {1 2} {0 0 0 0}}] "accepted"
+near "window noise bandwidth" [spectrum::noise_bandwidth 1024] 2.6319 1e-4
+
+# a tone of known level with four spurs of known power, all off the tone's lobe, 32768 points at 1 MHz
+# (bin 30.52 Hz): the tone at bin 20.37, its second and third harmonics at bins 40.74 and 61.11
+# (under 2.5 kHz, bin 81), one spur on bin 200 and one at bin 300.6 (both between 2.5 and 10 kHz)
+set n 32768
+set bin [expr {1e6 / $n}]
+set spurs [list \
+    [list 3.75e-3 [expr {40.74 * $bin}] 0.4] [list 1.875e-3 [expr {61.11 * $bin}] 1.1] \
+    [list 1.0e-3 [expr {200 * $bin}] 0.0] [list 2.5e-3 [expr {300.6 * $bin}] 2.0]]
+set record [sines $n 1e6 [concat [list [list 3.75 [expr {20.37 * $bin}] 0.3]] $spurs]]
+set spur_power {}
+foreach spur $spurs {
+    lappend spur_power [expr {[lindex $spur 0] ** 2 / 2.0}]
+}
+set signal [expr {3.75 ** 2 / 2.0}]
+set wide [expr {[tcl::mathop::+ {*}$spur_power]}]
+set narrow [expr {[lindex $spur_power 0] + [lindex $spur_power 1]}]
+set figures [spectrum::sndr $record 1e6 10e3]
+near "sndr tone and spurs" [dict get $figures sndr_db] [expr {10.0 * log10($signal / $wide)}] 0.01
+near "sndr signal level" [dict get $figures signal_dbfs] [dbfs $signal] 0.001
+near "sndr noise level" [dict get $figures noise_dbfs] [dbfs $wide] 0.01
+near "sndr tone frequency" [dict get $figures tone_hz] [expr {20.37 * $bin}] 0.01
+
+# the same record with its sign reversed reads the same
+set reversed [spectrum::sndr [lmap x $record {expr {-$x}}] 1e6 10e3]
+near "sndr reversed sign" [dict get $reversed sndr_db] [dict get $figures sndr_db] 1e-9
+near "signal level reversed sign" [dict get $reversed signal_dbfs] [dict get $figures signal_dbfs] 1e-9
+
+# the slow mode's band at the fast rate leaves the two upper spurs out; at the slow mode's rate the
+# same record is the same spectrum a quarter as high
+set slow_band [spectrum::sndr $record 1e6 2.5e3]
+near "noise in 2.5 kHz at 1 MHz" [dict get $slow_band noise_dbfs] [dbfs $narrow] 0.01
+near "noise 2.5 against 10 kHz" [expr {[dict get $figures noise_dbfs] - [dict get $slow_band noise_dbfs]}] \
+    [expr {10.0 * log10($wide / $narrow)}] 0.01
+set slow_rate [spectrum::sndr $record 250e3 2.5e3]
+near "sndr at 250 kHz in 2.5 kHz" [dict get $slow_rate sndr_db] [dict get $figures sndr_db] 1e-9
+near "tone at 250 kHz" [dict get $slow_rate tone_hz] [expr {[dict get $figures tone_hz] / 4.0}] 1e-6
+
+# a tone and fixed-seed white noise, uniform in +-0.05 LSB (variance 0.05^2 / 3), 65536 points at
+# 1 MHz: a 125 kHz band holds a quarter of it (8192 bins, about 0.1 dB of spread; the 22 bins under
+# the DC and tone lobes take 0.01 dB)
+set n 65536
+set record [sines $n 1e6 [list [list 3.75 470.0 0.0]]]
+set record [lmap x $record {expr {$x + 0.1 * ([uniform] - 0.5)}}]
+set white [spectrum::sndr $record 1e6 125e3]
+set in_band [expr {0.05 ** 2 / 3.0 / 4.0}]
+near "white noise level, a quarter in the band" [dict get $white noise_dbfs] [dbfs $in_band] 0.25
+near "sndr tone and white noise" [dict get $white sndr_db] [expr {10.0 * log10($signal / $in_band)}] 0.25
+
+# window leakage: a pure 470 Hz sine at -3 dBFS, off its bin (30.8), 65536 points at 1 MHz, 10 kHz
+set pure [spectrum::sndr [sines $n 1e6 [list [list [expr {7.5 * 10 ** (-3 / 20.0)}] 470.0 0.3]]] 1e6 10e3]
+report "pure off-bin sine above 120 dB" [expr {[dict get $pure sndr_db] > 120.0}] [dict get $pure sndr_db]
+near "pure sine at -3 dBFS" [dict get $pure signal_dbfs] -3.0 0.001
+
+report "sndr rejects a tone in the DC lobe" [catch {spectrum::sndr [sines 4096 1e6 {{3.75 2000.0 0}}] 1e6 10e3}] \
+    "accepted"
+report "sndr rejects a record with no tone" [catch {spectrum::sndr [lrepeat 4096 0.5] 1e6 10e3}] "accepted"
+report "sndr rejects a length that is no power of two" [catch {spectrum::sndr [lrepeat 1000 0.5] 1e6 10e3}] \
+    "accepted"
+report "sndr rejects a band above fs/2" [catch {spectrum::sndr $record 1e6 600e3}] "accepted"
+report "sndr rejects a level that is no number" [catch {spectrum::sndr [lreplace $record 9 9 x] 1e6 10e3}] \
+    "accepted"
+
+# a code file from a second-order error-feedback loop (noise transfer (1 - 1/z)^2) on the 4-bit
+# levels, a -6 dBFS 470 Hz tone: with the quantization error white (1/12 LSB^2), the noise in
+# 0..wb is (1 / 12 pi) (6 wb - 8 sin wb + sin 2 wb); the loop's error is only nearly white, and the
+# shaped noise rests on the band's top bins, so the estimate holds within about 1.5 dB
+set codes {}
+set e1 0.0
+set e2 0.0
+foreach u [sines $n 1e6 [list [list 3.75 470.0 0.0]]] {
+    set y [expr {$u - 2.0 * $e1 + $e2}]
+    set code [expr {max(0, min(15, int(floor($y + 8.0))))}]
+    set e2 $e1
+    set e1 [expr {$code - 7.5 - $y}]
+    lappend codes $code
+}
+set codes_file [file join $spectrum_scratch second_order.txt]
+spit $codes_file "# thumod model codes\n# mode 0\n# fs_hz 1000000\n# vdd 1.8\n# samples $n\n[join $codes \n]\n"
+set wb [expr {2.0 * $pi * 10e3 / 1e6}]
+set shaped [expr {(6.0 * $wb - 8.0 * sin($wb) + sin(2.0 * $wb)) / (12.0 * $pi)}]
+set figures [spectrum::sndr [spectrum::levels [dict get [spectrum::read_codes $codes_file] codes]] 1e6 10e3]
+near "sndr second-order loop" [dict get $figures sndr_db] [expr {10.0 * log10($signal / $shaped)}] 1.5
+
+# the command line prints the same figures, and fails on what it cannot measure
+proc run_spectrum {arguments} {
+    global root
+    set status [catch {exec tclsh [file join $root meas spectrum.tcl] {*}$arguments 2>@1} output]
+    return [list $status $output]
+}
+lassign [run_spectrum [list sndr $codes_file --band 10000]] status output
+if {$status == 0 && [regexp {(?n)^sndr_db = (\S+)$} $output -> got]} {
+    near "command line sndr_db" $got [dict get $figures sndr_db] 1e-4
+} else {
+    report "command line sndr_db" 0 "exit $status: $output"
+}
+foreach name {signal_dbfs noise_dbfs tone_hz mean_code} {
+    report "command line prints $name" [regexp "(?n)^$name = \[-0-9.\]+$" $output] $output
+}
+foreach {case arguments} [list \
+    "no band" [list sndr $codes_file] \
+    "a band that is no number" [list sndr $codes_file --band wide] \
+    "a missing file" [list sndr [file join $spectrum_cases no_such_file.txt] --band 10000] \
+    "a garbled file" [list sndr [file join $spectrum_cases garbled_text.txt] --band 10000] \
+    "an unknown option" [list sndr $codes_file --band 10000 --osr 50] \
+    "an unknown command" [list snr $codes_file --band 10000]] {
+    lassign [run_spectrum $arguments] status output
+    report "command line rejects $case" [expr {$status == 1}] "exit $status: $output"
+}
+
+# reading a codes file
+set good [spectrum::read_codes [file join $spectrum_cases good.txt]]
+report "read_codes header" [expr {[dict get $good samples] == 16 && [dict get $good fs_hz] == 1000000
+    && [dict get $good mode] == 0 && [dict get $good vdd] == 1.8}] $good
+report "read_codes codes" [expr {[dict get $good codes] eq {7 8 9 10 6 15 0 7 8 8 7 12 3 7 8 9}}] $good
+foreach file {truncated.txt extra_code.txt no_samples_header.txt garbled_text.txt garbled_real.txt
+        garbled_negative.txt garbled_sixteen.txt garbled_empty_line.txt garbled_two_codes.txt no_such_file.txt} {
+    report "read_codes rejects $file" [catch {spectrum::read_codes [file join $spectrum_cases $file]}] "accepted"
+}
+
+# mean code: codes 1 to 16 and 5 to 8 of the good file
+near "mean_code of all" [spectrum::mean_code [dict get $good codes] 1 16] 7.75 1e-12
+near "mean_code of 5 to 8" [spectrum::mean_code [dict get $good codes] 5 8] 7.0 1e-12
+foreach {first last} {0 8 5 17 9 8 one 8} {
+    report "mean_code rejects $first to $last" [catch {spectrum::mean_code [dict get $good codes] $first $last}] \
+        "accepted"
+}
+
+# dynamic range: SNDR = A + 85 on the noise-limited part, compressed and overloaded near full scale,
+# the lowest points above the line as a tone lost in noise reads
+set sweep {{-90 2.0} {-80 6.5} {-70 15} {-60 25} {-50 35} {-40 45} {-30 55} {-20 65} {-10 74.2}
+    {-6 77.5} {-3 79.0} {0 61.0}}
+near "dr from a sweep" [spectrum::dr $sweep] 85.0 0.1
+near "dr from a reversed sweep" [spectrum::dr [lreverse $sweep]] 85.0 0.1
+near "dr from a shuffled sweep" [spectrum::dr [lmap i {5 11 0 3 8 1 10 2 7 4 9 6} {lindex $sweep $i}]] 85.0 0.1
+report "dr rejects too few points" [catch {spectrum::dr {{-10 74.2} {-3 79.0} {0 61.0}}}] "accepted"
+report "dr rejects one linear point" [catch {spectrum::dr {{-30 55} {-10 74.2} {-3 79.0} {0 61.0}}}] "accepted"
+report "dr rejects a sweep with no noise floor" [catch {spectrum::dr {{-60 40} {-40 50} {-20 60} {-3 79}}}] \
+    "accepted"
+report "dr rejects a garbled pair" [catch {spectrum::dr {{-60 25} {-40 45} {-20} {-3 79}}}] "accepted"
+
+# worst of a set: the same pick whichever order the values come in
+foreach sense {min max} want {{ss_cold 76.2} {ff_hot 80.9}} {
+    set forward [spectrum::worst {tt 78.5 ss_cold 76.2 ff_hot 80.9} $sense]
+    set backward [spectrum::worst {ff_hot 80.9 ss_cold 76.2 tt 78.5} $sense]
+    report "worst $sense" [expr {$forward eq $want && $backward eq $want}] "$forward / $backward"
+}
+report "worst rejects no values" [catch {spectrum::worst {} min}] "accepted"
+report "worst rejects a value that is no number" [catch {spectrum::worst {tt 78.5 ss failed} min}] "accepted"
+report "worst rejects a sense that is neither min nor max" [catch {spectrum::worst {tt 78.5} low}] "accepted"
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
