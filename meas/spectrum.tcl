@@ -195,7 +195,9 @@ proc spectrum::noise_bandwidth {n} {
 # (harmonics included). The bins under the DC and tone lobes are left out of the noise, not
 # filled in: a shaped modulator noise is lowest there, and a white noise reads low by the share of
 # those 22 bins (0.15 dB in a 10 kHz band at 65536 points and 1 MHz).
-proc spectrum::sndr {levels fs band} {
+# With tone_hz the tone is looked for only within a lobe of that frequency, so a small input under
+# a larger spur or the low-frequency noise is still measured as the input.
+proc spectrum::sndr {levels fs band {tone_hz {}}} {
     variable lobe
     variable full_scale_lsb
     foreach {name value} [list fs $fs band $band] {
@@ -231,8 +233,21 @@ proc spectrum::sndr {levels fs band} {
         lappend power [expr {$scale * ($re * $re + $im * $im)}]
     }
 
-    set peak $first
-    for {set k $first} {$k <= $last} {incr k} {
+    set from $first
+    set to $last
+    if {$tone_hz ne ""} {
+        if {![string is double -strict $tone_hz] || $tone_hz <= 0} {
+            error "sndr: tone_hz is no positive number: $tone_hz"
+        }
+        set expected [expr {round($tone_hz * $n / $fs)}]
+        set from [expr {max($first, $expected - $lobe)}]
+        set to [expr {min($last, $expected + $lobe)}]
+        if {$from > $to} {
+            error "sndr: the tone at $tone_hz Hz is outside the band"
+        }
+    }
+    set peak $from
+    for {set k $from} {$k <= $to} {incr k} {
         if {[lindex $power $k] > [lindex $power $peak]} {
             set peak $k
         }

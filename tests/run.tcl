@@ -206,6 +206,16 @@ set reversed [spectrum::sndr [lmap x $record {expr {-$x}}] 1e6 10e3]
 near "sndr reversed sign" [dict get $reversed sndr_db] [dict get $figures sndr_db] 1e-9
 near "signal level reversed sign" [dict get $reversed signal_dbfs] [dict get $figures signal_dbfs] 1e-9
 
+# a tone given by its frequency is measured under a larger spur: 3.75e-3 LSB at bin 20.37 with the
+# record's 3.75 LSB tone taken for the spur, so the roles swap and the SNDR is the same ratio inverted
+set small [sines $n 1e6 [list [list 3.75e-3 [expr {20.37 * $bin}] 0.3] [list 3.75 [expr {200.4 * $bin}] 1.0]]]
+set given [spectrum::sndr $small 1e6 10e3 [expr {20.37 * $bin}]]
+near "sndr of a given tone under a larger spur" [dict get $given sndr_db] -60.0 0.01
+near "signal level of a given tone" [dict get $given signal_dbfs] [dbfs [expr {3.75e-3 ** 2 / 2.0}]] 0.001
+set found [spectrum::sndr $small 1e6 10e3]
+near "the largest tone when none is given" [dict get $found sndr_db] 60.0 0.01
+report "sndr rejects a given tone outside the band" [catch {spectrum::sndr $small 1e6 10e3 20e3}] "accepted"
+
 # the slow mode's band at the fast rate leaves the two upper spurs out; at the slow mode's rate the
 # same record is the same spectrum a quarter as high
 set slow_band [spectrum::sndr $record 1e6 2.5e3]
