@@ -188,6 +188,35 @@ proc spectrum::noise_bandwidth {n} {
     return [expr {$n * $squares / [window_gain $n] ** 2}]
 }
 
+# --- power a bin --------------------------------------------------------------------------------
+
+# one-sided power of bins 0 to top of the windowed record, in LSB^2: the periodogram over the
+# window's noise bandwidth, so a tone's lobe sums to its power and a noise bin reads its density
+proc spectrum::bin_power {levels top} {
+    set n [llength $levels]
+    lassign [fft [lmap x $levels w [window $n] {expr {$x * $w}}] [lrepeat $n 0.0]] xr xi
+    set scale [expr {2.0 / ([window_gain $n] ** 2 * [noise_bandwidth $n])}]
+    set power {}
+    foreach re [lrange $xr 0 $top] im [lrange $xi 0 $top] {
+        lappend power [expr {$scale * ($re * $re + $im * $im)}]
+    }
+    return $power
+}
+
+# the spectrum for a plot: {frequency_hz dbfs} a bin up to fs/2, dBFS in the window's noise bandwidth
+proc spectrum::spectrum_dbfs {levels fs} {
+    variable full_scale_lsb
+    set n [llength $levels]
+    set full [expr {$full_scale_lsb * $full_scale_lsb / 2.0}]
+    set points {}
+    set k 0
+    foreach power [bin_power $levels [expr {$n / 2}]] {
+        lappend points [list [expr {$k * $fs / $n}] [expr {10.0 * log10(max($power, 1e-30) / $full)}]]
+        incr k
+    }
+    return $points
+}
+
 # --- SNDR ---------------------------------------------------------------------------------------
 
 # levels in LSB, fs and band in Hz. The band runs from the first bin past the DC lobe to the last
@@ -223,15 +252,9 @@ proc spectrum::sndr {levels fs band {tone_hz {}}} {
         error "sndr: the band holds $last bins, too few for a tone clear of the DC lobe"
     }
 
-    lassign [fft [lmap x $levels w [window $n] {expr {$x * $w}}] [lrepeat $n 0.0]] xr xi
-    # one-sided power a bin, the periodogram over the window's noise bandwidth
     set enbw [noise_bandwidth $n]
-    set scale [expr {2.0 / ([window_gain $n] ** 2 * $enbw)}]
     set top [expr {min($n / 2, $last + $lobe)}]
-    set power {}
-    foreach re [lrange $xr 0 $top] im [lrange $xi 0 $top] {
-        lappend power [expr {$scale * ($re * $re + $im * $im)}]
-    }
+    set power [bin_power $levels $top]
 
     set from $first
     set to $last

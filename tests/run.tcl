@@ -201,6 +201,16 @@ near "sndr signal level" [dict get $figures signal_dbfs] [dbfs $signal] 0.001
 near "sndr noise level" [dict get $figures noise_dbfs] [dbfs $wide] 0.01
 near "sndr tone frequency" [dict get $figures tone_hz] [expr {20.37 * $bin}] 0.01
 
+# the plotted spectrum: the tone's lobe sums to its level, and bin 200's spur reads its power
+set points [spectrum::spectrum_dbfs $record 1e6]
+set lobe_power 0.0
+foreach point [lrange $points 13 27] {
+    set lobe_power [expr {$lobe_power + 10.0 ** ([lindex $point 1] / 10.0)}]
+}
+near "plotted tone level" [expr {10.0 * log10($lobe_power)}] [dbfs $signal] 0.001
+near "plotted frequency of bin 200" [lindex $points 200 0] [expr {200 * $bin}] 1e-9
+report "plotted spectrum up to half the rate" [expr {[llength $points] == $n / 2 + 1}] [llength $points]
+
 # the same record with its sign reversed reads the same
 set reversed [spectrum::sndr [lmap x $record {expr {-$x}}] 1e6 10e3]
 near "sndr reversed sign" [dict get $reversed sndr_db] [dict get $figures sndr_db] 1e-9
