@@ -7,7 +7,7 @@ NETLIST := build/netlist
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEM_HOME := $(abspath build/xschem-home)
 
-.PHONY: all netlist layout layout-png logic logic-reset logic-gates logic-power logic-flow model test crossings clean
+.PHONY: all netlist layout layout-png logic logic-reset logic-gates logic-power logic-flow model datasheet-plots test crossings clean
 
 all: netlist layout logic logic-gates logic-power model
 
@@ -93,6 +93,12 @@ $(MODEL)/obj/thumod_model: $(MODEL_SOURCES)
 	@mkdir -p $(MODEL)
 	verilator $(VERILATOR_FLAGS) --top-module thumod_model -Mdir $(MODEL)/obj -o thumod_model $^ \
 		> $(MODEL)/build.log 2>&1 || { tail -30 $(MODEL)/build.log; exit 1; }
+
+# the datasheet's plots from a sign-off run's model bench (committed; redrawn by hand with gnuplot, from
+# Debian's gnuplot-nox): make datasheet-plots RUN=build/signoff/thumod/spec LABEL="CI run of <commit>"
+RUN ?= build/signoff/thumod/spec
+datasheet-plots:
+	tclsh meas/plots.tcl $(RUN) doc "$(LABEL)"
 
 # stock OpenROAD flow, then slack at the slow and fast corners and route violations
 FLOW_WORK := $(abspath build/flow)

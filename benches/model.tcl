@@ -1,0 +1,76 @@
+#!/usr/bin/env tclsh
+# SNDR in each mode and DR in fast mode at this corner: the block benches give the model its parameters,
+# then the model runs a 470 Hz tone at -3 dBFS in each mode and an amplitude sweep in fast mode.
+
+set root [pwd]
+source [file join $root benches model_params.tcl]
+source [file join $root meas spectrum.tcl]
+source [file join $root model run.tcl]
+
+set record 65536
+set settle 256
+set tone_hz 470.0
+set sweep_dbfs {-80 -70 -60 -50 -40 -30 -20 -10 -6 -3 -1}
+
+proc need {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+# one tone through the model: the codes file and its in-band figures
+proc tone {root folder parameters mode amp_dbfs {flags {}}} {
+    global record settle tone_hz
+    set name [format "codes_%s_%s" [lindex {fast slow} $mode] [string map {- m . p} $amp_dbfs]]
+    if {$flags ne ""} {
+        append name _[join $flags _]
+    }
+    set stimulus [dict create mode $mode amp_dbfs $amp_dbfs freq_hz $tone_hz dc_v 0 samples $record \
+        skip $settle seed 1]
+    set codes [model::run $root $parameters $stimulus [file join $folder $name.txt] \
+        [file join $folder $name.log] $flags]
+    set data [spectrum::read_codes $codes]
+    set levels {}
+    foreach code [dict get $data codes] {
+        lappend levels [expr {$code - 7.5}]
+    }
+    return [spectrum::sndr $levels [dict get $data fs_hz] [expr {[dict get $data fs_hz] / 100.0}] $tone_hz]
+}
+
+proc main {} {
+    global root sweep_dbfs
+    set folder [need SIGNOFF_DIR]
+    need SIGNOFF_HEADER
+    need SIGNOFF_NETLIST
+
+    set parameters [model_params::measure $root $folder full]
+    model_params::write [file join $folder parameters.txt] $parameters
+
+    foreach mode {0 1} name {fast slow} {
+        set result($name) [tone $root $folder $parameters $mode -3]
+        puts [format "sndr_%s_db = %.2f" $name [dict get $result($name) sndr_db]]
+        puts [format "signal_%s_dbfs = %.2f" $name [dict get $result($name) signal_dbfs]]
+        # quantization alone: the same tone through the ideal loop at this supply
+        set ideal [tone $root $folder [dict create vdd [dict get $parameters vdd]] $mode -3 ideal]
+        puts [format "sqnr_ideal_%s_db = %.2f" $name [dict get $ideal sndr_db]]
+    }
+
+    set sweep {}
+    foreach amp_dbfs $sweep_dbfs {
+        if {$amp_dbfs == -3} {
+            set result_sweep $result(fast)
+        } else {
+            set result_sweep [tone $root $folder $parameters 0 $amp_dbfs]
+        }
+        set sndr_db [dict get $result_sweep sndr_db]
+        puts [format "sweep fast %s dBFS: sndr %.2f dB" $amp_dbfs $sndr_db]
+        lappend sweep [list $amp_dbfs $sndr_db]
+    }
+    puts [format "dr_fast_db = %.2f" [spectrum::dr $sweep]]
+}
+
+if {[catch main message]} {
+    puts stderr "model: $message"
+    exit 1
+}

@@ -1,0 +1,102 @@
+#!/usr/bin/env tclsh
+# The datasheet's plots from a sign-off run of the model bench, drawn by gnuplot:
+#   tclsh meas/plots.tcl SPEC_FOLDER OUT_FOLDER LABEL
+# SPEC_FOLDER is build/signoff/thumod/spec of the run, LABEL names the run in each title.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root meas spectrum.tcl]
+
+set corners {tt ss_cold ss_hot ff_hot}
+
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spit {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc gnuplot {script} {
+    if {[catch {exec gnuplot << $script} message]} {
+        error "gnuplot failed: $message"
+    }
+}
+
+# output spectrum of each mode at -3 dBFS, typical corner; a point every few bins above 2 kHz keeps it small
+proc spectra {spec out label} {
+    set plots {}
+    foreach mode {fast slow} {
+        set codes [file join $spec model tt codes_${mode}_m3.txt]
+        set data [spectrum::read_codes $codes]
+        set fs [dict get $data fs_hz]
+        set figures [spectrum::sndr [spectrum::levels [dict get $data codes]] $fs [expr {$fs / 100.0}] 470.0]
+        set table [file join $out spectrum_$mode.dat]
+        set lines {}
+        set k 0
+        foreach point [spectrum::spectrum_dbfs [spectrum::levels [dict get $data codes]] $fs] {
+            if {$k > 0 && ($k < 128 || $k % 8 == 0)} {
+                lappend lines [join $point " "]
+            }
+            incr k
+        }
+        spit $table [join $lines \n]\n
+        lappend plots $mode $table [expr {$fs / 100.0}] [dict get $figures sndr_db]
+    }
+    set script "set terminal pngcairo size 900,380 font ',9'\nset output '[file join $out datasheet_spectrum.png]'\n"
+    append script "set multiplot layout 1,2 title 'Output spectrum at -3 dBFS, 470 Hz, typical corner: model, $label'\n"
+    append script "set logscale x\nset xlabel 'frequency (Hz)'\nset ylabel 'dBFS (7-term Blackman-Harris, 65536 points)'\n"
+    append script "set yrange \[-180:10\]\nset grid\nunset key\n"
+    foreach {mode table band sndr} $plots {
+        append script "set arrow from $band,-180 to $band,10 nohead dt 2\n"
+        append script [format "set title '%s mode: SNDR %.1f dB in %g kHz'\n" $mode $sndr [expr {$band / 1000.0}]]
+        append script "plot '$table' using 1:2 with lines lw 1\nunset arrow\n"
+    }
+    append script "unset multiplot\n"
+    gnuplot $script
+    foreach {mode table band sndr} $plots {
+        file delete $table
+    }
+}
+
+# SNDR against input amplitude in fast mode, every corner, from the sweep lines of each run
+proc sweep {spec out label} {
+    global corners
+    set plot {}
+    foreach corner $corners {
+        set log [file join $spec model $corner command.log]
+        set lines {}
+        foreach {- amplitude sndr} [regexp -all -inline -line {^sweep fast (\S+) dBFS: sndr (\S+) dB$} [slurp $log]] {
+            lappend lines "$amplitude $sndr"
+        }
+        if {[llength $lines] < 2} {
+            error "no amplitude sweep in $log"
+        }
+        set table [file join $out sweep_$corner.dat]
+        spit $table [join $lines \n]\n
+        lappend plot "'$table' using 1:2 with linespoints title '$corner'"
+    }
+    set script "set terminal pngcairo size 640,420 font ',9'\nset output '[file join $out datasheet_sndr_amplitude.png]'\n"
+    append script "set title 'SNDR against input, fast mode, 470 Hz, 10 kHz band: model, $label'\n"
+    append script "set xlabel 'input (dBFS, 0 dBFS = 1.2 Vppd)'\nset ylabel 'SNDR (dB)'\nset grid\nset key left top\n"
+    append script "set xrange \[-85:0\]\nset yrange \[-5:90\]\n"
+    append script "plot [join $plot {, }], x + 81 dt 2 title 'DR 81 dB'\n"
+    gnuplot $script
+    foreach corner $corners {
+        file delete [file join $out sweep_$corner.dat]
+    }
+}
+
+if {[llength $argv] != 3} {
+    puts stderr "usage: tclsh meas/plots.tcl SPEC_FOLDER OUT_FOLDER LABEL"
+    exit 1
+}
+lassign $argv spec out label
+if {[catch {spectra $spec $out $label; sweep $spec $out $label} message]} {
+    puts stderr "plots: $message"
+    exit 1
+}
