@@ -7,7 +7,8 @@ NETLIST := build/netlist
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEM_HOME := $(abspath build/xschem-home)
 
-.PHONY: all netlist layout layout-png logic logic-reset logic-gates logic-power logic-flow model test crossings clean
+.PHONY: all netlist layout layout-png logic logic-reset logic-gates logic-power logic-flow model logic-bench test \
+	crossings clean
 
 all: netlist layout logic logic-gates logic-power model
 
@@ -93,6 +94,21 @@ $(MODEL)/obj/thumod_model: $(MODEL_SOURCES)
 	@mkdir -p $(MODEL)
 	verilator $(VERILATOR_FLAGS) --top-module thumod_model -Mdir $(MODEL)/obj -o thumod_model $^ \
 		> $(MODEL)/build.log 2>&1 || { tail -30 $(MODEL)/build.log; exit 1; }
+
+# self-checking logic bench: thumod_ctrl around the model's ideal loop, one run a mode (fast, then slow).
+# The flops start from random levels (two-state simulation has no unknown), with a fixed seed a run.
+LOGIC_BENCH := build/logic_bench
+LOGIC_BENCH_SOURCES := model/noise.sv rtl/thumod_ctrl.sv model/thumod_analog.sv benches/logic_bench.sv
+LOGIC_BENCH_RUN := +ideal +vdd=1.8 +verilator+rand+reset+2 +verilator+quiet
+
+logic-bench: $(LOGIC_BENCH)/obj/logic_bench
+	$< $(LOGIC_BENCH_RUN) +mode=0 +verilator+seed+1
+	$< $(LOGIC_BENCH_RUN) +mode=1 +verilator+seed+2
+
+$(LOGIC_BENCH)/obj/logic_bench: $(LOGIC_BENCH_SOURCES)
+	@mkdir -p $(LOGIC_BENCH)
+	verilator $(VERILATOR_FLAGS) --build-jobs 2 --x-initial unique --top-module logic_bench -Mdir $(LOGIC_BENCH)/obj \
+		-o logic_bench $^ > $(LOGIC_BENCH)/build.log 2>&1 || { tail -30 $(LOGIC_BENCH)/build.log; exit 1; }
 
 # stock OpenROAD flow, then slack at the slow and fast corners and route violations
 FLOW_WORK := $(abspath build/flow)
