@@ -85,18 +85,20 @@ module logic_bench;
 
   logic clk = 1'b0, rst_n = 1'b1, q;
   real  u = 0.0;
+  outputs_t seen;                      // every output of the logic, as the bench sees it
 
-  logic phi1, phi1e, hold, strobe, phi2b, phi2, phi2d, cma, cmb, rsti, valid;
-  logic [2:0]  up, dn, mid;
-  logic [14:0] dac_up, dac_dn;
-  logic [3:0]  code;
+  thumod_ctrl ctrl (
+      .clk, .rst_n, .q,
+      .phi1(seen.phi1), .phi1e(seen.phi1e), .hold(seen.hold), .strobe(seen.strobe), .phi2b(seen.phi2b),
+      .phi2(seen.phi2), .phi2d(seen.phi2d), .cma(seen.cma), .cmb(seen.cmb), .rsti(seen.rsti),
+      .up(seen.up), .dn(seen.dn), .mid(seen.mid), .dac_up(seen.dac_up), .dac_dn(seen.dac_dn),
+      .code(seen.code), .valid(seen.valid));
 
-  thumod_ctrl ctrl (.*);
-  thumod_analog analog (.*);
-
-  outputs_t seen;
-  assign seen = {phi1, phi1e, hold, strobe, phi2b, phi2, phi2d, cma, cmb, rsti, up, dn, mid, dac_up, dac_dn,
-                 code, valid};
+  // the model takes every control net that moves a capacitor, and gives the decision
+  thumod_analog analog (
+      .phi1(seen.phi1), .phi1e(seen.phi1e), .hold(seen.hold), .strobe(seen.strobe), .phi2b(seen.phi2b),
+      .phi2(seen.phi2), .phi2d(seen.phi2d), .rsti(seen.rsti), .up(seen.up), .dn(seen.dn), .mid(seen.mid),
+      .dac_up(seen.dac_up), .dac_dn(seen.dac_dn), .u, .q);
 
   // ---- failures, counted by kind ----
 
@@ -247,33 +249,41 @@ module logic_bench;
 
   // ---- the checks ----
 
+  // the nets of outputs_t in order: their widths, and the kind of check each belongs to while running
+  localparam int NETS = 17;
+  localparam int NET_WIDTH[NETS] = '{1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 3, 3, 3, 15, 15, 4, 1};
+  localparam kind_t NET_KIND[NETS] = '{PHASE, PHASE, PHASE, PHASE, PHASE, PHASE, PHASE, PHASE, PHASE, RESET,
+                                       SAR, SAR, SAR, THERMOMETER, THERMOMETER, VALID, VALID};
+
+  localparam string NET_NAME[NETS] = '{"phi1", "phi1e", "hold", "strobe", "phi2b", "phi2", "phi2d", "cma", "cmb",
+                                       "rsti", "up", "dn", "mid", "dac_up", "dac_dn", "code", "valid"};
+
+  function automatic string bits(logic [14:0] value, int width);
+    string text = "";
+    for (int i = width - 1; i >= 0; i--) text = {text, value[i] ? "1" : "0"};
+    return text;
+  endfunction
+
   task automatic check_levels();
     outputs_t w = expected();
-    kind_t phase_kind = stage == RUNNING ? PHASE : RESET;
-    kind_t sar_kind = stage == RUNNING ? SAR : RESET;
-    kind_t valid_kind = stage == RUNNING ? VALID : RESET;
-    check(phase_kind, seen.phi1 === w.phi1, $sformatf("phi1 %b, wanted %b", seen.phi1, w.phi1));
-    check(phase_kind, seen.phi1e === w.phi1e, $sformatf("phi1e %b, wanted %b", seen.phi1e, w.phi1e));
-    check(phase_kind, seen.hold === w.hold, $sformatf("hold %b, wanted %b", seen.hold, w.hold));
-    check(phase_kind, seen.strobe === w.strobe, $sformatf("strobe %b, wanted %b", seen.strobe, w.strobe));
-    check(phase_kind, seen.phi2b === w.phi2b, $sformatf("phi2b %b, wanted %b", seen.phi2b, w.phi2b));
-    check(phase_kind, seen.phi2 === w.phi2, $sformatf("phi2 %b, wanted %b", seen.phi2, w.phi2));
-    check(phase_kind, seen.phi2d === w.phi2d, $sformatf("phi2d %b, wanted %b", seen.phi2d, w.phi2d));
-    check(phase_kind, seen.cma === w.cma,
-          $sformatf("cma %b, wanted %b (clk %b)", seen.cma, w.cma, clock_level));
-    check(phase_kind, seen.cmb === w.cmb,
-          $sformatf("cmb %b, wanted %b (clk %b)", seen.cmb, w.cmb, clock_level));
-    check(RESET, seen.rsti === w.rsti, $sformatf("rsti %b, wanted %b", seen.rsti, w.rsti));
-    check(sar_kind, seen.mid === w.mid, $sformatf("mid %b, wanted %b", seen.mid, w.mid));
-    check(sar_kind, seen.up === w.up, $sformatf("up %b, wanted %b", seen.up, w.up));
-    check(sar_kind, seen.dn === w.dn, $sformatf("dn %b, wanted %b", seen.dn, w.dn));
-    check(valid_kind, seen.valid === w.valid, $sformatf("valid %b, wanted %b", seen.valid, w.valid));
-    check(valid_kind, seen.code === w.code, $sformatf("code %0d, wanted %0d", seen.code, w.code));
+    int at = $bits(outputs_t);
+    // every net but the DAC's, one check each, in the order of outputs_t
+    for (int n = 0; n < NETS; n++) begin
+      logic [14:0] mask = 15'((1 << NET_WIDTH[n]) - 1);
+      logic [14:0] seen_net, want;
+      at -= NET_WIDTH[n];
+      seen_net = 15'(seen >> at) & mask;
+      want = 15'(w >> at) & mask;
+      if (NET_KIND[n] != THERMOMETER)
+        check(stage == RUNNING ? NET_KIND[n] : RESET, seen_net === want,
+              $sformatf("%0s %0s, wanted %0s (clk %b)", NET_NAME[n], bits(seen_net, NET_WIDTH[n]),
+                        bits(want, NET_WIDTH[n]), clock_level));
+    end
     if (stage != RUNNING) begin
       check(RESET, seen.dac_up === w.dac_up && seen.dac_dn === w.dac_dn,
             $sformatf("dac_up %h dac_dn %h, reset levels %h %h", seen.dac_up, seen.dac_dn, w.dac_up, w.dac_dn));
     end else if (e >= CODE_EDGE) begin
-      int k = converting() ? int'(code) : int'(decisions());
+      int k = converting() ? int'(seen.code) : int'(decisions());
       check(THERMOMETER, $countones(seen.dac_up) == k,
             $sformatf("%0d elements up for %0s %0d", $countones(seen.dac_up),
                       converting() ? "code" : "decisions", k));
@@ -377,7 +387,7 @@ module logic_bench;
 
   // e0 of the first frame is the third rising edge after the release: phi1 first rises half a clock
   // later; valid first rises at e14 of the first frame after the warm-up
-  always @(posedge phi1)
+  always @(posedge seen.phi1)
     if (monitoring && stage != IN_RESET && first_phi1_rise < 0.0) begin
       first_phi1_rise = $realtime;
       check(RESET, rises >= RELEASE_RISES && ($realtime - rise_time[RELEASE_RISES] - half_ns) ** 2 < 1e-6,
@@ -385,7 +395,7 @@ module logic_bench;
                       $realtime - release_time, rise_time[RELEASE_RISES] - release_time));
     end
 
-  always @(posedge valid)
+  always @(posedge seen.valid)
     if (monitoring) begin
       #0.001;
       valid_pulses++;
@@ -398,7 +408,6 @@ module logic_bench;
 
   // ---- stimulus: DC levels, a full-scale sine and a full-scale ramp, with resets between ----
 
-  localparam int RESET_CLOCKS = 5;
   localparam int DC_LEVELS = 31;       // -7.4 to +7.4 LSB, steps of 0.49 LSB: every code, off the code
   localparam real DC_PEAK_LSB = 7.4;   // centres and off the thresholds
   localparam int DC_FRAMES = 48;
@@ -461,19 +470,30 @@ module logic_bench;
     end
   end
 
-  initial begin
-    // the flops start from random levels; reset asserted mid-clock with the clock running, released a
-    // quarter clock after a rising edge
-    #(4.6 * half_ns);
+  // rst_n low from `from` half clocks after now for `length` half clocks, then the warm-up to the first
+  // conversion
+  task automatic reset_for(real from, real length);
+    #(from * half_ns);
     set_reset(1'b0);
-    repeat (RESET_CLOCKS) @(posedge clk);
-    #(half_ns / 2.0);
+    #(length * half_ns);
     set_reset(1'b1);
+    repeat (WARMUP_FRAMES + 1) @(frame_start);
+  endtask
 
-    // DC levels from -7.4 to +7.4 LSB, each for DC_FRAMES frames after the warm-up
+  task automatic run_shape(shape_t s, int frames);
+    shape = s;
+    shape_start = $realtime;
+    repeat (frames) @(frame_start);
+  endtask
+
+  initial begin
+    // the flops start from random levels; reset asserted with the clock running (4.6 half clocks from the
+    // start), released a quarter clock after the fifth rising edge in reset
     shape = DC;
     dc_lsb = -DC_PEAK_LSB;
-    repeat (WARMUP_FRAMES + 1) @(frame_start);
+    reset_for(4.6, 8.9);
+
+    // DC levels from -7.4 to +7.4 LSB, each for DC_FRAMES frames
     for (int level = 0; level < DC_LEVELS; level++) begin
       real mean;
       mean = 0.0;
@@ -482,39 +502,22 @@ module logic_bench;
       repeat (DC_SKIP) @(frame_start);
       repeat (DC_FRAMES - DC_SKIP) begin
         @(frame_start);
-        mean += (real'(code) - 7.5) / (DC_FRAMES - DC_SKIP);
+        mean += (real'(seen.code) - 7.5) / (DC_FRAMES - DC_SKIP);
       end
       if (magnitude(mean - dc_lsb) > worst_dc_error) worst_dc_error = magnitude(mean - dc_lsb);
       check(LOOP, magnitude(mean - dc_lsb) <= DC_TOLERANCE,
             $sformatf("mean level %0.3f LSB over %0d frames at %0.2f LSB", mean, DC_FRAMES - DC_SKIP, dc_lsb));
     end
 
-    // a reset in the middle of a frame (between e9 and e10), released while clk is low
-    #(9.4 * half_ns);
-    set_reset(1'b0);
-    repeat (2) @(posedge clk);
-    @(negedge clk);
-    #(0.3 * half_ns);
-    set_reset(1'b1);
+    // a reset in the middle of a frame, from e9.4 over two rising edges, released while clk is low (e13.3);
+    // then a slow full-scale sine
+    reset_for(9.4, 3.9);
+    run_shape(SINE, SINE_FRAMES);
 
-    // a slow full-scale sine
-    repeat (WARMUP_FRAMES + 1) @(frame_start);
-    shape = SINE;
-    shape_start = $realtime;
-    repeat (SINE_FRAMES) @(frame_start);
-
-    // a reset shorter than half a clock, between e4 and e5 while clk is high: no clock edge while it is low
-    #(4.3 * half_ns);
-    set_reset(1'b0);
-    #(0.4 * half_ns);
-    set_reset(1'b1);
-
-    // a full-scale ramp
-    repeat (WARMUP_FRAMES + 1) @(frame_start);
-    shape = RAMP;
-    shape_start = $realtime;
-    repeat (RAMP_FRAMES) @(frame_start);
-    repeat (TAIL_FRAMES) @(frame_start);
+    // a reset shorter than half a clock, e4.3 to e4.7 while clk is high: no clock edge while it is low;
+    // then a full-scale ramp, and a few frames past its end
+    reset_for(4.3, 0.4);
+    run_shape(RAMP, RAMP_FRAMES + TAIL_FRAMES);
     #(SETTLE);
     finish_run();
   end

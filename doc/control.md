@@ -70,6 +70,7 @@ kicked less far past the rails (doc/design-notes/bootstrap-terminal-stress.md). 
 | `make logic` | build/logic/thumod_ctrl.vvp for d_cosim |
 | `make logic-gates` | Yosys to sky130_fd_sc_hd, then build/logic/thumod_ctrl_gates.spice (subcircuit `thumod_ctrl_gates`) |
 | `make logic-reset`, bench `logic_reset` | Icarus reset test, `unknown_outputs` |
+| `make logic-bench`, bench `logic_bench` | the self-checking bench around the model's ideal loop (Verilator), both modes; `checks`, `failures` |
 | `make logic-flow`, bench `logic_flow` | the stock OpenROAD flow on sky130hd, then route violations and worst slack at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate |
 | bench `control_frame` | `control` through the switch drivers for reset, warm-up and three conversions; `frame_errors`, `worst_edge_ns` |
 | bench `control_gates_frame` | the same checks on `control_gates` |
@@ -84,3 +85,42 @@ ngspice steps across clock edges and the flops race (doc/design-notes/gate-level
 any of the 49 edges from e0 of the first conversion to e0 of the fourth, in reset, or late in the last warm-up
 frame differs from the table, or which switch a different number of times than the table says over those three
 frames. The edge count is taken on a 0.5 ns grid, so a glitch shorter than that can go unseen.
+
+## Logic bench
+
+`benches/logic_bench.sv` closes `thumod_ctrl`, as written, around the real-number model's ideal loop
+(`thumod_analog` with `+ideal`: no loss, no noise, thresholds at whole LSB) and checks the logic edge by edge
+against its own reading of doc/blocks.md, not against the RTL's expressions. `make logic-bench` builds it with
+Verilator and runs it once a mode: 8 MHz with `+mode=0`, then 2 MHz with `+mode=1`, which the model reads too.
+Each run prints its first failures with their time, frame and edge, a count by kind, then `checks` and
+`failures`; both runs' figures are judged by the row `logic_bench` (at most 0 failures).
+
+A run is about 6,000 frames: reset and warm-up, 31 DC levels from −7.4 to +7.4 LSB (48 frames each), a reset
+in the middle of a frame released while `clk` is low, a full-scale sine of 1,000 frames a period for 3,000
+frames, a reset shorter than half a clock, and a full-scale ramp over 1,500 frames; everything is counted in
+frames, so the slow run is the fast one four times slower. Each run takes under two seconds (6 ms and 24 ms
+simulated), the Verilator build about 20 s.
+
+What it checks, 1 ns after every clock edge and 1 ps after every edge of `rst_n`:
+
+| kind | checks |
+|---|---|
+| phase | every phase net against the frame table at every edge of every frame; no output moves except at a clock or reset edge |
+| reset | the reset levels at once on an assertion in mid-frame and at every edge while `rst_n` is low, with `cma` equal to `clk` and `cmb` its complement; `cma` high and `cmb` low from the release; the falling-edge nets leaving their reset levels at the falling edge before e0 and the rising-edge nets at e0, the third rising edge after the release; `rsti` high through four warm-up frames; the first `valid` at e14 of the fifth frame |
+| SAR | `up`, `dn`, `mid` against the table at every edge; at each strobe, exactly one of the three high for each sub-array and the threshold they set (4, 2, 1 LSB up or down) equal to the one that a binary search on the decisions so far asks for; the four decisions equal to the search's result and to the number of thresholds below the model's Y |
+| valid | `valid` high from e14 to e16 in converting frames only, one pulse a conversion; `code` equal to the four decisions from e14 and held to the next e14 |
+| thermometer | from e14 to e16, as many `dac_up` elements as the code (the decisions in a warm-up frame) and `dac_dn` their complement; both low at every other edge |
+| pointer | the selection equal to the code's ones from the pointer on around the ring of 15, the pointer tracked by the bench (advancing by the code modulo 15 in converting frames, held at 0 through warm-up); at every conversion, the 15 elements' uses since the release differ by at most one |
+| loop | the mean code of each DC level over its last 32 frames within 0.15 LSB of the level |
+| coverage | every code converted and every pointer position met in each run; the run made its planned frames and at least 16 checks a frame, so a bench that checked nothing fails |
+
+At tt (`signoff sim signoff/thumod.toml logic_bench --corner tt`) each mode made 1,701,132 checks with no
+failure, and the worst DC mean was 0.042 LSB off. The planted fault `dwa_pointer_short`
+(tests/faults/dwa_pointer_short.patch: the pointer's next value one element short) gives 15,403 failures in
+each mode, all of kind pointer.
+
+Verilator simulates two states, so the bench cannot see an unknown level. Instead every flop starts from a
+random level (`--x-initial unique`, `+verilator+rand+reset+2` with a fixed seed a run), and the reset checks
+require every output at its level from the first assertion on; unknown levels as such are the Icarus test
+`logic_reset`. The bench reads the model's sampled Y (`analog.y_lsb`) for the quantization check, so a change
+of that name in model/thumod_analog.sv must follow here.
