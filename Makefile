@@ -107,8 +107,9 @@ logic-bench: $(LOGIC_BENCH)/obj/logic_bench
 
 $(LOGIC_BENCH)/obj/logic_bench: $(LOGIC_BENCH_SOURCES)
 	@mkdir -p $(LOGIC_BENCH)
-	verilator $(VERILATOR_FLAGS) --build-jobs 2 --x-initial unique --top-module logic_bench -Mdir $(LOGIC_BENCH)/obj \
-		-o logic_bench $^ > $(LOGIC_BENCH)/build.log 2>&1 || { tail -30 $(LOGIC_BENCH)/build.log; exit 1; }
+	verilator $(VERILATOR_FLAGS) --build-jobs 2 --x-initial unique --top-module logic_bench \
+		-Mdir $(LOGIC_BENCH)/obj -o logic_bench $^ > $(LOGIC_BENCH)/build.log 2>&1 \
+		|| { tail -30 $(LOGIC_BENCH)/build.log; exit 1; }
 
 # stock OpenROAD flow, then slack at the slow and fast corners and route violations
 FLOW_WORK := $(abspath build/flow)
