@@ -38,6 +38,27 @@ proc tone {root folder parameters mode amp_dbfs {flags {}}} {
     return [spectrum::sndr $levels [dict get $data fs_hz] [expr {[dict get $data fs_hz] / 100.0}] $tone_hz]
 }
 
+# the in-band noise at U, term by term as the benches estimate it from .noise, against what the model
+# shows: all in uV rms, both sides, at this corner
+proc noise_budget {parameters name result ideal} {
+    set osr 50.0
+    set lsb [expr {0.080 * [dict get $parameters vdd] / 1.8}]
+    set full [expr {(7.5 * $lsb) ** 2 / 2.0}]
+    set terms [dict create \
+        ktc [expr {[dict get $parameters sample_noise_uv] / sqrt($osr)}] \
+        folded [dict get $parameters ota1_sampled_uv_$name] \
+        ota1 [dict get $parameters ota1_inband_uv_$name] \
+        ota2 [dict get $parameters ota2_inband_uv_$name] \
+        quantization [expr {1e6 * sqrt($full * 10.0 ** ([dict get $ideal noise_dbfs] / 10.0))}]]
+    set sum 0.0
+    dict for {term uv} $terms {
+        puts [format "noise_%s_%s_uv = %.3f" $name $term $uv]
+        set sum [expr {$sum + $uv * $uv}]
+    }
+    puts [format "noise_%s_sum_uv = %.3f" $name [expr {sqrt($sum)}]]
+    puts [format "noise_%s_model_uv = %.3f" $name [expr {1e6 * sqrt($full * 10.0 ** ([dict get $result noise_dbfs] / 10.0))}]]
+}
+
 proc main {} {
     global root sweep_dbfs
     set folder [need SIGNOFF_DIR]
@@ -54,6 +75,7 @@ proc main {} {
         # quantization alone: the same tone through the ideal loop at this supply
         set ideal [tone $root $folder [dict create vdd [dict get $parameters vdd]] $mode -3 ideal]
         puts [format "sqnr_ideal_%s_db = %.2f" $name [dict get $ideal sndr_db]]
+        noise_budget $parameters $name $result($name) $ideal
     }
 
     set sweep {}

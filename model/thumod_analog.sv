@@ -178,6 +178,12 @@ module thumod_analog (
 
   initial q = 1'b0;
 
+  // reset shorts both integrators at once
+  always @(posedge rsti) begin
+    x1 = 0.0;
+    x2 = 0.0;
+  end
+
   // e3: the adder's top plates and the integrators' sampling switches open
   always @(negedge phi1e) begin
     #0.001;
@@ -217,6 +223,7 @@ module thumod_analog (
   // Cs and the DAC's charge, so it is referred to U by (Cs + Cdac) / Cs
   always @(negedge phi2) begin
     real vn, target;
+    #0.001;
     vn = ota1_offset + white(ota1_white) + ota1_flicker.next();
     target = pole_of(ota1_gain, CI, CS + CDAC) * x1
            + gain_of(ota1_gain, CS, CI, CS + CDAC) * (u_sample - v_dac + vn * (CS + CDAC) / CS);

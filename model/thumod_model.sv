@@ -58,12 +58,10 @@ module thumod_model;
   // clock, and reset released a quarter clock after a rising edge as on the transistor bench
   initial begin
     half_ns = $test$plusargs("mode=1") ? 250.0 : 62.5;
-    forever #(half_ns) clk = ~clk;
-  end
-
-  initial begin
-    #(T_RELEASE_NS + half_ns / 2.0);
-    rst_n = 1'b1;
+    fork
+      forever #(half_ns) clk = ~clk;
+      #(T_RELEASE_NS + half_ns / 2.0) rst_n = 1'b1;
+    join
   end
 
   // the input at every clock edge; the analog part reads it a picosecond later
