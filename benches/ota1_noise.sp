@@ -375,12 +375,16 @@ let sp1 = 1e9*inoise_spectrum[0]
 let sp100 = 1e9*inoise_spectrum[2]
 let sp1k = 1e9*inoise_spectrum[3]
 let sp10k = 1e9*inoise_spectrum[4]
+let sp100k = 1e9*inoise_spectrum[5]
+let sp1meg = 1e9*inoise_spectrum[6]
 let thermal_uv = 1e6*inoise_spectrum[6]*sqrt($fb_s - 1)*60/45
 let flicker_pct = 100*(1 - (thermal_uv/$inband_s)^2)
 set sp1_s = "$&sp1"
 set sp100_s = "$&sp100"
 set sp1k_s = "$&sp1k"
 set sp10k_s = "$&sp10k"
+set sp100k_s = "$&sp100k"
+set sp1meg_s = "$&sp1meg"
 set flicker_s = "$&flicker_pct"
 
 * thermal noise that the sampling folds into the band: the summing node's noise in phi2d from the
@@ -394,6 +398,8 @@ echo "spot_1hz_nv = $sp1_s"
 echo "spot_100hz_nv = $sp100_s"
 echo "spot_1khz_nv = $sp1k_s"
 echo "spot_10khz_nv = $sp10k_s"
+echo "spot_100khz_nv = $sp100k_s"
+echo "spot_1mhz_nv = $sp1meg_s"
 echo "flicker_pct = $flicker_s"
 echo "sampled_uv = $&sampled_uv"
 .endc

@@ -1,6 +1,6 @@
 ota2 loop gain in its integrator
 * phase margin of ota2 in each switch state of the frame (Tian), next stage on only in phi1; unity-gain frequency with it on throughout
-* DC levels from a clocked transient, held through 1 GH inductors during .ac; DC gain of ota2
+* DC levels from a clocked transient, held through 1 GH inductors during .ac; DC gain and offset of ota2
 
 .options num_threads=1
 .param mode=0 start_rail=0 u=0
@@ -168,6 +168,16 @@ set h_vcmc_phi2bcmb = "$&h_vcmc_phi2bcmb"
 let vcm_out = ((v(x2p)+v(x2n))/2)
 meas tran cm_end find vcm_out at=$&t_idle
 let cm_error = 1000*abs(cm_end - vdd/2)
+
+* integrator drift with X1 at rest: each frame adds the OTA's offset and the switches' injection to X2
+* (Cs2 = Ci2), so X2's drift per frame over the last four is the systematic input-referred offset
+let t_a = trel + 6*tf + 15.8*th
+let t_b = trel + 10*tf + 15.8*th
+meas tran x2_a find v(x2p) at=$&t_a
+meas tran x2n_a find v(x2n) at=$&t_a
+meas tran x2_b find v(x2p) at=$&t_b
+meas tran x2n_b find v(x2n) at=$&t_b
+let offset = 1000*abs((x2_b - x2n_b) - (x2_a - x2n_a))/4
 
 * small-signal runs, one state at a time
 alter l_hold_x2p = 1e9
@@ -552,10 +562,12 @@ if mode = 0
  echo "loop_crossover_mhz = $&fc"
  echo "gain_db = $&gaindb"
  echo "ac_cm_error_mv = $&tran1.cm_error"
+ echo "offset_mv = $&tran1.offset"
 else
  echo "ugbw_slow_mhz = $&ug"
  echo "loop_crossover_slow_mhz = $&fc"
  echo "gain_slow_db = $&gaindb"
+ echo "offset_slow_mv = $&tran1.offset"
 end
 .endc
 .end

@@ -196,6 +196,8 @@ let sp1 = 1e9*inoise_spectrum[0]
 let sp100 = 1e9*inoise_spectrum[2]
 let sp1k = 1e9*inoise_spectrum[3]
 let sp10k = 1e9*inoise_spectrum[4]
+let sp100k = 1e9*inoise_spectrum[5]
+let sp1meg = 1e9*inoise_spectrum[6]
 let thermal_uv = 1e6*inoise_spectrum[6]*sqrt($accg_s)
 let flicker_pct = 100*(1 - (thermal_uv/$inband_s)^2)
 
@@ -204,6 +206,8 @@ echo "spot_1hz_nv = $&sp1"
 echo "spot_100hz_nv = $&sp100"
 echo "spot_1khz_nv = $&sp1k"
 echo "spot_10khz_nv = $&sp10k"
+echo "spot_100khz_nv = $&sp100k"
+echo "spot_1mhz_nv = $&sp1meg"
 echo "flicker_pct = $&flicker_pct"
 .endc
 .end

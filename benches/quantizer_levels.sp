@@ -1,11 +1,12 @@
 quantizer core levels
 * codes of the whole quantizer core for DC levels of U, X1 and X2 across the range, against floor(Y / LSB) + 8
-* and the worst threshold error, from the comparator input before each strobe; LSB is 80 mV at 1.8 V
+* and the worst threshold error, from the comparator input before each strobe; LSB is 80 mV at 1.8 V;
+* also where each of the 15 thresholds lies (every one is tested by at least one case)
 .param mode=0 start_rail=0
 .options num_threads=1
 .include ../spice/quantizer_core.sp
 .param half={mode ? 250n : 62.5n} frame={16 * half} t0=4u nwarm=3
-.param vcm={vdd / 2} lsb={0.08 * vdd / 1.8} ncase=16
+.param vcm={vdd / 2} lsb={0.08 * vdd / 1.8} ncase=17
 .csparam half={half} frame={frame} tcase={t0 + nwarm * frame} lsb={lsb} ncase={ncase} vmax={vdd}
 
 * supply ramp
@@ -47,7 +48,9 @@ vinp sinp 0 pwl(
 + {t0 + (nwarm + 14) * frame - 2 * half} {vcm + 2.5 * lsb / 2}
 + {t0 + (nwarm + 14) * frame - 2 * half + 100p} {vcm - 3 * lsb / 2}
 + {t0 + (nwarm + 15) * frame - 2 * half} {vcm - 3 * lsb / 2}
-+ {t0 + (nwarm + 15) * frame - 2 * half + 100p} {vcm + 4.5 * lsb / 2})
++ {t0 + (nwarm + 15) * frame - 2 * half + 100p} {vcm + 4.5 * lsb / 2}
++ {t0 + (nwarm + 16) * frame - 2 * half} {vcm + 4.5 * lsb / 2}
++ {t0 + (nwarm + 16) * frame - 2 * half + 100p} {vcm + 3 * lsb / 2})
 vinn sinn 0 pwl(
 + 0 {vcm - 0.1 * lsb / 2}
 + {t0 + (nwarm + 1) * frame - 2 * half} {vcm - 0.1 * lsb / 2}
@@ -79,7 +82,9 @@ vinn sinn 0 pwl(
 + {t0 + (nwarm + 14) * frame - 2 * half} {vcm - 2.5 * lsb / 2}
 + {t0 + (nwarm + 14) * frame - 2 * half + 100p} {vcm + 3 * lsb / 2}
 + {t0 + (nwarm + 15) * frame - 2 * half} {vcm + 3 * lsb / 2}
-+ {t0 + (nwarm + 15) * frame - 2 * half + 100p} {vcm - 4.5 * lsb / 2})
++ {t0 + (nwarm + 15) * frame - 2 * half + 100p} {vcm - 4.5 * lsb / 2}
++ {t0 + (nwarm + 16) * frame - 2 * half} {vcm - 4.5 * lsb / 2}
++ {t0 + (nwarm + 16) * frame - 2 * half + 100p} {vcm - 3 * lsb / 2})
 rinp sinp inp 1k
 rinn sinn inn 1k
 
@@ -115,7 +120,9 @@ vx1p sx1p 0 pwl(
 + {t0 + (nwarm + 14) * frame - 2 * half} {vcm - 0.6 * lsb / 2}
 + {t0 + (nwarm + 14) * frame - 2 * half + 100p} {vcm + 0.3 * lsb / 2}
 + {t0 + (nwarm + 15) * frame - 2 * half} {vcm + 0.3 * lsb / 2}
-+ {t0 + (nwarm + 15) * frame - 2 * half + 100p} {vcm + 0.6 * lsb / 2})
++ {t0 + (nwarm + 15) * frame - 2 * half + 100p} {vcm + 0.6 * lsb / 2}
++ {t0 + (nwarm + 16) * frame - 2 * half} {vcm + 0.6 * lsb / 2}
++ {t0 + (nwarm + 16) * frame - 2 * half + 100p} {vcm + 0.2 * lsb / 2})
 vx1n sx1n 0 pwl(
 + 0 {vcm - 0 * lsb / 2}
 + {t0 + (nwarm + 1) * frame - 2 * half} {vcm - 0 * lsb / 2}
@@ -147,7 +154,9 @@ vx1n sx1n 0 pwl(
 + {t0 + (nwarm + 14) * frame - 2 * half} {vcm + 0.6 * lsb / 2}
 + {t0 + (nwarm + 14) * frame - 2 * half + 100p} {vcm - 0.3 * lsb / 2}
 + {t0 + (nwarm + 15) * frame - 2 * half} {vcm - 0.3 * lsb / 2}
-+ {t0 + (nwarm + 15) * frame - 2 * half + 100p} {vcm - 0.6 * lsb / 2})
++ {t0 + (nwarm + 15) * frame - 2 * half + 100p} {vcm - 0.6 * lsb / 2}
++ {t0 + (nwarm + 16) * frame - 2 * half} {vcm - 0.6 * lsb / 2}
++ {t0 + (nwarm + 16) * frame - 2 * half + 100p} {vcm - 0.2 * lsb / 2})
 vx2p sx2p 0 pwl(
 + 0 {vcm + 0 * lsb / 2}
 + {t0 + (nwarm + 1) * frame - 2 * half} {vcm + 0 * lsb / 2}
@@ -179,7 +188,9 @@ vx2p sx2p 0 pwl(
 + {t0 + (nwarm + 14) * frame - 2 * half} {vcm + 0.5 * lsb / 2}
 + {t0 + (nwarm + 14) * frame - 2 * half + 100p} {vcm + 0.1 * lsb / 2}
 + {t0 + (nwarm + 15) * frame - 2 * half} {vcm + 0.1 * lsb / 2}
-+ {t0 + (nwarm + 15) * frame - 2 * half + 100p} {vcm - 0.3 * lsb / 2})
++ {t0 + (nwarm + 15) * frame - 2 * half + 100p} {vcm - 0.3 * lsb / 2}
++ {t0 + (nwarm + 16) * frame - 2 * half} {vcm - 0.3 * lsb / 2}
++ {t0 + (nwarm + 16) * frame - 2 * half + 100p} {vcm + 0.1 * lsb / 2})
 vx2n sx2n 0 pwl(
 + 0 {vcm - 0 * lsb / 2}
 + {t0 + (nwarm + 1) * frame - 2 * half} {vcm - 0 * lsb / 2}
@@ -211,7 +222,9 @@ vx2n sx2n 0 pwl(
 + {t0 + (nwarm + 14) * frame - 2 * half} {vcm - 0.5 * lsb / 2}
 + {t0 + (nwarm + 14) * frame - 2 * half + 100p} {vcm - 0.1 * lsb / 2}
 + {t0 + (nwarm + 15) * frame - 2 * half} {vcm - 0.1 * lsb / 2}
-+ {t0 + (nwarm + 15) * frame - 2 * half + 100p} {vcm + 0.3 * lsb / 2})
++ {t0 + (nwarm + 15) * frame - 2 * half + 100p} {vcm + 0.3 * lsb / 2}
++ {t0 + (nwarm + 16) * frame - 2 * half} {vcm + 0.3 * lsb / 2}
++ {t0 + (nwarm + 16) * frame - 2 * half + 100p} {vcm - 0.1 * lsb / 2})
 rx1p sx1p x1p 10k
 rx1n sx1n x1n 10k
 rx2p sx2p x2p 10k
@@ -356,6 +369,9 @@ let ym = mean(y)
 let vm = mean(vd0)
 let gain = mean((y - ym) * (vd0 - vm)) / mean((y - ym) * (y - ym))
 let threshold_error_lsb = 0
+* where each tested threshold lies, in LSB of Y (ideal -7 to 7), the mean over the cases that test it
+let th_sum = vector(15) * 0
+let th_count = vector(15) * 0
 let k = 0
 while k < ncase
   let c = code[k]
@@ -372,6 +388,9 @@ while k < ncase
     if err > threshold_error_lsb
       let threshold_error_lsb = err
     end
+    let ti = t[j] + 7
+    let th_sum[ti] = th_sum[ti] + y[k] - vd[4 * k + j] / gain
+    let th_count[ti] = th_count[ti] + 1
     let j = j + 1
   end
   let k = k + 1
@@ -380,5 +399,13 @@ let gain_mv_per_lsb = 1000 * gain
 echo "code_errors = $&code_errors"
 echo "threshold_error_lsb = $&threshold_error_lsb"
 echo "gain_mv_per_lsb = $&gain_mv_per_lsb"
+let ti = 0
+foreach name m7 m6 m5 m4 m3 m2 m1 0 p1 p2 p3 p4 p5 p6 p7
+  if th_count[ti] > 0
+    let th = th_sum[ti] / th_count[ti]
+    echo "threshold_lsb_$name = $&th"
+  end
+  let ti = ti + 1
+end
 .endc
 .end
