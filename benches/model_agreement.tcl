@@ -23,8 +23,12 @@ proc main {} {
 
     copy_assemblies $root $folder
     cd $folder
-    set transistor [start $folder transistor [concat [list ".include $header" ".include $netlist"] \
-        [deck_lines $root [file join $root benches model_agreement.sp]]]]
+    # the DC run's shared body goes in whole, since its own includes name the assemblies and the logic
+    # relative to benches/
+    set deck [model_params::body $root $folder model_agreement.sp {}]
+    set dc [model_params::body $root $folder modulator_dc.inc {}]
+    set deck [string map [list ".include [file normalize [file join $root benches modulator_dc.inc]]" $dc] $deck]
+    set transistor [start $folder transistor [list ".include $header" ".include $netlist" $deck]]
 
     set parameters [model_params::measure $root $folder deterministic]
     model_params::write [file join $folder parameters.txt] $parameters
