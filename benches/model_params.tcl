@@ -64,6 +64,20 @@ proc model_params::job {root folder name deck overrides wanted {sample 0}} {
     return [list $name $lines $wanted]
 }
 
+# a deck's two jobs, fast (mode 0) and slow (mode 1); in each wanted figure, %s stands for the slow
+# mode's suffix where the deck prints one
+proc model_params::both_modes {root folder name deck wanted} {
+    set jobs {}
+    foreach {mode suffix} {0 {} 1 _slow} {
+        set figures {}
+        foreach figure $wanted {
+            lappend figures [string map [list %s $suffix] $figure]
+        }
+        lappend jobs [job $root $folder ${name}_$mode $deck [list mode $mode] $figures]
+    }
+    return $jobs
+}
+
 # the decks of a set, longest first so that the two slots finish together
 proc model_params::jobs {root folder set} {
     variable thresholds
@@ -76,31 +90,18 @@ proc model_params::jobs {root folder set} {
     foreach t $thresholds {
         lappend levels threshold_lsb_$t
     }
+    set ac {gain%s_db loop_crossover%s_mhz offset%s_mv}
+    set full [expr {$set eq "full"}]
     set jobs [list [job $root $folder quantizer_levels quantizer_levels.sp {mode 0} $levels]]
-    foreach {mode suffix} {0 {} 1 _slow} {
-        set wanted [list gain${suffix}_db loop_crossover${suffix}_mhz offset${suffix}_mv]
-        lappend jobs [job $root $folder ota1_ac_$mode ota1_ac.sp [list mode $mode] $wanted]
-    }
-    if {$set eq "full"} {
-        foreach mode {0 1} {
-            lappend jobs [job $root $folder ota1_noise_$mode ota1_noise.sp [list mode $mode] \
-                [list inband_uv sampled_uv {*}$spot_names]]
-        }
+    lappend jobs {*}[both_modes $root $folder ota1_ac ota1_ac.sp $ac]
+    if {$full} {
+        lappend jobs {*}[both_modes $root $folder ota1_noise ota1_noise.sp [list inband_uv sampled_uv {*}$spot_names]]
         lappend jobs [job $root $folder comparator_offset comparator_offset.sp {mode 0} offset_mv 1]
     }
-    foreach mode {0 1} {
-        lappend jobs [job $root $folder ota_slew_$mode ota_slew.sp [list mode $mode] \
-            {ota1_slew_v_us ota2_slew_v_us}]
-    }
-    foreach {mode suffix} {0 {} 1 _slow} {
-        set wanted [list gain${suffix}_db loop_crossover${suffix}_mhz offset${suffix}_mv]
-        lappend jobs [job $root $folder ota2_ac_$mode ota2_ac.sp [list mode $mode] $wanted]
-    }
-    if {$set eq "full"} {
-        foreach mode {0 1} {
-            lappend jobs [job $root $folder ota2_noise_$mode ota2_noise.sp [list mode $mode] \
-                [list inband_uv {*}$spot_names]]
-        }
+    lappend jobs {*}[both_modes $root $folder ota_slew ota_slew.sp {ota1_slew_v_us ota2_slew_v_us}]
+    lappend jobs {*}[both_modes $root $folder ota2_ac ota2_ac.sp $ac]
+    if {$full} {
+        lappend jobs {*}[both_modes $root $folder ota2_noise ota2_noise.sp [list inband_uv {*}$spot_names]]
         lappend jobs [job $root $folder comparator_noise comparator_noise.sp {mode 0} comparator_noise_uv]
         lappend jobs [job $root $folder sampling_noise sampling_noise.sp {mode 0} sample_noise_uv]
         set units {adder_u_error_pct adder_x1_error_pct adder_x2_error_pct}
