@@ -116,7 +116,10 @@ proc model_params::jobs {root folder set} {
 # White floor W and the 1/f part's density at 1 Hz, F (both nV/sqrt(Hz)), of S(f) = W^2 + F^2/f fitted
 # to spot densities {f density ...}: least squares on the relative error of S at each spot, so that
 # each spot counts alike across the decades; where the best fit would make W^2 or F^2 negative, that
-# term is zero and the other is fitted alone.
+# term is zero and the other is fitted alone. The spots are 1 Hz to 1 MHz a decade apart, as the noise
+# decks print them. The kit's flicker noise falls slower than 1/f (47 times in power from 1 Hz to
+# 100 Hz for ota1 at tt), so the fit's in-band integral reads about 20 % under the deck's inband_uv
+# (ota1 fast at tt: 14.2 against 17.7 uV at U); the model is given both.
 proc model_params::fit_noise {spots} {
     set saa 0.0; set sab 0.0; set sbb 0.0; set sa 0.0; set sb 0.0
     foreach {f density} $spots {
@@ -191,6 +194,7 @@ proc model_params::measure {root folder set} {
             set ac [dict get $run ${ota}_ac_$mode]
             dict set p ${ota}_gain_db_$name [dict get $ac gain${suffix}_db]
             dict set p ${ota}_crossover_mhz_$name [dict get $ac loop_crossover${suffix}_mhz]
+            # X2's drift a frame in ota2_ac: with no DAC and a symmetric circuit it is 0 at print precision
             dict set p ${ota}_offset_mv_$name [dict get $ac offset${suffix}_mv]
             dict set p ${ota}_slew_v_us_$name [dict get $run ota_slew_$mode ${ota}_slew_v_us]
         }

@@ -12,7 +12,8 @@ unit capacitors, one mismatch sample
 .param fmeas=1meg
 .csparam fmeas={fmeas}
 
-vdrive drive 0 dc 0 ac 1
+* the drive side at VDD/2, where the arrays work, the sense side at 0 V
+vdrive drive 0 dc {vdd/2} ac 1
 
 * DAC elements 0 to 14, p and n units
 xdp0 drive sdp0 sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18
