@@ -64,6 +64,20 @@ proc model_params::job {root folder name deck overrides wanted {sample 0}} {
     return [list $name $lines $wanted]
 }
 
+# a deck's two jobs, fast (mode 0) and slow (mode 1); in each wanted figure, %s stands for the slow
+# mode's suffix where the deck prints one
+proc model_params::both_modes {root folder name deck wanted} {
+    set jobs {}
+    foreach {mode suffix} {0 {} 1 _slow} {
+        set figures {}
+        foreach figure $wanted {
+            lappend figures [string map [list %s $suffix] $figure]
+        }
+        lappend jobs [job $root $folder ${name}_$mode $deck [list mode $mode] $figures]
+    }
+    return $jobs
+}
+
 # the decks of a set, longest first so that the two slots finish together
 proc model_params::jobs {root folder set} {
     variable thresholds
@@ -76,31 +90,18 @@ proc model_params::jobs {root folder set} {
     foreach t $thresholds {
         lappend levels threshold_lsb_$t
     }
+    set ac {gain%s_db loop_crossover%s_mhz offset%s_mv}
+    set full [expr {$set eq "full"}]
     set jobs [list [job $root $folder quantizer_levels quantizer_levels.sp {mode 0} $levels]]
-    foreach {mode suffix} {0 {} 1 _slow} {
-        set wanted [list gain${suffix}_db loop_crossover${suffix}_mhz offset${suffix}_mv]
-        lappend jobs [job $root $folder ota1_ac_$mode ota1_ac.sp [list mode $mode] $wanted]
-    }
-    if {$set eq "full"} {
-        foreach mode {0 1} {
-            lappend jobs [job $root $folder ota1_noise_$mode ota1_noise.sp [list mode $mode] \
-                [list inband_uv sampled_uv {*}$spot_names]]
-        }
+    lappend jobs {*}[both_modes $root $folder ota1_ac ota1_ac.sp $ac]
+    if {$full} {
+        lappend jobs {*}[both_modes $root $folder ota1_noise ota1_noise.sp [list inband_uv sampled_uv {*}$spot_names]]
         lappend jobs [job $root $folder comparator_offset comparator_offset.sp {mode 0} offset_mv 1]
     }
-    foreach mode {0 1} {
-        lappend jobs [job $root $folder ota_slew_$mode ota_slew.sp [list mode $mode] \
-            {ota1_slew_v_us ota2_slew_v_us}]
-    }
-    foreach {mode suffix} {0 {} 1 _slow} {
-        set wanted [list gain${suffix}_db loop_crossover${suffix}_mhz offset${suffix}_mv]
-        lappend jobs [job $root $folder ota2_ac_$mode ota2_ac.sp [list mode $mode] $wanted]
-    }
-    if {$set eq "full"} {
-        foreach mode {0 1} {
-            lappend jobs [job $root $folder ota2_noise_$mode ota2_noise.sp [list mode $mode] \
-                [list inband_uv {*}$spot_names]]
-        }
+    lappend jobs {*}[both_modes $root $folder ota_slew ota_slew.sp {ota1_slew_v_us ota2_slew_v_us}]
+    lappend jobs {*}[both_modes $root $folder ota2_ac ota2_ac.sp $ac]
+    if {$full} {
+        lappend jobs {*}[both_modes $root $folder ota2_noise ota2_noise.sp [list inband_uv {*}$spot_names]]
         lappend jobs [job $root $folder comparator_noise comparator_noise.sp {mode 0} comparator_noise_uv]
         lappend jobs [job $root $folder sampling_noise sampling_noise.sp {mode 0} sample_noise_uv]
         set units {adder_u_error_pct adder_x1_error_pct adder_x2_error_pct}
@@ -115,7 +116,10 @@ proc model_params::jobs {root folder set} {
 # White floor W and the 1/f part's density at 1 Hz, F (both nV/sqrt(Hz)), of S(f) = W^2 + F^2/f fitted
 # to spot densities {f density ...}: least squares on the relative error of S at each spot, so that
 # each spot counts alike across the decades; where the best fit would make W^2 or F^2 negative, that
-# term is zero and the other is fitted alone.
+# term is zero and the other is fitted alone. The spots are 1 Hz to 1 MHz a decade apart, as the noise
+# decks print them. The kit's flicker noise falls slower than 1/f (47 times in power from 1 Hz to
+# 100 Hz for ota1 at tt), so the fit's in-band integral reads about 20 % under the deck's inband_uv
+# (ota1 fast at tt: 14.2 against 17.7 uV at U); the model is given both.
 proc model_params::fit_noise {spots} {
     set saa 0.0; set sab 0.0; set sbb 0.0; set sa 0.0; set sb 0.0
     foreach {f density} $spots {
@@ -190,6 +194,7 @@ proc model_params::measure {root folder set} {
             set ac [dict get $run ${ota}_ac_$mode]
             dict set p ${ota}_gain_db_$name [dict get $ac gain${suffix}_db]
             dict set p ${ota}_crossover_mhz_$name [dict get $ac loop_crossover${suffix}_mhz]
+            # X2's drift a frame in ota2_ac: with no DAC and a symmetric circuit it is 0 at print precision
             dict set p ${ota}_offset_mv_$name [dict get $ac offset${suffix}_mv]
             dict set p ${ota}_slew_v_us_$name [dict get $run ota_slew_$mode ${ota}_slew_v_us]
         }
