@@ -113,7 +113,7 @@ module thumod_analog (
     if ($test$plusargs("deterministic")) return;
 
     ota1_white = get({"ota1_noise_white_nv", s}) * 1e-9;
-    ota1_flicker_1hz = get({"ota1_noise_flicker_nv", s}) * 1e-9;
+    ota1_flicker_1hz = ota1_flicker_in_band(get({"ota1_inband_uv", s}) * 1e-6);
     ota2_white = get({"ota2_noise_white_nv", s}) * 1e-9;
     ota2_flicker_1hz = get({"ota2_noise_flicker_nv", s}) * 1e-9;
     sample_noise = get("sample_noise_uv") * 1e-6;
@@ -126,6 +126,19 @@ module thumod_analog (
     adder_x1 = 2.0 * (1.0 + get("adder_x1_error_pct") / 100.0);
     adder_x2 = 1.0 + get("adder_x2_error_pct") / 100.0;
   endtask
+
+  // OTA1's 1/f density at 1 Hz such that thermal and 1/f noise from 1 Hz to the band edge, referred to U
+  // by (Cs + Cdac) / Cs, hold exactly the in-band noise that ota1_noise integrates: the kit's flicker
+  // falls slower than 1/f, so a fit to the spot densities alone reads about 20 % low in the band
+  function automatic real ota1_flicker_in_band(real inband_u);
+    real band = fs / (2.0 * OSR);
+    real referral = (CS + CDAC) / CS;
+    real flicker2 = (inband_u * inband_u / (referral * referral) - ota1_white * ota1_white * (band - 1.0))
+                  / $ln(band);
+    if (flicker2 <= 0.0)
+      $fatal(1, "thumod_analog: the thermal floor alone exceeds OTA1's in-band noise");
+    return $sqrt(flicker2);
+  endfunction
 
   // random sources, one seed each
   gaussian frame_noise, decision_noise;
