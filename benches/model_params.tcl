@@ -13,7 +13,7 @@
 # missing or non-numeric one, an ngspice error, "Timestep too small" or an aborted run fails the call.
 #
 # set full: everything, for SNDR. set deterministic: no noise and no mismatch, for the comparison with
-# the transistor DC run: the OTAs' gain, crossover, offset and slew in both modes, the quantizer's
+# the transistor DC run: the OTAs' gain, crossover, offset and slew in fast mode, the quantizer's
 # thresholds and gain.
 
 source [file join [file dirname [info script]] spice_run.tcl]
@@ -66,9 +66,12 @@ proc model_params::job {root folder name deck overrides wanted {sample 0}} {
 
 # a deck's two jobs, fast (mode 0) and slow (mode 1); in each wanted figure, %s stands for the slow
 # mode's suffix where the deck prints one
-proc model_params::both_modes {root folder name deck wanted} {
+proc model_params::both_modes {root folder name deck wanted {modes {0 1}}} {
     set jobs {}
     foreach {mode suffix} {0 {} 1 _slow} {
+        if {$mode ni $modes} {
+            continue
+        }
         set figures {}
         foreach figure $wanted {
             lappend figures [string map [list %s $suffix] $figure]
@@ -92,14 +95,16 @@ proc model_params::jobs {root folder set} {
     }
     set ac {gain%s_db loop_crossover%s_mhz offset%s_mv}
     set full [expr {$set eq "full"}]
+    # the comparison with the transistors runs in fast mode alone
+    set modes [expr {$full ? {0 1} : {0}}]
     set jobs [list [job $root $folder quantizer_levels quantizer_levels.sp {mode 0} $levels]]
-    lappend jobs {*}[both_modes $root $folder ota1_ac ota1_ac.sp $ac]
+    lappend jobs {*}[both_modes $root $folder ota1_ac ota1_ac.sp $ac $modes]
     if {$full} {
         lappend jobs {*}[both_modes $root $folder ota1_noise ota1_noise.sp [list inband_uv sampled_uv {*}$spot_names]]
         lappend jobs [job $root $folder comparator_offset comparator_offset.sp {mode 0} offset_mv 1]
     }
-    lappend jobs {*}[both_modes $root $folder ota_slew ota_slew.sp {ota1_slew_v_us ota2_slew_v_us}]
-    lappend jobs {*}[both_modes $root $folder ota2_ac ota2_ac.sp $ac]
+    lappend jobs {*}[both_modes $root $folder ota_slew ota_slew.sp {ota1_slew_v_us ota2_slew_v_us} $modes]
+    lappend jobs {*}[both_modes $root $folder ota2_ac ota2_ac.sp $ac $modes]
     if {$full} {
         lappend jobs {*}[both_modes $root $folder ota2_noise ota2_noise.sp [list inband_uv {*}$spot_names]]
         lappend jobs [job $root $folder comparator_noise comparator_noise.sp {mode 0} comparator_noise_uv]
@@ -190,6 +195,9 @@ proc model_params::measure {root folder set} {
 
     set p [dict create vdd $vdd]
     foreach {mode suffix name} {0 {} fast 1 _slow slow} {
+        if {$set eq "deterministic" && $mode == 1} {
+            continue
+        }
         foreach ota {ota1 ota2} {
             set ac [dict get $run ${ota}_ac_$mode]
             dict set p ${ota}_gain_db_$name [dict get $ac gain${suffix}_db]
