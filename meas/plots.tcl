@@ -5,21 +5,9 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas spectrum.tcl]
+source [file join $root benches spice_run.tcl]
 
 set corners {tt ss_cold ss_hot ff_hot}
-
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spit {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
 
 proc gnuplot {script} {
     if {[catch {exec gnuplot << $script} message]} {
