@@ -65,8 +65,9 @@ First review
        so the ratiometric part counts in full; the datasheet states full scale
        against VDD.
      - ``modulator_fast`` at ss_cold, ss_hot and ff_hot (1.50, 1.50 and
-       1.17 % FS). The model's SNDR at 1.62 V is not shown yet, since the
-       model is not built.
+       1.17 % FS); ``model`` at every corner carries the ratiometric full
+       scale, so ``sndr_fast`` and ``sndr_slow`` hold a −3 dBFS input of the
+       nominal 1.2 Vppd at 1.62 V.
    * - R6
      - Cdac/Cs moved with the capacitor corner by up to 5 %, and the 10-code
        mean moves in 0.67 % FS steps, so a few mV of offset cost a step.
@@ -194,7 +195,10 @@ sign-off run of this revision unless a design note is named.
        keeps the margin. (doc/design-notes/ota1-noise-and-offset.md,
        doc/design-notes/noise-budget.md)
      - rows ``ota1_noise`` (≤ 20 µV) and ``ota2_noise`` (≤ 10 µV), in band
-       at U, both modes, every corner: an estimate from ``.noise``.
+       at U, both modes, every corner: an estimate from ``.noise``; the model
+       carries both into ``sndr_fast`` and ``sndr_slow``, and the planted
+       fault tests/faults/ota1_sinks_short.patch (the sinks at the kit's
+       minimum length) must fail ``sndr_fast``.
    * - C5
      - OTA1's random offset was 3.6 mV σ (4.8 mV at U) against a 3 mV
        budget, and its row saw only the systematic part.

@@ -35,7 +35,7 @@ proc spectra {spec out label} {
         spit $table [join $lines \n]\n
         lappend plots $mode $table [expr {$fs / 100.0}] [dict get $figures sndr_db]
     }
-    set script "set terminal pngcairo size 900,380 font ',9'\nset output '[file join $out datasheet_spectrum.png]'\n"
+    set script "set terminal pngcairo size 900,380 font ',9' noenhanced\nset output '[file join $out datasheet_spectrum.png]'\n"
     append script "set multiplot layout 1,2 title 'Output spectrum at -3 dBFS, 470 Hz, typical corner: model, $label'\n"
     append script "set logscale x\nset xlabel 'frequency (Hz)'\nset ylabel 'dBFS (7-term Blackman-Harris, 65536 points)'\n"
     append script "set yrange \[-180:10\]\nset grid\nunset key\n"
@@ -68,7 +68,7 @@ proc sweep {spec out label} {
         spit $table [join $lines \n]\n
         lappend plot "'$table' using 1:2 with linespoints title '$corner'"
     }
-    set script "set terminal pngcairo size 640,420 font ',9'\nset output '[file join $out datasheet_sndr_amplitude.png]'\n"
+    set script "set terminal pngcairo size 640,420 font ',9' noenhanced\nset output '[file join $out datasheet_sndr_amplitude.png]'\n"
     append script "set title 'SNDR against input, fast mode, 470 Hz, 10 kHz band: model, $label'\n"
     append script "set xlabel 'input (dBFS, 0 dBFS = 1.2 Vppd)'\nset ylabel 'SNDR (dB)'\nset grid\nset key left top\n"
     append script "set xrange \[-85:0\]\nset yrange \[-5:90\]\n"

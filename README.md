@@ -22,7 +22,7 @@ Key features:
 
 ## Results
 
-The quantizer core's three cells (comparator, adder array, bootstrapped input switches) are drawn in Magic and simulated from their extracted layouts (capacitance only); every other block is simulated from its schematic. The column "netlist" says which: "extracted core" where the bench instantiates a drawn cell, "schematic" where it does not (the OTA AC, noise and offset benches load the first integrator through a stand-in sampling switch, not the core). The figures come from the sign-off run of commit c83da4c (`signoff run signoff/thumod.toml` from `.ci/run` on a clean clone; the commits after it change no circuit, layout, bench or row), at the four corners of the limits file (tt; ss 1.62 V 0 °C; ss 1.62 V 85 °C; ff 1.98 V 85 °C). Worst means the worst corner and mode. Noise figures are estimates from `.noise`, since ngspice has no periodic noise analysis. The previous column gives the schematic figure of the run of a816153, before the core was drawn, where the extracted one differs.
+The quantizer core's three cells (comparator, adder array, bootstrapped input switches) are drawn in Magic and simulated from their extracted layouts (capacitance only); every other block is simulated from its schematic. The column "netlist" says which: "extracted core" where the bench instantiates a drawn cell, "schematic" where it does not (the OTA AC, noise and offset benches load the first integrator through a stand-in sampling switch, not the core). The figures come from the sign-off run of commit 58fb33c (`signoff run signoff/thumod.toml` from `.ci/run` on a clean clone; the commits after it change only documents, the datasheet's plots and their script's lettering, and signoff/pending, which gains the CI run time), at the four corners of the limits file (tt; ss 1.62 V 0 °C; ss 1.62 V 85 °C; ff 1.98 V 85 °C). Worst means the worst corner and mode. Noise figures are estimates from `.noise`, since ngspice has no periodic noise analysis. The previous column gives the schematic figure of the run of a816153, before the core was drawn, where the extracted one differs; every figure that the run of c83da4c also made is the same in the run of 58fb33c.
 
 | figure | limit | worst | where | netlist | schematic before | bench |
 |---|---|---|---|---|---|---|
@@ -52,7 +52,12 @@ The quantizer core's three cells (comparator, adder array, bootstrapped input sw
 | control drivers off the frame | 0 | 0 | every corner | schematic | | `control_frame` |
 | logic: unknown outputs after reset (Icarus) | 0 | 0 | RTL | | | `logic_reset` |
 | logic: route violations, setup and hold slack (slow and fast, 5 % derate) | 0, ≥ 0, ≥ 0 | 0, 29.1 ns, 0.098 ns | stock flow | | | `logic_flow` |
-| SNDR at −3 dBFS, each mode; DR, fast | ≥ 76 dB; ≥ 81 dB | not measured | | | | model, not built yet |
+| SNDR, 470 Hz at −3 dBFS, fast and slow mode | ≥ 76 dB | 78.76, 78.82 dB | ff_hot, ff_hot | model | | `model` |
+| DR, fast mode (stretch) | ≥ 81 dB | 81.59 dB | ff_hot | model | | `model` |
+| model against transistors, fast DC run, mean of codes 3 to 12 | ≤ 0.3 LSB | 0.20 LSB | ss_cold | model and extracted core | | `model_agreement` |
+| logic: failed checks in the self-checking bench around the model, both modes | 0 | 0 | RTL | | | `logic_bench` |
+
+The converter's datasheet, [doc/datasheet.md](doc/datasheet.md), gives both modes' output spectra, SNDR against amplitude, the noise budget (an estimate), power, the corner table, ports and timing; the model is described in [doc/model.md](doc/model.md).
 
 The drawn core, `signoff run signoff/quantizer_core.toml` in the same CI run: zero DRC errors in KLayout's deck and Magic's full rules, LVS match and SIGNOFF PASS for the comparator (652 µm²), the adder array (12 570 µm²) and the bootstrapped switch (1 208 µm²); comparator offset on the extracted comparator 3.65 mV σ over 30 fixed-seed samples (limit 8 mV); the planted layout fault (tests/faults/adder_b0_on_bh.patch) caught by LVS. The core's own cell places the three but draws no wire between them (signoff/pending, `core_wiring`). Its layout:
 
@@ -95,11 +100,11 @@ and the project's own tests with
 make test
 ```
 
-CI (`.ci/run`) installs its packages, builds everything from source with an empty HOME, runs `make test`, and then `signoff run` on every configuration in `signoff/`. The last three runs on a clean clone took 22, 27 and 26 minutes on 8 cores (on f806146, then c83da4c and 5662d93 with the drawn core: SIGNOFF PASS for quantizer_core, SIGNOFF OPEN for thumod, with the same figures) and each ended with everything that failed on the pending list. The four fast-mode DC runs (`modulator_fast`, about 16 minutes each beside the other benches) are the longest part.
+CI (`.ci/run`) installs its packages, builds everything from source with an empty HOME, runs `make test`, and then `signoff run` on every configuration in `signoff/`. The run of 58fb33c on a clean clone took 45 minutes on 8 cores (SIGNOFF PASS for quantizer_core, SIGNOFF OPEN for thumod, everything that failed on the pending list), over the 30 minutes that CI aims at: the comparison of the model with the transistors repeats the fast DC run at every corner, and the model's own benches add their parameter runs (doc/design-notes/ci-runtime.md, `ci_runtime` in signoff/pending). The runs before the model took 22 to 27 minutes. The fast-mode DC runs (`modulator_fast`, about 22 minutes each beside the other benches) and the comparison's (12 to 15 minutes) are the longest part. The datasheet's plots need gnuplot (Debian's `gnuplot-nox`), outside CI.
 
 | target | what it does |
 |---|---|
-| `all` | leaf netlists from xschem, the drawn core, the logic for d_cosim, and the logic as kit cells |
+| `all` | leaf netlists from xschem, the drawn core, the logic for d_cosim, the logic as kit cells, and the model |
 | `layout` | the quantizer core's leaf cells and their placement, drawn in Magic by `layout/CELL.tcl`, under `build/layout/CELL/` |
 | `layout-png` | redraws `doc/quantizer_core_layout.png` from the core's GDS (KLayout) |
 | `netlist` | `build/netlist/CELL.spice` from each `xschem/CELL.sch` |
@@ -108,6 +113,9 @@ CI (`.ci/run`) installs its packages, builds everything from source with an empt
 | `logic-power` | the synthesised logic behind its clock and reset buffers, and the gate-level Icarus bench whose activity gives OpenSTA the logic's power |
 | `logic-reset` | Icarus reset test: no output unknown after reset |
 | `logic-flow` | the stock OpenROAD flow on `thumod_ctrl`, with slack at the slow and fast corners |
+| `logic-bench` | the self-checking bench of `thumod_ctrl` around the model's ideal loop, in Verilator, both modes |
+| `model` | the real-number model (`model/`) built by Verilator |
+| `datasheet-plots` | redraws the datasheet's plots from a sign-off run's model bench (gnuplot) |
 | `test` | tests of the project's own measurement scripts |
 | `crossings` | each block's shortest bench at the range crossings that the sign-off corners leave out (outside CI, recorded in [doc/crossings.md](doc/crossings.md)) |
 | `clean` | removes `build/` |
@@ -119,9 +127,10 @@ CI (`.ci/run`) installs its packages, builds everything from source with an empt
 | `xschem/` | leaf schematics |
 | `spice/` | the top, the integrators, the quantizer core and the control assemblies |
 | `layout/` | the Magic scripts of the quantizer core's cells, their shared procs, and the picture script |
+| `model/` | the real-number model in SystemVerilog and its runner |
 | `rtl/`, `synth/`, `flow/` | the logic, its synthesis script and its flow set-up |
 | `benches/` | one ngspice deck a bench |
-| `meas/` | measurement scripts in Tcl |
+| `meas/` | measurement scripts in Tcl: DC run, spectrum (SNDR, DR, mean code), datasheet plots |
 | `signoff/` | `thumod.toml`, `quantizer_core.toml`, the locked limits and the pending list |
 | `sweeps/` | configurations outside CI: the corner crossings |
 | `doc/` | block contract, design review, design notes |

@@ -1,6 +1,6 @@
 # Noise budget
 
-The specification asks 76 dB SNDR at −3 dBFS in each mode. Every noise figure of a clocked circuit here is an estimate from `.noise` in one switch state, not a measurement of the clocked circuit; the model will carry the full record.
+The specification asks 76 dB SNDR at −3 dBFS in each mode. Every noise figure of a clocked circuit here is an estimate from `.noise` in one switch state, not a measurement of the clocked circuit; the model carries them over the full record ([model.md](../model.md)).
 
 ## What the band allows
 
@@ -66,5 +66,5 @@ All from `signoff sim signoff/thumod.toml ota1_noise` and `ota2_noise` at the fo
 
 Both rows are met at every corner and in both modes: OTA1 at 19.0 µV worst (ff_hot, slow) against 20, OTA2 at 1.66 µV (ff_hot, fast) against 10. OTA2's flicker is large at its input but the first integrator takes 24 dB or more off it in the band.
 
-**The folded thermal noise.** `sampled_uv` is 22 to 26 µV over the corners (5.0e-10 to 6.5e-10 V²). Taking the phi2 half of kT/C (2.6e-10 V²) out leaves about 2.4e-10 to 3.9e-10 V² for OTA1's own wideband noise folded into the band, which the split above did not count. Added up at the worst corner (ss_hot, fast): kT/C 5.3e-10, OTA1 folded 3.9e-10, OTA1 in band 3.1e-10, quantization 0.33e-10, OTA2 0.03e-10, in all 1.27e-9 V², that is 78.5 dB at −3 dBFS (ff_hot fast gives the same). So 76 dB holds on these estimates with 2.5 dB to spare, not the 3 dB the rows were to leave: the 1.13e-9 V² that the rows share is exceeded by about 1.4e-10 V² once the folded term is in. The rows stand as the split set them; the folded term is listed with the sampling network in `signoff/pending` (`noise_estimate`) for the model, where it belongs with kT/C.
+**The folded thermal noise.** `sampled_uv` is 22 to 26 µV over the corners (5.0e-10 to 6.5e-10 V²). Taking the phi2 half of kT/C (2.6e-10 V²) out leaves about 2.4e-10 to 3.9e-10 V² for OTA1's own wideband noise folded into the band, which the split above did not count. Added up at the worst corner (ss_hot, fast): kT/C 5.3e-10, OTA1 folded 3.9e-10, OTA1 in band 3.1e-10, quantization 0.33e-10, OTA2 0.03e-10, in all 1.27e-9 V², that is 78.5 dB at −3 dBFS (ff_hot fast gives the same). So 76 dB holds on these estimates with 2.5 dB to spare, not the 3 dB the rows were to leave: the 1.13e-9 V² that the rows share is exceeded by about 1.4e-10 V² once the folded term is in. The rows stand as the split set them. The model now carries the folded term and the phi1 kT/C, which `sampling_noise` measures by `.noise` on the sampling network (about 97 µV rms a frame at U at tt, 14 µV in band, where the hand figure above gave 16 µV); the datasheet's noise budget lists every term at each corner beside the noise that the model's spectrum shows.
 

@@ -1,0 +1,118 @@
+# thumod datasheet
+
+thumod is a second-order feed-forward sigma-delta modulator for EMG and ECG sensing on SKY130 (sky130A, 1.8 V devices). Two switched-capacitor integrators feed a 4-bit SAR quantizer whose capacitor array also forms the feed-forward sum Y = U + 2·X1 + X2, and a 15-element DAC selected by data-weighted averaging closes the loop. It converts a 10 kHz band at 1 MS/s from an 8 MHz clock (fast mode) or a 2.5 kHz band at 250 kS/s from 2 MHz with every bias current divided by four (slow mode), at OSR 50 in both. The output is the 4-bit code with a `valid` strobe a frame, for a decimation filter that follows.
+
+Every figure below names its source: **model** (the real-number model of [model.md](model.md), with its parameters from the block benches at the same corner), **schematic** (ngspice on the xschem leaves), or **extracted core** (the same with the drawn comparator, adder array and bootstrapped switches extracted by Magic, capacitance only). Figures come from the sign-off run of commit 58fb33c (`signoff run signoff/thumod.toml` in `.ci/run`, clean clone, 8 cores), at the four corners of the specification: tt (1.8 V, 27 °C); ss_cold (1.62 V, 0 °C); ss_hot (1.62 V, 85 °C); ff_hot (1.98 V, 85 °C). Noise figures are estimates from `.noise`, since ngspice has no periodic noise analysis.
+
+## Main figures
+
+| figure | condition | typical (tt) | worst | at | limit | source |
+|---|---|---|---|---|---|---|
+| SNDR, fast mode | 470 Hz, −3 dBFS, 10 kHz band | 79.47 dB | 78.76 dB | ff_hot | ≥ 76 dB | model |
+| SNDR, slow mode | 470 Hz, −3 dBFS, 2.5 kHz band | 79.72 dB | 78.82 dB | ff_hot | ≥ 76 dB | model |
+| dynamic range, fast mode | amplitude sweep, 470 Hz | 82.50 dB | 81.59 dB | ff_hot | ≥ 81 dB (stretch) | model |
+| DC error, fast mode | +150 mV, mean of codes 3 to 12 from reset | 0.50 %FS | 1.83 %FS | ff_hot | ≤ 3 %FS | extracted core |
+| model against transistors | the same DC run, mean code | 0.00 LSB | 0.20 LSB | ss_cold | ≤ 0.3 LSB | model and extracted core |
+| power, fast mode | total, 1.8 V | 108.4 µW | | tt | ≤ 120 µW | extracted core and liberty |
+| power, slow mode | total, 1.8 V | 39.2 µW | | tt | ≤ 40 µW | extracted core and liberty |
+| comparator offset | σ of 30 fixed-seed samples, untrimmed | 3.65 mV | | tt | ≤ 8 mV | extracted core |
+| OTA unity-gain bandwidth | fast mode, loaded | 12.00 MHz | 9.93 MHz | ss_hot | ≥ 5 MHz | schematic |
+
+Full scale is 1.2 Vppd at 1.8 V and ratiometric to VDD, because the DAC switches between the rails (1.08 Vppd at 1.62 V, 1.32 Vppd at 1.98 V). The SNDR rows hold the input at −3 dBFS of the nominal 1.2 Vppd, 0.425 V peak, at every supply, so the tone reads −2.1 dBFS of the converter's own full scale at 1.62 V and −3.8 dBFS at 1.98 V.
+
+## Operating modes
+
+| item | fast mode | slow mode |
+|---|---|---|
+| `slow` | 0 | 1 |
+| clock `clk` | 8 MHz, 50 % duty | 2 MHz, 50 % duty |
+| conversion rate | 1 MS/s, 8 clocks a frame | 250 kS/s |
+| signal band (OSR 50) | 10 kHz | 2.5 kHz |
+| bias | 1 µA into `ibias`, internal currents × 1 | × 1/4 |
+| supply, temperature | 1.62 to 1.98 V, 0 to 85 °C | same |
+
+## Output spectrum
+
+![output spectra](datasheet_spectrum.png)
+
+A 470 Hz tone at −3 dBFS in each mode at tt, 65536 codes, 7-term Blackman-Harris window, each bin's power in dBFS (the tone's power is spread over the window's main lobe, so its highest bin reads about 4 dB below its level) (`meas/plots.tcl` from the model runs of 58fb33c). The noise floor rises 40 dB a decade out of the band, as the second-order NTF (1 − z⁻¹)² shapes the quantization error, and is flat in the band, where the input-referred noise of the first integrator dominates. The ideal loop at the same tone reaches 94.4 dB (fast) and 94.5 dB (slow) at tt.
+
+## SNDR against input amplitude
+
+![SNDR against amplitude](datasheet_sndr_amplitude.png)
+
+Fast mode, every corner, model. The dashed line is the stretch goal's 81 dB of dynamic range. DR is minus the input at which the noise-limited part of each curve reaches 0 dB SNDR.
+
+SNDR and DR come from the model, the comparison from the model and the extracted-core transistor run, the DC error (fast mode, +150 mV, against the nominal full scale) from the extracted-core transistor run of `modulator_fast`.
+
+| corner | SNDR fast, dB | SNDR slow, dB | DR fast, dB | model against transistors, LSB | DC error, %FS |
+|---|---|---|---|---|---|
+| tt | 79.47 | 79.72 | 82.50 | 0.0 | 0.50 |
+| ss_cold | 79.96 | 80.17 | 82.99 | 0.2 | 0.83 |
+| ss_hot | 78.98 | 79.31 | 81.97 | 0.0 | 1.50 |
+| ff_hot | 78.76 | 78.82 | 81.59 | 0.1 | 1.83 |
+
+## Noise budget (estimate)
+
+In-band noise at the input U, µV rms, at tt and at ff_hot, the corner of the lowest SNDR. The terms come from the `.noise` benches as [design-notes/noise-budget.md](design-notes/noise-budget.md) describes; quantization is the ideal loop's in-band error at the same tone. The sum is the terms added in power; the model's figure is what its spectrum reads in the band with the tone taken out, noise and distortion, with every term and the loop's own errors acting together.
+
+| term | tt fast | tt slow | ff_hot fast | ff_hot slow |
+|---|---|---|---|---|
+| kT/C of the φ1 sample | 13.7 | 13.7 | 16.4 | 16.4 |
+| OTA1 wideband noise folded by the sampling, with the φ2 kT/C | 23.0 | 22.6 | 25.0 | 24.5 |
+| OTA1 in band, thermal and flicker, from 1 Hz | 17.7 | 18.0 | 18.9 | 19.0 |
+| OTA2 in band, through the first integrator | 1.6 | 1.3 | 1.7 | 1.4 |
+| quantization (ideal loop) | 5.7 | 5.6 | 6.4 | 5.6 |
+| sum of the terms | 32.6 | 32.5 | 36.0 | 35.5 |
+| model, measured in its spectrum | 31.9 | 31.0 | 34.6 | 34.4 |
+
+The model reads 0.7 to 1.5 µV below the sum because the benches integrate the flicker noise from 1 Hz, and a 65536-frame record sees nothing below about 100 Hz. A −3 dBFS tone carries 0.0902 V² against these 30 to 35 µV, which is the 79 to 80 dB of SNDR; the ideal loop would give about 94 dB.
+
+## Power
+
+| part | fast mode | slow mode | source |
+|---|---|---|---|
+| analog blocks, switch drivers and the comparator (supply current of the whole analog part, logic in d_cosim) | 66.2 µW | 28.7 µW | extracted core, ngspice |
+| conversion logic (`thumod_ctrl`, synthesised to kit cells) | 42.2 µW | 10.6 µW | OpenSTA at the tt liberty with the activity of a gate-level run |
+| total | 108.4 µW | 39.2 µW | limit 120 and 40 µW |
+
+Power is measured at tt (1.8 V, 27 °C) over two frames after warm-up with +150 mV in (`power`). The analog part is one supply current, so its split among the OTAs, the bias and the switches is not measured; the plan's budget puts 36 µW in the two OTAs, 14 µW in the bias and references and 12 µW in the switching, in fast mode. [design-notes/logic-power.md](design-notes/logic-power.md) compares the logic's liberty figure with a transistor-level run.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.8 V ± 10 % |
+| inp, inn | input | common mode VDD/2, 1.2 Vppd full scale at 1.8 V; the benches drive each side through 1 kΩ |
+| ibias | input | 1 µA sunk by an internal diode-connected NMOS |
+| clk | input | 8 or 2 MHz, 50 % duty; must run while `rst_n` is low |
+| rst_n | input | asynchronous reset, active low; release taken at the third rising clock edge |
+| slow | input | 0 fast mode, 1 slow mode |
+| code[3:0] | output | code k stands for (k − 7.5) × 80 mV × VDD/1.8 differential at the input |
+| valid | output | one clock high a frame |
+
+## Timing
+
+A frame is eight clocks, 16 edges e0 to e15 (e0 rising). The input is sampled at e3 on the bottom plates of Cs and the adder, the SAR decides at e7, e9, e11 and e13, and `code` and `valid` change at e14, so `code` is valid from the rising edge of `valid` to the next one, one frame, with a latency of 11 edges (5.5 clocks) from the sampling instant. After the release of `rst_n` four warm-up frames run with the integrators held, and the first `valid` follows the first conversion after them. The control nets and their edges are in [blocks.md](blocks.md).
+
+## Layout of the quantizer core
+
+![quantizer core layout](quantizer_core_layout.png)
+
+The comparator (652 µm²), the common-centroid adder array (12 570 µm²) and the two bootstrapped switches (1 208 µm² each) are drawn in Magic (`make layout`) and pass DRC and LVS in `signoff run signoff/quantizer_core.toml`; the core cell places them but draws no wire between them yet (`core_wiring` in signoff/pending). The other blocks are schematic.
+
+## How to run
+
+```
+make all                                                      # netlists, layout, logic, model
+signoff sim signoff/thumod.toml model --corner tt             # SNDR, DR and the noise budget at tt
+signoff sim signoff/thumod.toml model_agreement --corner tt   # the model against the transistors
+signoff run signoff/thumod.toml                               # every row at every corner
+make datasheet-plots RUN=build/signoff/thumod/spec LABEL="run of <commit>"
+```
+
+The plots need gnuplot (Debian's `gnuplot-nox`). A `model` run takes about 2.5 minutes at a corner, most of it in the block benches that give the model its parameters; `model_agreement` about 9 minutes, most of it in the transistor DC run.
+
+## Known limits
+
+Two project rows are not met and stand in signoff/pending with three recorded attempts each: the quantizer core alone miscodes a few sweep points within 0.1 LSB of a threshold (`quantizer_codes`), and the bootstrapped switches see up to 2.07 V across a device pair at ff_hot (`bootstrap_stress`, limit 1.98 V). The extracted netlist lacks part of the bootstrapped switch's p-well junction capacitance, and the switch drivers are simulated without junction areas; both are listed there too.
