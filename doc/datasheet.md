@@ -16,7 +16,7 @@ Every figure below names its source: **model** (the real-number model of [model.
 | power, fast mode | total, 1.8 V | 108.4 µW | | tt | ≤ 120 µW | extracted core and liberty |
 | power, slow mode | total, 1.8 V | 39.2 µW | | tt | ≤ 40 µW | extracted core and liberty |
 | comparator offset | σ of 30 fixed-seed samples, untrimmed | 3.65 mV | | tt | ≤ 8 mV | extracted core |
-| OTA unity-gain bandwidth | fast mode, loaded | 12.00 MHz | 9.93 MHz | ss_hot | ≥ 5 MHz | schematic |
+| OTA1 unity-gain bandwidth | fast mode, loaded | 12.00 MHz | 9.93 MHz | ss_hot | ≥ 5 MHz | schematic |
 
 Full scale is 1.2 Vppd at 1.8 V and ratiometric to VDD, because the DAC switches between the rails (1.08 Vppd at 1.62 V, 1.32 Vppd at 1.98 V). The SNDR rows hold the input at −3 dBFS of the nominal 1.2 Vppd, 0.425 V peak, at every supply, so the tone reads −2.1 dBFS of the converter's own full scale at 1.62 V and −3.8 dBFS at 1.98 V.
 
@@ -35,7 +35,7 @@ Full scale is 1.2 Vppd at 1.8 V and ratiometric to VDD, because the DAC switches
 
 ![output spectra](datasheet_spectrum.png)
 
-A 470 Hz tone at −3 dBFS in each mode at tt, 65536 codes, 7-term Blackman-Harris window, each bin's power in dBFS (the tone's power is spread over the window's main lobe, so its highest bin reads about 4 dB below its level) (`meas/plots.tcl` from the model runs of 58fb33c). The noise floor rises 40 dB a decade out of the band, as the second-order NTF (1 − z⁻¹)² shapes the quantization error, and is flat in the band, where the input-referred noise of the first integrator dominates. The ideal loop at the same tone reaches 94.4 dB (fast) and 94.5 dB (slow) at tt.
+A 470 Hz tone at −3 dBFS in each mode at tt, 65536 codes, 7-term Blackman-Harris window, each bin's power in dBFS (the tone's power is spread over the window's main lobe, so its highest bin reads about 4 dB below its level), drawn by `meas/plots.tcl` from the model runs of 58fb33c. The noise floor rises 40 dB a decade out of the band, as the second-order NTF (1 − z⁻¹)² shapes the quantization error, and in the band the first integrator's input-referred noise dominates, white above a few hundred hertz and rising below with OTA1's flicker noise. The ideal loop at the same tone reaches 94.4 dB (fast) and 94.5 dB (slow) at tt.
 
 ## SNDR against input amplitude
 
