@@ -12,13 +12,6 @@ set settle 256
 set tone_hz 470.0
 set sweep_dbfs {-80 -70 -60 -50 -40 -30 -20 -10 -6 -3 -1}
 
-proc need {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
 # one tone through the model: the codes file and its in-band figures
 proc tone {root folder parameters mode amp_dbfs {flags {}}} {
     global record settle tone_hz
@@ -31,10 +24,7 @@ proc tone {root folder parameters mode amp_dbfs {flags {}}} {
     set codes [model::run $root $parameters $stimulus [file join $folder $name.txt] \
         [file join $folder $name.log] $flags]
     set data [spectrum::read_codes $codes]
-    set levels {}
-    foreach code [dict get $data codes] {
-        lappend levels [expr {$code - 7.5}]
-    }
+    set levels [spectrum::levels [dict get $data codes]]
     return [spectrum::sndr $levels [dict get $data fs_hz] [expr {[dict get $data fs_hz] / 100.0}] $tone_hz]
 }
 

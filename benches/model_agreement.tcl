@@ -23,26 +23,23 @@ proc main {} {
 
     copy_assemblies $root $folder
     cd $folder
-    # the DC run's shared body goes in whole, since its own includes name the assemblies and the logic
-    # relative to benches/
-    set deck [model_params::body $root $folder model_agreement.sp {}]
-    set dc [model_params::body $root $folder modulator_dc.inc {}]
-    set deck [string map [list ".include [file normalize [file join $root benches modulator_dc.inc]]" $dc] $deck]
-    set transistor [start $folder transistor [list ".include $header" ".include $netlist" $deck]]
+    set transistor [start $folder transistor [list ".include $header" ".include $netlist" \
+        [model_params::body $root $folder model_agreement.sp {}]]]
 
     set parameters [model_params::measure $root $folder deterministic]
     model_params::write [file join $folder parameters.txt] $parameters
     set stimulus [dict create mode 0 amp_dbfs -120 freq_hz 0 dc_v $input_v samples $conversions skip 0 seed 1]
     set codes [model::run $root $parameters $stimulus [file join $folder codes_model.txt] \
         [file join $folder model.log] deterministic]
-    set model_mean [spectrum::mean_code [dict get [spectrum::read_codes $codes] codes] 3 12]
+    set model_codes [dict get [spectrum::read_codes $codes] codes]
+    set model_mean [spectrum::mean_code $model_codes 3 12]
 
     finish $transistor $folder transistor {ota1_cm_error_mv}
     set frames [modulator_dc::read_frames [file join $folder frames.txt] $vdd]
     set transistor_mean [modulator_dc::mean_code $frames]
 
     puts "transistor codes: [lmap frame $frames {dict get $frame code}]"
-    puts "model codes: [dict get [spectrum::read_codes $codes] codes]"
+    puts "model codes: $model_codes"
     puts [format "transistor_mean_code = %.4f" $transistor_mean]
     puts [format "model_mean_code = %.4f" $model_mean]
     puts [format "mean_code_error_lsb = %.4f" [expr {abs($model_mean - $transistor_mean)}]]

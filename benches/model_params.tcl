@@ -26,10 +26,14 @@ namespace eval model_params {
 }
 
 # a bench deck's body for the run folder: its title line dropped, the defaults of the overridden
-# parameters on its .param lines replaced, and its relative includes made absolute (the assemblies
-# from the run folder's copies, anything else from benches/)
-proc model_params::body {root folder deck overrides} {
-    set lines [lrange [split [slurp [file join $root benches $deck]] \n] 1 end]
+# parameters on its .param lines replaced, the assemblies taken from the run folder's copies, and any
+# other relative include (a shared .inc of benches/) written in whole, since the includes inside it
+# name the assemblies relative to benches/
+proc model_params::body {root folder deck overrides {title 1}} {
+    set lines [split [slurp [file join $root benches $deck]] \n]
+    if {$title} {
+        set lines [lrange $lines 1 end]
+    }
     set out {}
     foreach line $lines {
         if {[regexp -nocase {^\s*\.param\M} $line]} {
@@ -39,11 +43,10 @@ proc model_params::body {root folder deck overrides} {
         } elseif {[regexp -nocase {^(\s*\.inc(?:lude)?\s+)(\S+)(.*)$} $line -> head path tail]
                   && [file pathtype $path] eq "relative"} {
             if {[string match ../spice/* $path]} {
-                set path [file join $folder spice [file tail $path]]
+                set line "$head[file join $folder spice [file tail $path]]$tail"
             } else {
-                set path [file normalize [file join $root benches $path]]
+                set line [body $root $folder $path $overrides 0]
             }
-            set line "$head$path$tail"
         }
         lappend out $line
     }

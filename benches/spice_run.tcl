@@ -24,21 +24,28 @@ proc spit {path text} {
     close $channel
 }
 
-# the assemblies, with the logic's paths made local to the run folder
+# the assemblies, with the logic's paths made local to the run folder. A copy already in place is left
+# as it is, since a deck started earlier in the same folder may still be reading it.
 proc copy_assemblies {root folder} {
     file mkdir [file join $folder spice]
     foreach path [glob [file join $root spice *.sp]] {
         set text [slurp $path]
         set text [string map [list {$ROOT/build/logic/thumod_ctrl.vvp} ./thumod_ctrl.vvp \
             ../build/logic/ [file join $root build logic]/] $text]
-        spit [file join $folder spice [file tail $path]] $text
+        set copy [file join $folder spice [file tail $path]]
+        if {![file exists $copy] || [slurp $copy] ne $text} {
+            spit $copy $text
+        }
     }
     set logic [file join $root build logic thumod_ctrl.vvp]
     if {![file exists $logic]} {
         error "no $logic: run make logic"
     }
-    file delete [file join $folder thumod_ctrl.vvp]
-    file link -symbolic [file join $folder thumod_ctrl.vvp] $logic
+    set link [file join $folder thumod_ctrl.vvp]
+    if {[catch {file readlink $link} target] || $target ne $logic} {
+        file delete $link
+        file link -symbolic $link $logic
+    }
 }
 
 # writes one deck: a title line, the given lines, .end

@@ -22,11 +22,12 @@ proc spectra {spec out label} {
         set codes [file join $spec model tt codes_${mode}_m3.txt]
         set data [spectrum::read_codes $codes]
         set fs [dict get $data fs_hz]
-        set figures [spectrum::sndr [spectrum::levels [dict get $data codes]] $fs [expr {$fs / 100.0}] 470.0]
+        set levels [spectrum::levels [dict get $data codes]]
+        set figures [spectrum::sndr $levels $fs [expr {$fs / 100.0}] 470.0]
         set table [file join $out spectrum_$mode.dat]
         set lines {}
         set k 0
-        foreach point [spectrum::spectrum_dbfs [spectrum::levels [dict get $data codes]] $fs] {
+        foreach point [spectrum::spectrum_dbfs $levels $fs] {
             if {$k > 0 && ($k < 128 || $k % 8 == 0)} {
                 lappend lines [join $point " "]
             }
