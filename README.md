@@ -22,7 +22,7 @@ Key features:
 
 ## Results
 
-The quantizer core's three cells (comparator, adder array, bootstrapped input switches) are drawn in Magic and simulated from their extracted layouts (capacitance only); every other block is simulated from its schematic. The column "netlist" says which: "extracted core" where the bench instantiates a drawn cell, "schematic" where it does not (the OTA AC, noise and offset benches load the first integrator through a stand-in sampling switch, not the core). The figures come from the sign-off run of commit 58fb33c (`signoff run signoff/thumod.toml` from `.ci/run` on a clean clone; the commits after it change only documents, the datasheet's plots and their script's lettering, and signoff/pending, which gains the CI run time), at the four corners of the limits file (tt; ss 1.62 V 0 °C; ss 1.62 V 85 °C; ff 1.98 V 85 °C). Worst means the worst corner and mode. Noise figures are estimates from `.noise`, since ngspice has no periodic noise analysis. The previous column gives the schematic figure of the run of a816153, before the core was drawn, where the extracted one differs; every figure that the run of c83da4c also made is the same in the run of 58fb33c.
+The quantizer core's three cells (comparator, adder array, bootstrapped input switches) are drawn in Magic and simulated from their extracted layouts (capacitance only); every other block is simulated from its schematic. The column "netlist" says which: "extracted core" where the bench instantiates a drawn cell, "schematic" where it does not (the OTA AC, noise and offset benches load the first integrator through a stand-in sampling switch, not the core). The figures come from the sign-off run of commit 58fb33c (`signoff run signoff/thumod.toml` from `.ci/run` on a clean clone; the commits after it change documents, the datasheet's plots and their script, signoff/pending, which gains the CI run time, and the model benches' Tcl without a change of figure: `model`, `model_agreement` and `power` at tt gave the same figures afterwards, by hand, not in a whole CI run), at the four corners of the limits file (tt; ss 1.62 V 0 °C; ss 1.62 V 85 °C; ff 1.98 V 85 °C). Worst means the worst corner and mode. Noise figures are estimates from `.noise`, since ngspice has no periodic noise analysis. The previous column gives the schematic figure of the run of a816153, before the core was drawn, where the extracted one differs; every figure that the run of c83da4c also made is the same in the run of 58fb33c.
 
 | figure | limit | worst | where | netlist | schematic before | bench |
 |---|---|---|---|---|---|---|
