@@ -8,7 +8,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEM_HOME := $(abspath build/xschem-home)
 
 .PHONY: all netlist layout layout-png logic logic-reset logic-gates logic-power logic-flow model logic-bench \
-	datasheet-plots test crossings clean
+	datasheet-plots test crossings threshold-study clean
 
 all: netlist layout logic logic-gates logic-power model
 
@@ -140,6 +140,14 @@ CROSSING_BENCHES := ota1_ac ota2_ac ota1_noise ota1_startup int1_step switch_ron
 
 crossings: all
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/signoff/crossings
+
+# what the SAR thresholds' errors cost in SNDR, from the parameters of a model run at a corner (not in CI;
+# recorded in doc/design-notes/threshold-error-cost.md): make threshold-study CORNER=ss_cold
+CORNER ?= tt
+threshold-study: model
+	signoff sim signoff/thumod.toml model --corner $(CORNER) --out build/signoff/threshold-$(CORNER)
+	tclsh sweeps/threshold_error.tcl build/signoff/threshold-$(CORNER)/spec/model/$(CORNER)/parameters.txt \
+		build/threshold_study/$(CORNER) 0 1 2 4 8
 
 clean:
 	rm -rf build

@@ -46,7 +46,7 @@ The quantizer core's three cells (comparator, adder array, bootstrapped input sw
 | comparator offset sigma, 30 fixed-seed samples | ≤ 8 mV | 3.65 mV | tt | extracted core | 3.76 | `comparator_offset` |
 | DAC, adder unit capacitor mismatch, 30 samples | ≤ 0.5, 0.75 % σ | 0.159, 0.144 % | tt | the bench's own MIM units | | `unit_cap_mismatch` |
 | quantizer core alone, miscoded sweep points | 0 | 5 (not met, out of reach after three attempts) | ss_cold, ff_hot | extracted core | 2 | `quantizer_levels` |
-| input charge of the bootstrapped switches a frame | ≤ 0.05 pC | 0.0138 pC | tt | extracted core | 0.011 | `bootstrap` |
+| charge drawn from the input after phi1 falls, a frame, worst side (not the sampling charge: see the datasheet's input section) | ≤ 0.05 pC | 0.0138 pC | tt | extracted core | 0.011 | `bootstrap` |
 | worst terminal pair of the bootstrapped switches | ≤ 1.98 V | 2.066 V (not met, out of reach after three attempts) | ff_hot | extracted core | 2.006 | `bootstrap` |
 | total power, fast and slow mode | ≤ 120, 40 µW | 108.4, 39.2 µW | tt | extracted core | 103.4, 38.0 | `power` |
 | control drivers off the frame | 0 | 0 | every corner | schematic | | `control_frame` |

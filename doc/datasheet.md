@@ -91,6 +91,14 @@ Power is measured at tt (1.8 V, 27 °C) over two frames after warm-up with +150 
 | code[3:0] | output | code k stands for (k − 7.5) × 80 mV × VDD/1.8 differential at the input |
 | valid | output | one clock high a frame |
 
+## Input
+
+Each side samples onto the first integrator's Cs (45 units of 22.2 fF, 1.0 pF) and the adder's U sub-array (4C, 4 × 20 fF), about 1.08 pF a side, through its bootstrapped switch. Cs's left plate is returned to vcm in φ2d (e14 to e16) and the adder's bottom plates in the hold phase, so every frame the source recharges 1.08 pF a side from vcm to the input: 0.32 pC a side at full scale (0.3 V from vcm), a mean input current of 0.32 µA a side at 1 MS/s (0.08 µA at 250 kS/s). To the source this is a switched-capacitor resistor to vcm of 1/(C·fs), about 0.93 MΩ a side in fast mode and 3.7 MΩ in slow mode (1.85 and 7.4 MΩ differential); the figures are arithmetic on the drawn capacitors, not a separate run.
+
+The charge is taken in the tracking window from φ1's rise at e1 to the top plates' opening at e3, two half-clocks: 125 ns in fast mode and 500 ns in slow mode. Settled to 2⁻¹⁴ of the step (ln 2¹⁴ ≈ 9.7 time constants), the source resistance plus the switch's must stay under about 12 kΩ a side in fast mode and 48 kΩ in slow mode; incomplete settling with a linear source is a gain error, so this bound is conservative. Every transistor bench drives each side through 1 kΩ from an ideal source at VDD/2 plus half the differential input, and no bench has run a source of higher impedance.
+
+What the bootstrapped switches draw after the sample is a separate figure: `bootstrap_input_charge`, the charge drawn from the input per frame after φ1 falls, worst side, at +0.3 and +0.6 V differential through 1 kΩ a side (row limit 0.05 pC; 0.0138 pC at worst on the extracted core, CI run of 58fb33c). It is mostly the channel charge of the sampling switches turning off (doc/design-notes/bootstrap-turn-off.md): 0.0138 pC a frame at 1 MS/s is 14 nA, 14 µV across the benches' 1 kΩ.
+
 ## Timing
 
 A frame is eight clocks, 16 edges e0 to e15 (e0 rising). The input is sampled at e3 on the bottom plates of Cs and the adder, the SAR decides at e7, e9, e11 and e13, and `code` and `valid` change at e14, so `code` is valid from the rising edge of `valid` to the next one, one frame, with a latency of 11 edges (5.5 clocks) from the sampling instant. After the release of `rst_n` four warm-up frames run with the integrators held, and the first `valid` follows the first conversion after them. The control nets and their edges are in [blocks.md](blocks.md).
