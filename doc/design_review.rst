@@ -225,3 +225,73 @@ sign-off run of this revision unless a design note is named.
      - row ``bootstrap_stress`` at every corner (≤ 1.98 V). Not met at
        ff_hot: the switch drivers' phi1 and phi1_b overshoot the 1.98 V
        supply on their edges. Listed in signoff/pending.
+
+Review of the built modulator
+-----------------------------
+
+The built modulator was read from a clean-clone CI run of main at bf42497
+(every locked row met but the two out of reach), its netlists and run
+folders, with OpenSTA rerun on the logic's netlists and a behavioural loop
+for the supply cases. Figures in the last column name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The power rows were judged on a logic netlist that is not the one
+       built: ``power`` costed the synthesised ``thumod_ctrl`` behind one
+       ``clkbuf_16`` (374 cells, 10 fF a net), while the routed netlist has
+       532 cells, three clock trees of 19 ``clkbuf_16``, 42 hold cells, 55
+       port buffers and 1.73 pF of wire; its clock network alone reads
+       71.0 µW at 8 MHz against 33.8 µW as costed, so fast mode was at least
+       145 µW against 120 and slow mode 47 µW against 40.
+     - high
+     - D1_FIX
+     - D1_COVER
+   * - D2
+     - The reference ladder and the DAC hang on the supply that the logic
+       shares, and nothing measures supply rejection: a behavioural loop with
+       the DAC scaled by the supply gives 72.7 dB with 3 mV rms of white
+       supply noise a frame, and sidebands at −57 dBc from a 5 mV tone.
+     - high
+     - Not made yet: analog and digital supplies on their own pins, a
+       supply term in the model from a transistor bench of the DAC's and
+       references' charge against the analog supply.
+     - Not covered yet; open in signoff/pending as ``supply_rejection``.
+   * - D3
+     - Full scale follows the supply (R5): 1.08 Vppd at 1.62 V against the
+       specification's 1.2 Vppd, written nowhere as unmet; the model's sweep
+       stops at −1 dBFS, so the largest stable input at each supply is not
+       known.
+     - medium
+     - The shortfall is stated in signoff/pending (``full_scale_low_supply``);
+       the model's sweep past 0 dBFS at every corner is not made yet.
+     - Not covered yet beyond the pending row.
+   * - D4
+     - ``model_agreement`` cannot fail on what the model adds: an ideal loop
+       with no parameters gives mean codes as close to the transistors'
+       (9.30, 9.60, 9.60, 9.20 against 9.3, 9.5, 9.6, 9.1), since a ten-code
+       mean is fixed by U and the change of X1.
+     - high
+     - Not made yet: the model replays the transistor run's input and codes
+       and predicts X1 and X2 frame by frame, each decision held against the
+       transistor Y.
+     - Not covered yet; open in signoff/pending as ``model_frame_agreement``.
+   * - D5
+     - The input load was reported as 0.014 pC a frame, which is only the
+       charge drawn after phi1 falls; each frame the input recharges Cs and
+       the adder's 4C, about 1.08 pF a side (0.32 pC a side at full scale,
+       about 0.93 MΩ a side at 1 MS/s).
+     - medium
+     - The README's row says what it counts; the datasheet's input section
+       states the sampling load, its 125 ns (fast) and 500 ns (slow) window,
+       the source resistance it allows and the 1 kΩ a side that every bench
+       drives through.
+     - doc/datasheet.md, section Input (arithmetic on the drawn capacitors);
+       row ``bootstrap_input_charge`` for the charge after the sample.
