@@ -7,10 +7,10 @@ NETLIST := build/netlist
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEM_HOME := $(abspath build/xschem-home)
 
-.PHONY: all netlist layout layout-png logic logic-reset logic-gates logic-power logic-flow model logic-bench \
+.PHONY: all netlist drivers layout layout-png logic logic-reset logic-gates logic-power logic-flow model logic-bench \
 	datasheet-plots test crossings clean
 
-all: netlist layout logic logic-gates logic-power model
+all: netlist drivers layout logic logic-gates logic-power model
 
 # the quantizer core in Magic: one script a leaf cell, and the core as their placement;
 # each cell is drawn in its own folder (the kit's generators save their devices beside it)
@@ -39,6 +39,21 @@ $(NETLIST)/%.spice: xschem/%.sch xschemrc
 	@mkdir -p $(NETLIST) $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory' -o $(NETLIST) $<
 	@test -s $@
+
+# the switch drivers as simulated: their kit cells extracted from the kit's own layouts in Magic
+# (capacitance only, so with junction areas and the cells' wiring), ahead of the drivers' subcircuit
+DRIVERS := build/drivers
+DRIVER_CELLS := buf_1 buf_2 buf_4 buf_8 inv_1 inv_2 inv_4 inv_8
+drivers: $(DRIVERS)/switch_drivers.spice
+
+$(DRIVERS)/cells.stamp: layout/kit_cells.tcl
+	@rm -rf $(DRIVERS) && mkdir -p $(DRIVERS)
+	cd $(DRIVERS) && $(MAGIC) $(abspath layout/kit_cells.tcl) $(DRIVER_CELLS:%=sky130_fd_sc_hd__%) </dev/null \
+		> magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@touch $@
+
+$(DRIVERS)/switch_drivers.spice: $(NETLIST)/switch_drivers.spice $(DRIVERS)/cells.stamp layout/switch_drivers_netlist.tcl
+	tclsh layout/switch_drivers_netlist.tcl $< $(DRIVERS) $(KIT_CELLS) $@
 
 # conversion logic for ngspice's d_cosim (Icarus)
 LOGIC := build/logic
