@@ -13,7 +13,8 @@ bootstrapped input switches
 * supply ramp; references from the ladder
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 vss vss 0 0
-xladder vdd vss vcm vcmi vrefp vrefn ref_ladder
+vslow slow 0 {mode * vdd}
+xladder vdd vss vcm vcmi vrefp vrefn slow rsti_b ref_ladder
 
 * input: vdiff about VDD/2, through 1 kOhm a side
 vsrcp sinp 0 {vdd / 2 + vdiff / 2}

@@ -23,7 +23,7 @@ i_bias vdd ibias dc 1u
 r_ibias vdd ibias 100meg
 v_slow slow 0 dc {vdd*mode}
 xbias vdd vss ibias slow vbn vbp vbpc vbnc bias_mirror
-xladder vdd vss vcm vcmi vrefp vrefn ref_ladder
+xladder vdd vss vcm vcmi vrefp vrefn slow rsti_b ref_ladder
 
 * frame phases from the release at trel, each through the switch driver's 200 Ohm; before it, as in the
 * logic's reset, the CMFB refreshes every clock, cma with the clock high and cmb with it low

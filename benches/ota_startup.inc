@@ -16,7 +16,7 @@ i_bias vdd ibias dc 1u
 v_slow slow_src 0 dc {vdd * mode}
 r_slow slow_src slow 1k
 xbias vdd vss ibias slow vbn vbp vbpc vbnc bias_mirror
-xladder vdd vss vcm vcmi vrefp vrefn ref_ladder
+xladder vdd vss vcm vcmi vrefp vrefn slow rsti_b ref_ladder
 
 * clock and reset as in the modulator benches
 v_clk clk_src 0 pulse(0 {vdd} 0 2n 2n {tclk / 2 - 2n} {tclk})

@@ -13,8 +13,9 @@ quantizer core levels
 vdd vdd 0 pwl(0 0 0.5u {vdd})
 vss vss 0 0
 
-* references
-xladder vdd vss vcm vcmi vrefp vrefn ref_ladder
+* references, in the mode's conversion state (no integrator reset here)
+vslow slow 0 {mode * vdd}
+xladder vdd vss vcm vcmi vrefp vrefn slow vdd ref_ladder
 
 * input through 1 kOhm a side
 vinp sinp 0 pwl(

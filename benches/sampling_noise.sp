@@ -23,7 +23,7 @@ i_bias vdd ibias dc 1u
 r_ibias vdd ibias 100meg
 v_slow slow 0 dc {vdd*mode}
 xbias vdd vss ibias slow vbn vbp vbpc vbnc bias_mirror
-xladder vdd vss vcm vcmi vrefp vrefn ref_ladder
+xladder vdd vss vcm vcmi vrefp vrefn slow rsti_b ref_ladder
 
 * the frame's phi1e state: phi1, phi1e and cma high, every other phase low, no DAC element driven
 v_phi1 phi1 0 dc {vdd}

@@ -18,7 +18,7 @@
 
 * bias and references
 xbias vdd vss ibias slow vbn vbp vbpc vbnc bias_mirror
-xladder vdd vss vcm vcmi vrefp vrefn ref_ladder
+xladder vdd vss vcm vcmi vrefp vrefn slow rsti_b ref_ladder
 
 * quantizer core: bootstrapped input switches, adder array, comparator
 xcore vdd vss inp inn csp csn x1p x1n x2p x2n vcm vrefp vrefn phi1 phi1_b phi1e phi1e_b hold hold_b

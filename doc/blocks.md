@@ -47,7 +47,7 @@ Buses are written out, most significant bit first where the bit has a weight, el
 |---|---|
 | `thumod` | vdd vss inp inn ibias clk rst_n slow code3 code2 code1 code0 valid |
 | `bias_mirror` | vdd vss ibias slow vbn vbp vbpc vbnc |
-| `ref_ladder` | vdd vss vcm vcmi vrefp vrefn |
+| `ref_ladder` | vdd vss vcm vcmi vrefp vrefn slow rsti_b (the fast ladder is on unless slow is high and rsti_b is high) |
 | `ota1`, `ota2` | vdd vss inp inn outp outn vcmc vbn vbp vbpc vbnc (outp − outn rises with inp − inn) |
 | `cmfb` | vdd vss outp outn vcmc vcm vbn cma cma_b cmb cmb_b |
 | `integrator1` | vdd vss csp csn x1p x1n vcm vcmi vbn vbp vbpc vbnc, the phase list, dac_up0 dac_up0_b … dac_up14 dac_up14_b dac_dn0 dac_dn0_b … dac_dn14 dac_dn14_b |
