@@ -32,3 +32,7 @@ The cell's own charge a cycle rises by 34 % (15.3 fC, as if 8.5 fF more were swi
 | `switch_ron` | cs_vcm_kohm | | 0.557 kΩ | ≤ 5 kΩ (row at ss_cold) |
 
 `switch_ron` does not simulate the drivers (its phases come from ideal sources), so its figure cannot move; it was run to confirm that the bench still reads its netlists.
+
+## A wrong extraction on the way
+
+The first extraction script began with `extract no all` and then turned on `extract do capacitance` and `extract do coupling`. Magic then wrote coupling capacitances a hundred times too large (10 fF from A to VGND in `inv_1`, 83 fF from VPWR to the internal node of `buf_8`), against 0.05 and 0.49 fF with Magic's default extraction settings, which agree between the kit's .mag and its GDS. `layout/kit_cells.tcl` keeps the defaults.
