@@ -34,4 +34,4 @@ Operating points of the ladder alone, tt, 1.8 V:
 | power | 10.9 µW | 11.2 µW | 2.6 µW |
 | vrefp − vrefn | 160.0 mV | 159.95 mV | 160.0 mV |
 
-Benches run with this ladder, and with OTA2 at half its current (ota2-current.md), are listed in ota2-current.md.
+The benches run with this ladder, with OTA2 at half its current beside it, and the power that each change saved are listed in ota2-current.md. In short: `loop_large_code_error` at ss_cold reads 0.198 LSB (0.245 before, the fast taps being 2 to 3 % stiffer), the slow warm-up common modes at ff_hot 3.6 and 6.9 mV (8.4 and 12.5 before), and slow mode's analog power at tt falls from 28.8 to 19.4 µW.

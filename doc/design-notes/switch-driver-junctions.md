@@ -29,6 +29,7 @@ The cell's own charge a cycle rises by 34 % (15.3 fC, as if 8.5 fF more were swi
 | `control_frame` | worst_edge_ns | 0.423 ns (this branch before the change) | 0.456 ns | |
 | `bootstrap` | input_charge_pc, vdiff 0.3 and 0.6 V | 0.0138 pC | 0.0139, 0.0140 pC | ≤ 0.05 pC |
 | `bootstrap` | stress_v | 1.899 V | 1.888 V | ≤ 1.98 V |
+| `power` | analog part, fast and slow mode | 66.2, 28.7 µW | 66.6, 28.8 µW | total ≤ 120, 40 µW |
 | `switch_ron` | cs_vcm_kohm | | 0.557 kΩ | ≤ 5 kΩ (row at ss_cold) |
 
 `switch_ron` does not simulate the drivers (its phases come from ideal sources), so its figure cannot move; it was run to confirm that the bench still reads its netlists.
