@@ -43,13 +43,19 @@ With the three changes of this branch together: the switch drivers extracted (sw
 | `modulator_fast` | tt | x2, large x2 step error | | 0.448, 0.310 mV | ≤ 4 mV |
 | `modulator_fast` | tt | DC error | 0.50 %FS | 0.50 %FS | ≤ 3 %FS |
 | `modulator_fast` | tt | OTA1, OTA2 common mode after warm-up; vcm error | | 3.47, 3.55 mV; 1.83 mV | ≤ 20; ≤ 10 mV |
+| `modulator_fast` | ff_hot | loop_code_error, loop_large_code_error | | 0.062, 0.132 LSB | ≤ 0.25 LSB |
+| `modulator_fast` | ff_hot | x1, large x1 step error | 1.37, 3.54 mV | 1.36, 3.51 mV | ≤ 4 mV |
+| `modulator_fast` | ff_hot | x2, large x2 step error | 0.297 mV | 0.345, 0.676 mV | ≤ 4 mV |
+| `modulator_fast` | ff_hot | DC error | 1.83 %FS | 1.83 %FS | ≤ 3 %FS |
+| `modulator_fast` | ff_hot | OTA1, OTA2 common mode after warm-up; vcm error | 5.07, 5.25 mV; 2.36 mV | 2.18, 1.71 mV; 2.60 mV | ≤ 20; ≤ 10 mV |
 | `modulator_slow` | tt | DC error; code error; x1, x2 step error | 0.50 %FS | 0.50 %FS; 0.083 LSB; 1.07, 0.156 mV | ≤ 3 %FS |
 | `modulator_slow_warmup` | tt | OTA1, OTA2 common mode after warm-up | | 3.58, 6.57 mV | ≤ 20 mV |
 | `modulator_slow_warmup` | ff_hot | OTA1, OTA2 common mode after warm-up | 8.39, 12.45 mV | 3.62, 6.89 mV | ≤ 20 mV |
 | `ota2_startup` | tt, ff_hot | cm error, worst of both modes and rails | 7.58 mV (ff_hot) | 5.72, 7.37 mV | ≤ 20 mV |
 | `ota1_startup` | ff_hot | cm error, worst of both modes and rails | 4.47 mV | 4.94 mV | ≤ 20 mV |
-| `quantizer_levels` | tt, ss_cold | code errors | 4, 5 | 4, 5 | 0 (out of reach, pending) |
+| `quantizer_levels` | tt, ss_cold, ss_hot, ff_hot | code errors | 4, 5, 4, 5 | 4, 5, 4, 5 | 0 (out of reach, pending) |
 | `bootstrap` | tt | input charge; stress | 0.0138 pC; 1.899 V | 0.0140 pC; 1.891 V | ≤ 0.05 pC; ≤ 1.98 V |
+| `bootstrap` | ff_hot | input charge; stress | stress 2.066 V | 0.0142 pC; 2.063 V | ≤ 0.05 pC; ≤ 1.98 V (out of reach, pending) |
 | `model` | ff_hot | SNDR fast, slow; DR fast | 78.76, 78.82; 81.59 dB | 78.65, 78.80; 81.61 dB | ≥ 76; ≥ 81 dB |
 
 The X2 step error rose at ss_cold (0.23 to 0.93 mV after the large steps), as OTA2's lower bandwidth leaves more of each step unsettled; it is a quarter of its row. The fast DC error at ss_cold moved by one step of the mean (0.1 code, 0.67 %FS); the mean of codes 3 to 12 moves in such steps with a few mV of offset (architecture, DC accuracy).

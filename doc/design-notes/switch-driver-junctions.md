@@ -21,14 +21,16 @@ A scratch deck (not a bench of the project) drove one `buf_8` at tt, 1.8 V, 27 �
 
 The cell's own charge a cycle rises by 34 % (15.3 fC, as if 8.5 fF more were switched at 1.8 V); under a 100 fF load the difference stays 15 fC, so it is the cell's diffusion and wiring, not a change of drive.
 
-## Benches rerun (this branch, tt, drivers extracted, other blocks as before)
+## Benches rerun (this branch, tt unless named, drivers extracted; the rows at ss_cold and ff_hot ran later, with the ladder by mode of ladder-slow-mode.md as well)
 
 | bench | figure | before (CI run of 58fb33c) | now | limit |
 |---|---|---|---|---|
 | `control_frame` | frame_errors | 0 | 0 | 0 |
 | `control_frame` | worst_edge_ns | 0.423 ns (this branch before the change) | 0.456 ns | |
+| `control_frame`, ss_cold and ff_hot | frame_errors; worst_edge_ns | 0 | 0, 0; 0.670, 0.393 ns | 0 |
 | `bootstrap` | input_charge_pc, vdiff 0.3 and 0.6 V | 0.0138 pC | 0.0139, 0.0140 pC | ≤ 0.05 pC |
 | `bootstrap` | stress_v | 1.899 V | 1.888 V | ≤ 1.98 V |
+| `bootstrap`, ff_hot | input_charge_pc; stress_v | stress 2.066 V | 0.0142 pC; 2.063 V | ≤ 0.05 pC; ≤ 1.98 V (out of reach, pending) |
 | `power` | analog part, fast and slow mode | 66.2, 28.7 µW | 66.6, 28.8 µW | total ≤ 120, 40 µW |
 | `switch_ron` | cs_vcm_kohm | | 0.557 kΩ | ≤ 5 kΩ (row at ss_cold) |
 
