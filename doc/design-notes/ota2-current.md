@@ -21,6 +21,9 @@ The bias mirror was left as it is. Its branches are one unit each (1 µA in fast
 | `ota2_ac` | ff_hot | ugbw, fast | | 7.80 MHz | ≥ 5 MHz |
 | `ota2_ac` | ff_hot | phase margin, both modes | | 82.0° | ≥ 60° |
 | `ota2_noise` | ff_hot | in-band, fast and slow | 1.66 µV | 2.50, 2.19 µV | ≤ 10 µV |
+| `ota2_ac` | tt, ss_cold | ugbw, fast | | 7.84, 7.62 MHz | ≥ 5 MHz |
+| `ota2_ac` | tt, ss_cold | phase margin, both modes | | 82.4° or more | ≥ 60° |
+| `ota2_noise` | tt, ss_cold, ss_hot | in-band, worst of both modes | | 2.43 µV (ss_hot) | ≤ 10 µV |
 
 ## Benches run on this branch
 
@@ -51,12 +54,15 @@ With the three changes of this branch together: the switch drivers extracted (sw
 | `modulator_slow` | tt | DC error; code error; x1, x2 step error | 0.50 %FS | 0.50 %FS; 0.083 LSB; 1.07, 0.156 mV | ≤ 3 %FS |
 | `modulator_slow_warmup` | tt | OTA1, OTA2 common mode after warm-up | | 3.58, 6.57 mV | ≤ 20 mV |
 | `modulator_slow_warmup` | ff_hot | OTA1, OTA2 common mode after warm-up | 8.39, 12.45 mV | 3.62, 6.89 mV | ≤ 20 mV |
-| `ota2_startup` | tt, ff_hot | cm error, worst of both modes and rails | 7.58 mV (ff_hot) | 5.72, 7.37 mV | ≤ 20 mV |
+| `ota2_startup` | tt, ff_hot; ss_cold, ss_hot | cm error, worst of both modes and rails | 7.58 mV (ff_hot) | 5.72, 7.37 mV; 4.70 mV (ss_cold) | ≤ 20 mV |
 | `ota1_startup` | ff_hot | cm error, worst of both modes and rails | 4.47 mV | 4.94 mV | ≤ 20 mV |
 | `quantizer_levels` | tt, ss_cold, ss_hot, ff_hot | code errors | 4, 5, 4, 5 | 4, 5, 4, 5 | 0 (out of reach, pending) |
 | `bootstrap` | tt | input charge; stress | 0.0138 pC; 1.899 V | 0.0140 pC; 1.891 V | ≤ 0.05 pC; ≤ 1.98 V |
 | `bootstrap` | ff_hot | input charge; stress | stress 2.066 V | 0.0142 pC; 2.063 V | ≤ 0.05 pC; ≤ 1.98 V (out of reach, pending) |
 | `model` | ff_hot | SNDR fast, slow; DR fast | 78.76, 78.82; 81.59 dB | 78.65, 78.80; 81.61 dB | ≥ 76; ≥ 81 dB |
+| `model` | ss_hot | SNDR fast, slow; DR fast | 78.98, 79.31; 81.97 dB | 78.99, 79.22; 81.95 dB | ≥ 76; ≥ 81 dB |
+| `model` | ss_cold | SNDR fast, slow; DR fast | 79.96, 80.17; 82.99 dB | 79.96, 80.25; 82.93 dB | ≥ 76; ≥ 81 dB |
+| `model` | tt | SNDR fast, slow; DR fast | 79.47, 79.72; 82.50 dB | 79.61, 79.74; 82.42 dB | ≥ 76; ≥ 81 dB |
 
 The X2 step error rose at ss_cold (0.23 to 0.93 mV after the large steps), as OTA2's lower bandwidth leaves more of each step unsettled; it is a quarter of its row. The fast DC error at ss_cold moved by one step of the mean (0.1 code, 0.67 %FS); the mean of codes 3 to 12 moves in such steps with a few mV of offset (architecture, DC accuracy).
 
