@@ -62,7 +62,7 @@ xdrivers vdd vss d_phi1 d_phi1e d_hold d_strobe d_phi2b d_phi2 d_phi2d d_cma d_c
 + dac_dn12 dac_dn12_b dac_dn13 dac_dn13_b dac_dn14 dac_dn14_b switch_drivers
 
 * the device under test: both bootstrapped switches, the adder array (U sub-array on up_p, up_n) and the comparator
-xdut vdd vss inp inn csp csn x1p x1n x2p x2n vcm vrefp vrefn phi1 phi1_b phi1e phi1e_b hold hold_b
+xdut vdd vdd vdd vss inp inn csp csn x1p x1n x2p x2n vcm vrefp vrefn phi1 phi1_b phi1e phi1e_b hold hold_b
 + strobe strobe_b up2 up2_b up1 up1_b up0 up0_b dn2 dn2_b dn1 dn1_b dn0 dn0_b mid2 mid2_b mid1
 + mid1_b mid0 mid0_b q qb quantizer_core
 cq q 0 5f

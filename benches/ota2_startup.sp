@@ -11,7 +11,7 @@ v_x1 x1_src 0 dc {vdd / 2}
 r_x1p x1_src x1p 1k
 r_x1n x1_src x1n 1k
 
-xint2 vdd vss x1p x1n x2p x2n vcm vcmi vbn vbp vbpc vbnc phi1 phi1_b phi1e phi1e_b hold hold_b phi2b
+xint2 vdd vdd vss x1p x1n x2p x2n vcm vcmi vbn vbp vbpc vbnc phi1 phi1_b phi1e phi1e_b hold hold_b phi2b
 + phi2b_b phi2 phi2_b phi2d phi2d_b cma cma_b cmb cmb_b rsti rsti_b integrator2
 
 * next stage: the adder's 2C + C + C

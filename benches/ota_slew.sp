@@ -92,7 +92,7 @@ c_add_n add_n vss 80f
 
 .include ../spice/integrator1.sp
 .include ../spice/integrator2.sp
-xint1 vdd vss csp csn x1p x1n vcm vcmi vbn vbp vbpc vbnc phi1 phi1_b phi1e phi1e_b hold hold_b phi2b
+xint1 vdd vdd vss csp csn x1p x1n vcm vcmi vbn vbp vbpc vbnc phi1 phi1_b phi1e phi1e_b hold hold_b phi2b
 + phi2b_b phi2 phi2_b phi2d phi2d_b cma cma_b cmb cmb_b rsti rsti_b dac_up dac_up_b dac_up dac_up_b
 + dac_up dac_up_b dac_up dac_up_b dac_up dac_up_b dac_up dac_up_b dac_up dac_up_b dac_up dac_up_b
 + dac_up dac_up_b dac_up dac_up_b dac_up dac_up_b dac_up dac_up_b dac_up dac_up_b dac_up dac_up_b
@@ -100,7 +100,7 @@ xint1 vdd vss csp csn x1p x1n vcm vcmi vbn vbp vbpc vbnc phi1 phi1_b phi1e phi1e
 + dac_dn dac_dn_b dac_dn dac_dn_b dac_dn dac_dn_b dac_dn dac_dn_b dac_dn dac_dn_b dac_dn dac_dn_b
 + dac_dn dac_dn_b dac_dn dac_dn_b dac_dn dac_dn_b dac_dn dac_dn_b integrator1
 * ota1's next stage is integrator2 itself; the adder takes X1 and X2 only in phi1, not while they step
-xint2 vdd vss x1p x1n x2p x2n vcm vcmi vbn vbp vbpc vbnc phi1 phi1_b phi1e phi1e_b hold hold_b phi2b
+xint2 vdd vdd vss x1p x1n x2p x2n vcm vcmi vbn vbp vbpc vbnc phi1 phi1_b phi1e phi1e_b hold hold_b phi2b
 + phi2b_b phi2 phi2_b phi2d phi2d_b cma cma_b cmb cmb_b rsti rsti_b integrator2
 
 .control

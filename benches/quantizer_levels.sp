@@ -291,7 +291,7 @@ bup0 up0_b 0 v={vdd} - v(up0)
 bdn0 dn0_b 0 v={vdd} - v(dn0)
 bmid0 mid0_b 0 v={vdd} - v(mid0)
 
-xdut vdd vss inp inn csp csn x1p x1n x2p x2n vcm vrefp vrefn phi1 phi1_b phi1e phi1e_b hold hold_b
+xdut vdd vdd vdd vss inp inn csp csn x1p x1n x2p x2n vcm vrefp vrefn phi1 phi1_b phi1e phi1e_b hold hold_b
 + strobe strobe_b up2 up2_b up1 up1_b up0 up0_b dn2 dn2_b dn1 dn1_b dn0 dn0_b mid2 mid2_b mid1
 + mid1_b mid0 mid0_b q qb quantizer_core
 

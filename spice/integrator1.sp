@@ -1,4 +1,6 @@
 * thumod first integrator: 1 pF sampling and integrating arrays, 15-unit DAC, ota1 with its CMFB
+* integrator1's supplies: vdd_ota OTA1's, vdd_sw the network's (the rail that the DAC's bottom plates
+* switch to, and the n-wells of its switches and of the CMFB's), each on its own pin for the power bench
 
 .subckt integrator1_network vdd vss csp csn x1p x1n vcm vcmi vbn sump sumn vcmc phi1 phi1_b phi1e
 + phi1e_b hold hold_b phi2b phi2b_b phi2 phi2_b phi2d phi2d_b cma cma_b cmb cmb_b rsti rsti_b
@@ -392,15 +394,15 @@ cw_x1p x1p vss 10f
 cw_x1n x1n vss 10f
 .ends
 
-.subckt integrator1 vdd vss csp csn x1p x1n vcm vcmi vbn vbp vbpc vbnc phi1 phi1_b phi1e phi1e_b
-+ hold hold_b phi2b phi2b_b phi2 phi2_b phi2d phi2d_b cma cma_b cmb cmb_b rsti rsti_b dac_up0
+.subckt integrator1 vdd_ota vdd_sw vss csp csn x1p x1n vcm vcmi vbn vbp vbpc vbnc phi1 phi1_b
++ phi1e phi1e_b hold hold_b phi2b phi2b_b phi2 phi2_b phi2d phi2d_b cma cma_b cmb cmb_b rsti rsti_b dac_up0
 + dac_up0_b dac_up1 dac_up1_b dac_up2 dac_up2_b dac_up3 dac_up3_b dac_up4 dac_up4_b dac_up5
 + dac_up5_b dac_up6 dac_up6_b dac_up7 dac_up7_b dac_up8 dac_up8_b dac_up9 dac_up9_b dac_up10
 + dac_up10_b dac_up11 dac_up11_b dac_up12 dac_up12_b dac_up13 dac_up13_b dac_up14 dac_up14_b dac_dn0
 + dac_dn0_b dac_dn1 dac_dn1_b dac_dn2 dac_dn2_b dac_dn3 dac_dn3_b dac_dn4 dac_dn4_b dac_dn5
 + dac_dn5_b dac_dn6 dac_dn6_b dac_dn7 dac_dn7_b dac_dn8 dac_dn8_b dac_dn9 dac_dn9_b dac_dn10
 + dac_dn10_b dac_dn11 dac_dn11_b dac_dn12 dac_dn12_b dac_dn13 dac_dn13_b dac_dn14 dac_dn14_b
-xnetwork vdd vss csp csn x1p x1n vcm vcmi vbn sump sumn vcmc phi1 phi1_b phi1e phi1e_b hold hold_b
+xnetwork vdd_sw vss csp csn x1p x1n vcm vcmi vbn sump sumn vcmc phi1 phi1_b phi1e phi1e_b hold hold_b
 + phi2b phi2b_b phi2 phi2_b phi2d phi2d_b cma cma_b cmb cmb_b rsti rsti_b dac_up0 dac_up0_b dac_up1
 + dac_up1_b dac_up2 dac_up2_b dac_up3 dac_up3_b dac_up4 dac_up4_b dac_up5 dac_up5_b dac_up6
 + dac_up6_b dac_up7 dac_up7_b dac_up8 dac_up8_b dac_up9 dac_up9_b dac_up10 dac_up10_b dac_up11
@@ -409,5 +411,5 @@ xnetwork vdd vss csp csn x1p x1n vcm vcmi vbn sump sumn vcmc phi1 phi1_b phi1e p
 + dac_dn6_b dac_dn7 dac_dn7_b dac_dn8 dac_dn8_b dac_dn9 dac_dn9_b dac_dn10 dac_dn10_b dac_dn11
 + dac_dn11_b dac_dn12 dac_dn12_b dac_dn13 dac_dn13_b dac_dn14 dac_dn14_b integrator1_network
 * the summing node of the p side drives the inverting input, so Ci closes the loop
-xota vdd vss sumn sump x1p x1n vcmc vbn vbp vbpc vbnc ota1
+xota vdd_ota vss sumn sump x1p x1n vcmc vbn vbp vbpc vbnc ota1
 .ends

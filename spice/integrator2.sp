@@ -1,4 +1,6 @@
 * thumod second integrator: 0.2 pF sampling and integrating arrays, ota2 with its CMFB
+* integrator2's supplies: vdd_ota OTA2's, vdd_sw the n-wells of the network's switches and of the
+* CMFB's, each on its own pin for the power bench
 
 .subckt integrator2_network vdd vss x1p x1n x2p x2n vcm vcmi vbn sump sumn vcmc phi1 phi1_b phi1e
 + phi1e_b hold hold_b phi2b phi2b_b phi2 phi2_b phi2d phi2d_b cma cma_b cmb cmb_b rsti rsti_b
@@ -89,9 +91,9 @@ cw_x2p x2p vss 10f
 cw_x2n x2n vss 10f
 .ends
 
-.subckt integrator2 vdd vss x1p x1n x2p x2n vcm vcmi vbn vbp vbpc vbnc phi1 phi1_b phi1e phi1e_b
-+ hold hold_b phi2b phi2b_b phi2 phi2_b phi2d phi2d_b cma cma_b cmb cmb_b rsti rsti_b
-xnetwork vdd vss x1p x1n x2p x2n vcm vcmi vbn sump sumn vcmc phi1 phi1_b phi1e phi1e_b hold hold_b
+.subckt integrator2 vdd_ota vdd_sw vss x1p x1n x2p x2n vcm vcmi vbn vbp vbpc vbnc phi1 phi1_b
++ phi1e phi1e_b hold hold_b phi2b phi2b_b phi2 phi2_b phi2d phi2d_b cma cma_b cmb cmb_b rsti rsti_b
+xnetwork vdd_sw vss x1p x1n x2p x2n vcm vcmi vbn sump sumn vcmc phi1 phi1_b phi1e phi1e_b hold hold_b
 + phi2b phi2b_b phi2 phi2_b phi2d phi2d_b cma cma_b cmb cmb_b rsti rsti_b integrator2_network
-xota vdd vss sumn sump x2p x2n vcmc vbn vbp vbpc vbnc ota2
+xota vdd_ota vss sumn sump x2p x2n vcmc vbn vbp vbpc vbnc ota2
 .ends

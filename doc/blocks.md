@@ -46,19 +46,22 @@ Buses are written out, most significant bit first where the bit has a weight, el
 | subcircuit | ports |
 |---|---|
 | `thumod` | vdd vss inp inn ibias clk rst_n slow code3 code2 code1 code0 valid |
+| `thumod_analog` | vdd_ota1 vdd_ota2 vdd_bias vdd_ref vdd_comp vdd_sw vdd_boot vss inp inn ibias slow q qb, each control NAME NAME_b in the order of the control table |
 | `bias_mirror` | vdd vss ibias slow vbn vbp vbpc vbnc |
 | `ref_ladder` | vdd vss vcm vcmi vrefp vrefn |
 | `ota1`, `ota2` | vdd vss inp inn outp outn vcmc vbn vbp vbpc vbnc (outp − outn rises with inp − inn) |
 | `cmfb` | vdd vss outp outn vcmc vcm vbn cma cma_b cmb cmb_b |
-| `integrator1` | vdd vss csp csn x1p x1n vcm vcmi vbn vbp vbpc vbnc, the phase list, dac_up0 dac_up0_b … dac_up14 dac_up14_b dac_dn0 dac_dn0_b … dac_dn14 dac_dn14_b |
-| `integrator2` | vdd vss x1p x1n x2p x2n vcm vcmi vbn vbp vbpc vbnc, the phase list |
+| `integrator1` | vdd_ota vdd_sw vss csp csn x1p x1n vcm vcmi vbn vbp vbpc vbnc, the phase list, dac_up0 dac_up0_b … dac_up14 dac_up14_b dac_dn0 dac_dn0_b … dac_dn14 dac_dn14_b |
+| `integrator2` | vdd_ota vdd_sw vss x1p x1n x2p x2n vcm vcmi vbn vbp vbpc vbnc, the phase list |
 | `bootstrap_switch` | vdd vss vin cs add phi1 phi1_b |
 | `adder_array` | vdd vss topp topn up_p up_n x1p x1n x2p x2n vcm vrefp vrefn phi1 phi1_b phi1e phi1e_b hold hold_b up2 up2_b up1 up1_b up0 up0_b dn2 dn2_b dn1 dn1_b dn0 dn0_b mid2 mid2_b mid1 mid1_b mid0 mid0_b |
 | `comparator` | vdd vss inp inn clk q qb |
-| `quantizer_core` | vdd vss inp inn csp csn x1p x1n x2p x2n vcm vrefp vrefn phi1 phi1_b phi1e phi1e_b hold hold_b strobe strobe_b up2 up2_b up1 up1_b up0 up0_b dn2 dn2_b dn1 dn1_b dn0 dn0_b mid2 mid2_b mid1 mid1_b mid0 mid0_b q qb |
+| `quantizer_core` | vdd_boot vdd_sw vdd_comp vss inp inn csp csn x1p x1n x2p x2n vcm vrefp vrefn phi1 phi1_b phi1e phi1e_b hold hold_b strobe strobe_b up2 up2_b up1 up1_b up0 up0_b dn2 dn2_b dn1 dn1_b dn0 dn0_b mid2 mid2_b mid1 mid1_b mid0 mid0_b q qb |
 | `switch_drivers` | vdd vss, the logic-side nets d_NAME in the order of the control table, then each NAME NAME_b in the same order |
 | `control` | vdd vss clk rst_n q, each control NAME NAME_b in the order of the control table, code3 code2 code1 code0 valid |
 
 The control order is `phi1 phi1e hold strobe phi2b phi2 phi2d cma cmb rsti up2 up1 up0 dn2 dn1 dn0 mid2 mid1 mid0 dac_up0 … dac_up14 dac_dn0 … dac_dn14`. The phase list is `phi1 phi1_b phi1e phi1e_b hold hold_b phi2b phi2b_b phi2 phi2_b phi2d phi2d_b cma cma_b cmb cmb_b rsti rsti_b`.
+
+The assemblies take each block's supply on its own pin, so that the power bench reads each block's current on its own branch, and `thumod` joins them all to vdd: in `thumod_analog`, `vdd_ota1` and `vdd_ota2` feed the OTAs, `vdd_bias` the bias mirror, `vdd_ref` the reference ladder, `vdd_comp` the comparator, `vdd_boot` the bootstrapped switches, and `vdd_sw` the rail that the DAC's bottom plates switch to with the n-wells of every analog switch (the integrators', the CMFBs' and the adder's); `control`'s vdd feeds the switch drivers. Every pin of `thumod_analog` belongs on the analog supply, `control`'s on the digital one. In `integrator1` and `integrator2`, `vdd_ota` is the OTA's and `vdd_sw` the network's; in `quantizer_core`, `vdd_boot`, `vdd_sw` (the adder's wells) and `vdd_comp`.
 
 In `adder_array`, `up_p` and `up_n` are the bottom plates of the U sub-array, which the bootstrapped switches drive in phi1 (port `add` of `bootstrap_switch`), and `topp`, `topn` are the top plates that go to the comparator. In `integrator1`, `csp` and `csn` are the left plates of Cs, which the bootstrapped switches drive in phi1 (port `cs`).
