@@ -97,6 +97,73 @@ foreach file {failed_measure.log no_figure.log} {
     report "power rejects $file" [catch {figures $text analog_uw}] "accepted"
 }
 
+# power by block: every block's figure from a log whose blocks sum to the supply, and a log with a block
+# missing or a sum unlike the supply must fail
+set text [slurp [file join $power_cases analog_blocks.log]]
+set wanted [concat [lmap block $analog_blocks {string cat $block _uw}] supply_uw]
+if {[catch {analog_blocks [figures $text $wanted]} result]} {
+    report "power by block" 0 $result
+} else {
+    lassign $result blocks total
+    near "power by block: sum" $total 63.0 1e-9
+    near "power by block: ota1" [dict get $blocks ota1] 20.0 1e-9
+    near "power by block: switch drivers" [dict get $blocks switch_drivers] 11.0 1e-9
+}
+foreach file {block_missing.log blocks_unlike_supply.log} {
+    set text [slurp [file join $power_cases $file]]
+    report "power by block rejects $file" [catch {analog_blocks [figures $text $wanted]}] "accepted"
+}
+
+# power by block: the stimulus's modulator becomes thumod's body with each block on its own supply net;
+# a block that would stay on vdd, or a stimulus without the modulator, must fail
+set thumod [slurp [file join $root spice thumod.sp]]
+set stimulus [slurp [file join $root benches modulator_stimulus.inc]]
+if {[catch {split_supplies $thumod $stimulus} split]} {
+    report "split supplies" 0 $split
+} else {
+    set joined [regsub -all {\n\+} $split " "]
+    report "split supplies: analog pins" [regexp -line \
+        {^xanalog vdd_ota1 vdd_ota2 vdd_bias vdd_ref vdd_comp vdd_sw vdd_boot vss inp inn ibias } $joined] $split
+    report "split supplies: drivers" [regexp -line {^xcontrol vdd_drivers vss clk rst_n q } $joined] $split
+    report "split supplies: bias current" [regexp -line {^ibias vdd_bias ibias 1u$} $joined] $split
+    report "split supplies: no modulator on vdd" [expr {![regexp -line {^x\S* vdd } $joined]}] $split
+}
+set stray [string map [list "\n.ends thumod" "\nxstray vdd vss stray\n.ends thumod"] $thumod]
+report "split supplies rejects a block left on vdd" [catch {split_supplies $stray $stimulus}] "accepted"
+set unsplit [string map [list "xanalog vdd vdd vdd vdd vdd vdd vdd vss" "xanalog vdd vdd vdd vdd vdd vdd vss vss"] $thumod]
+report "split supplies rejects a supply pin off vdd" [catch {split_supplies $unsplit $stimulus}] "accepted"
+set nodut [regsub -line {^xdut .*$} $stimulus "* no modulator"]
+report "split supplies rejects a stimulus without the modulator" [catch {split_supplies $thumod $nodut}] \
+    "accepted"
+
+# Schreier figure of merit: a known answer in each mode, 3.01 dB for a factor of 2 in power, and a
+# missing or garbled figure must fail
+source [file join $root meas fom.tcl]
+set fom_cases [file join $root tests cases fom]
+near "fom known answer" [fom::schreier_db 80.0 10000.0 100.0] 160.0 1e-9
+near "fom twice the power" [expr {[fom::schreier_db 80.0 10000.0 100.0] - [fom::schreier_db 80.0 10000.0 200.0]}] \
+    3.0103 1e-4
+if {[catch {fom::modes [fom::read_values [list [file join $fom_cases values.csv]] tt]} result]} {
+    report "fom of both modes" 0 $result
+} else {
+    near "fom fast mode" [dict get $result fast] 160.0 1e-9
+    near "fom slow mode" [dict get $result slow] 160.0 1e-9
+}
+if {[catch {fom::modes [fom::read_values [list [file join $fom_cases model.csv] [file join $fom_cases power.csv]] tt]} \
+        result]} {
+    report "fom from two runs" 0 $result
+} else {
+    near "fom from two runs" [dict get $result slow] 160.0 1e-9
+}
+foreach file {missing.csv garbled.csv no_such.csv} {
+    report "fom rejects $file" [catch {fom::modes [fom::read_values [list [file join $fom_cases $file]] tt]}] \
+        "accepted"
+}
+report "fom rejects a power that is no number" [catch {fom::schreier_db 80.0 10000.0 failed}] "accepted"
+report "fom rejects a zero power" [catch {fom::schreier_db 80.0 10000.0 0}] "accepted"
+report "fom rejects a row given twice" [catch {fom::read_values [list [file join $fom_cases values.csv] \
+    [file join $fom_cases power.csv]] tt}] "accepted"
+
 # the logic's power in OpenSTA: the same activity at four times the clock period costs a quarter
 # (leakage is five orders below), and a window or clock the script did not read right must fail
 set logic [file join $root build logic]
