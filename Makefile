@@ -111,8 +111,8 @@ $(LOGIC_BENCH)/obj/logic_bench: $(LOGIC_BENCH_SOURCES)
 		-Mdir $(LOGIC_BENCH)/obj -o logic_bench $^ > $(LOGIC_BENCH)/build.log 2>&1 \
 		|| { tail -30 $(LOGIC_BENCH)/build.log; exit 1; }
 
-# the datasheet's plots from a sign-off run's model bench (committed; redrawn by hand with gnuplot, from
-# Debian's gnuplot-nox): make datasheet-plots RUN=build/signoff/thumod/spec LABEL="CI run of <commit>"
+# the datasheet's plots from a sign-off run's model and power benches (committed; redrawn by hand with
+# gnuplot, from Debian's gnuplot-nox): make datasheet-plots RUN=build/signoff/thumod/spec LABEL="CI run of <commit>"
 RUN ?= build/signoff/thumod/spec
 datasheet-plots:
 	tclsh meas/plots.tcl $(RUN) doc "$(LABEL)"

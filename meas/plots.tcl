@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
-# The datasheet's plots from a sign-off run of the model bench, drawn by gnuplot:
-#   tclsh meas/plots.tcl SPEC_FOLDER OUT_FOLDER LABEL
-# SPEC_FOLDER is build/signoff/thumod/spec of the run, LABEL names the run in each title.
+# The datasheet's plots from a sign-off run of the model and power benches, drawn by gnuplot:
+#   tclsh meas/plots.tcl SPEC_FOLDER OUT_FOLDER LABEL [spectra|sweep|power...]
+# SPEC_FOLDER is build/signoff/thumod/spec of the run, LABEL names the run in each title; the plots named
+# after it are drawn alone (power alone from a run of the power bench by itself).
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas spectrum.tcl]
@@ -80,12 +81,51 @@ proc sweep {spec out label} {
     }
 }
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh meas/plots.tcl SPEC_FOLDER OUT_FOLDER LABEL"
+# power by block in both modes at the typical corner, from the power bench's figures
+proc power {spec out label} {
+    set log [file join $spec power tt command.log]
+    set text [slurp $log]
+    set blocks {ota1 ota2 bias_mirror ref_ladder comparator switch_rails bootstrap switch_drivers logic}
+    set lines {}
+    foreach block $blocks {
+        set row [list $block]
+        foreach mode {fast slow} {
+            if {![regexp -line "^${block}_${mode}_uw = (\\S+)$" $text -> value] || ![string is double -strict $value]} {
+                error "no ${block}_${mode}_uw in $log"
+            }
+            lappend row $value
+        }
+        lappend lines [join $row " "]
+    }
+    foreach mode {fast slow} {
+        if {![regexp -line "^${mode}_uw = (\\S+)$" $text -> total($mode)] || ![string is double -strict $total($mode)]} {
+            error "no ${mode}_uw in $log"
+        }
+    }
+    set table [file join $out power_blocks.dat]
+    spit $table [join $lines \n]\n
+    set script "set terminal pngcairo size 760,420 font ',9' noenhanced\nset output '[file join $out datasheet_power.png]'\n"
+    append script "set title \"Power by block, typical corner, 1.8 V\\n$label\"\nset key left top\n"
+    append script "set style data histograms\nset style histogram clustered gap 1\nset style fill solid 0.8 border -1\n"
+    append script "set boxwidth 0.9\nset grid ytics\nset ylabel 'power (uW)'\nset yrange \[0:*\]\nset xtics rotate by -30\n"
+    append script [format "plot '%s' using 2:xtic(1) title 'fast mode, %.1f uW in all', '' using 3 title 'slow mode, %.1f uW in all'\n" \
+        $table $total(fast) $total(slow)]
+    gnuplot $script
+    file delete $table
+}
+
+# every plot, or those named after the label
+set plots {spectra sweep power}
+lassign $argv spec out label
+set chosen [lrange $argv 3 end]
+if {[llength $argv] < 3 || [llength [lmap plot $chosen {if {$plot in $plots} continue else {set plot}}]] > 0} {
+    puts stderr "usage: tclsh meas/plots.tcl SPEC_FOLDER OUT_FOLDER LABEL \[[join $plots |]...\]"
     exit 1
 }
-lassign $argv spec out label
-if {[catch {spectra $spec $out $label; sweep $spec $out $label} message]} {
+if {[llength $chosen] > 0} {
+    set plots $chosen
+}
+if {[catch {foreach plot $plots {$plot $spec $out $label}} message]} {
     puts stderr "plots: $message"
     exit 1
 }
