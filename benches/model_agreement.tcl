@@ -23,8 +23,11 @@ proc main {} {
 
     copy_assemblies $root $folder
     cd $folder
+    # the reset is released at 2 us rather than the DC benches' 6 us: the ladder, charging the plates that
+    # reset holds on vcm and vcmi, settles in about 6 us, within the four warm-up frames that follow (to
+    # 6.4 us), before the first conversion (doc/design-notes/ci-runtime.md)
     set transistor [start $folder transistor [list ".include $header" ".include $netlist" \
-        [model_params::body $root $folder model_agreement.sp {}]]]
+        [model_params::body $root $folder model_agreement.sp {t_release 2u}]]]
 
     set parameters [model_params::measure $root $folder deterministic]
     model_params::write [file join $folder parameters.txt] $parameters
