@@ -19,7 +19,8 @@ vsense_drivers vdd vdd_drivers 0
 
 .save v(vdd) i(vdd) v(valid) i(vsense_ota1) i(vsense_ota2) i(vsense_bias) i(vsense_ref) i(vsense_comp)
 .save i(vsense_sw) i(vsense_boot) i(vsense_drivers)
-.tran 1n {t_release + 10 * frame} 0 5n
+* to 0.75 frame after the window's end: the third valid rises 7.25 frames after the release
+.tran 1n {t_release + 8 * frame} 0 5n
 
 .control
 run
