@@ -29,11 +29,12 @@ cqb qb 0 5f
 .save v(q) v(qb)
 
 .control
-* q high means the input is above the offset: step 14 times over +-50 mV
+* q high means the input is above the offset: step 10 times over +-50 mV, to within 0.05 mV, about 1 %
+* of the offset's sigma; 14 steps cost 30 % more at tt, and their sigma of the 30 samples was 0.002 mV apart
 let lo = -0.05
 let hi = 0.05
 let step = 0
-while step < 14
+while step < 10
   let mid = (lo + hi) / 2
   alterparam vd = $&mid
   reset
