@@ -18,3 +18,8 @@ set_false_path -from [get_ports rst_n]
 # switch driver inputs, and the bridges' settling within a quarter clock
 set_load 0.01 [all_outputs]
 set_output_delay 30 -clock clk [all_outputs]
+
+# The clock reaches cma and cmb through their reset-time selections (rtl/thumod_ctrl.sv) only while rst_n
+# is low, when no frame runs and no edge is timed: their clock arcs are cut, so the path gets no clock tree.
+set_disable_timing -from A0 -to X [get_cells cma_reset_mux]
+set_disable_timing -from A0 -to Y [get_cells cmb_reset_mux]

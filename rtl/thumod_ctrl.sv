@@ -6,6 +6,8 @@
 // clk and cmb its complement, so the OTA outputs settle at the common mode the CMFB holds before warm-up.
 // After reset four warm-up frames run with rsti high, and each later frame converts and drives the DAC
 // with the result's thermometer code rotated from the pointer, which then advances by the code.
+// For power, the registers that change on a few edges of a frame take their clock through the kit's
+// latch-based gate (thumod_clock_gate), so that they are clocked only on the edges where they may change.
 
 `timescale 1ns / 1ps
 
@@ -112,6 +114,31 @@ module thumod_ctrl (
   assign sum          = {1'b0, pointer} + {1'b0, decision};
   assign pointer_next = sum >= 5'd15 ? 4'(sum - 5'd15) : sum[3:0];
 
+  // Clock gating. A gate's latch is open while clk is low and holds from the rising edge, so it passes
+  // (or blocks) one whole high half of clk: its rising edge and the falling edge that ends it.
+  // frame_clk, rising edges: the DAC selection, valid, code, pointer, phi2d and the rising-edge halves of
+  // up, dn and phi2 move only at e14 and e0 of a frame (and load their reset levels until go).
+  // start_clk, rising edges: the release synchroniser, running, the warm-up count and rsti settle before
+  // the first conversion and then hold until the next reset; the gate is shut from then on.
+  // decide_clk, falling edges: the SAR register, mid, hold and the falling-edge halves of strobe, phi2, up
+  // and dn move only at e5 to e13 of a frame (and load their reset levels until the frame runs). A falling edge passes only
+  // if the high half before it was let through, so its enable is formed in the low half before the rising
+  // edge that opens it, from the state that edge will set: cycle_next and go for cycle and running.
+  logic frame_clk, start_clk, decide_clk;
+  logic frame_enable, start_enable, decide_enable;
+  logic running_after;
+  logic [3:0] fall_after;
+
+  assign frame_enable  = !go || rise_edge == 4'd14 || rise_edge == 4'd0;
+  assign start_enable  = !converting;
+  assign running_after = running || go;
+  assign fall_after    = {go ? cycle_next : cycle, 1'b1};
+  assign decide_enable = !running_after || (fall_after >= 4'd5 && fall_after <= 4'd13);
+
+  thumod_clock_gate frame_gate  (.clk(clk), .enable(frame_enable),  .gclk(frame_clk));
+  thumod_clock_gate start_gate  (.clk(clk), .enable(start_enable),  .gclk(start_clk));
+  thumod_clock_gate decide_gate (.clk(clk), .enable(decide_enable), .gclk(decide_clk));
+
   // Levels wanted after the coming rising edge and after the present falling edge
   phases_t rise_want, fall_want;
   logic [2:0] up_rise, dn_rise, up_fall, dn_fall;
@@ -144,44 +171,67 @@ module thumod_ctrl (
   // CMFB refresh: from the frame, or from the clock while rst_n is low, so that the OTA common mode settles
   // through reset (cma in the high half of clk, cmb in the low half). A release while clk is high changes
   // neither net, since the flops then give cma high and cmb low.
+  // In synthesis the two selections are kit cells of fixed names, so that the constraints can cut their
+  // clock arcs: the clock reaches cma and cmb only while rst_n is low, and gets no clock tree for it.
   logic cmb_frame;
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__mux2_1  cma_reset_mux (.A0(clk), .A1(cma_r ^ cma_f), .S(rst_n), .X(cma));
+  sky130_fd_sc_hd__mux2i_1 cmb_reset_mux (.A0(clk), .A1(!cmb_frame), .S(rst_n), .Y(cmb));
+`else
   assign cma = rst_n ? cma_r ^ cma_f : clk;
   assign cmb = rst_n ? cmb_frame : !clk;
+`endif
   assign up     = up_r ^ up_f;
   assign dn     = dn_r ^ dn_f;
 
-  // Rising edges
+  // Rising edges, every clock: the frame count and the rising-edge halves that move mid-frame
   always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cycle     <= 3'd7;
+      cmb_frame <= 1'b0;
+      phi1_r    <= 1'b0;
+      strobe_r  <= 1'b0;
+      cma_r     <= 1'b1;
+    end else begin
+      if (go)
+        cycle <= cycle_next;
+      cmb_frame <= rise_want.cmb;
+      phi1_r    <= rise_want.phi1 ^ phi1_f;
+      strobe_r  <= rise_want.strobe ^ strobe_f;
+      cma_r     <= rise_want.cma ^ cma_f;
+    end
+  end
+
+  // Rising edges until the first conversion
+  always_ff @(posedge start_clk or negedge rst_n) begin
     if (!rst_n) begin
       release_sync <= '0;
       running      <= 1'b0;
-      cycle        <= 3'd7;
       warmup       <= '0;
-      pointer      <= '0;
-      phi2d        <= 1'b1;
-      cmb_frame    <= 1'b0;
       rsti         <= 1'b1;
-      dac_up       <= '1;
-      dac_dn       <= '0;
-      code         <= '0;
-      valid        <= 1'b0;
-      phi1_r       <= 1'b0;
-      strobe_r     <= 1'b0;
-      phi2_r       <= 1'b0;
-      cma_r        <= 1'b1;
-      up_r         <= '0;
-      dn_r         <= '0;
     end else begin
       release_sync <= {release_sync[0], 1'b1};
-      if (go) begin
+      if (go)
         running <= 1'b1;
-        cycle   <= cycle_next;
-      end
       warmup <= warmup_next;
+      rsti   <= warmup_next != 3'(WARMUP_FRAMES);
+    end
+  end
 
+  // Rising edges e14 and e0
+  always_ff @(posedge frame_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      pointer <= '0;
+      phi2d   <= 1'b1;
+      dac_up  <= '1;
+      dac_dn  <= '0;
+      code    <= '0;
+      valid   <= 1'b0;
+      phi2_r  <= 1'b0;
+      up_r    <= '0;
+      dn_r    <= '0;
+    end else begin
       phi2d <= rise_want.phi2d;
-      cmb_frame <= rise_want.cmb;
-      rsti  <= warmup_next != 3'(WARMUP_FRAMES);
 
       if (go && rise_edge == 4'd14) begin
         dac_up <= selection;
@@ -202,27 +252,35 @@ module thumod_ctrl (
         pointer <= pointer_next;
       end
 
-      phi1_r   <= rise_want.phi1 ^ phi1_f;
-      strobe_r <= rise_want.strobe ^ strobe_f;
-      phi2_r   <= rise_want.phi2 ^ phi2_f;
-      cma_r    <= rise_want.cma ^ cma_f;
-      up_r     <= up_rise ^ up_f;
-      dn_r     <= dn_rise ^ dn_f;
+      phi2_r <= rise_want.phi2 ^ phi2_f;
+      up_r   <= up_rise ^ up_f;
+      dn_r   <= dn_rise ^ dn_f;
     end
   end
 
-  // Falling edges
+  // Falling edges, every clock: the nets that move at e1, e3 and e15
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      phi1e  <= 1'b1;
+      phi2b  <= 1'b1;
+      phi1_f <= 1'b0;
+      cma_f  <= 1'b0;
+    end else begin
+      phi1e  <= fall_want.phi1e;
+      phi2b  <= fall_want.phi2b;
+      phi1_f <= fall_want.phi1 ^ phi1_r;
+      cma_f  <= fall_want.cma ^ cma_r;
+    end
+  end
+
+  // Falling edges e5 to e13
+  always_ff @(negedge decide_clk or negedge rst_n) begin
+    if (!rst_n) begin
       decision <= '0;
-      phi1e    <= 1'b1;
       hold     <= 1'b1;
-      phi2b    <= 1'b1;
       mid      <= '1;
-      phi1_f   <= 1'b0;
       strobe_f <= 1'b0;
       phi2_f   <= 1'b0;
-      cma_f    <= 1'b0;
       up_f     <= '0;
       dn_f     <= '0;
     end else begin
@@ -235,19 +293,33 @@ module thumod_ctrl (
           default: ;
         endcase
 
-      phi1e <= fall_want.phi1e;
-      hold  <= fall_want.hold;
-      phi2b <= fall_want.phi2b;
+      hold <= fall_want.hold;
       for (int b = 0; b < 3; b++)
         mid[b] <= running ? fall_edge >= 4'd5 && fall_edge < decision_edge(b) : !go;
 
-      phi1_f   <= fall_want.phi1 ^ phi1_r;
       strobe_f <= fall_want.strobe ^ strobe_r;
       phi2_f   <= fall_want.phi2 ^ phi2_r;
-      cma_f    <= fall_want.cma ^ cma_r;
       up_f     <= up_fall ^ up_r;
       dn_f     <= dn_fall ^ dn_r;
     end
   end
 
+endmodule
+
+// Clock gate: gclk follows clk through the high halves for which enable was high while clk was low
+// before them. In synthesis it is the kit's latch-based, glitch-free sky130_fd_sc_hd__dlclkp; in
+// simulation the same latch and AND.
+module thumod_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gclk
+);
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dlclkp_1 gate (.CLK(clk), .GATE(enable), .GCLK(gclk));
+`else
+  logic open_half;
+  always_latch
+    if (!clk) open_half = enable;
+  assign gclk = clk && open_half;
+`endif
 endmodule

@@ -9,7 +9,9 @@ set avoid {*lpflow* *probe* *clkdly* *dlygate* *dlymetal* *buf_16 *bufbuf* *sdf*
 set dont_use {}
 foreach pattern $avoid { lappend dont_use -dont_use $pattern }
 
-read_slang rtl/thumod_ctrl.sv --top thumod_ctrl
+# the kit cells that the RTL instantiates in synthesis (clock gates, the reset-time clock selections)
+read_liberty -lib $liberty
+read_slang -D SYNTHESIS rtl/thumod_ctrl.sv --top thumod_ctrl
 hierarchy -check -top thumod_ctrl
 synth -top thumod_ctrl -flatten
 dfflibmap -liberty $liberty {*}$dont_use
