@@ -7,10 +7,10 @@ NETLIST := build/netlist
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEM_HOME := $(abspath build/xschem-home)
 
-.PHONY: all netlist layout layout-png logic logic-reset logic-gates logic-power logic-flow model logic-bench \
+.PHONY: all netlist layout layout-png logic logic-reset logic-gates logic-power logic-flow logic-slack model logic-bench \
 	datasheet-plots test crossings clean
 
-all: netlist layout logic logic-gates logic-power model
+all: netlist layout logic logic-gates logic-flow logic-power model
 
 # the quantizer core in Magic: one script a leaf cell, and the core as their placement;
 # each cell is drawn in its own folder (the kit's generators save their devices beside it)
@@ -40,8 +40,10 @@ $(NETLIST)/%.spice: xschem/%.sch xschemrc
 	HOME=$(XSCHEM_HOME) xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory' -o $(NETLIST) $<
 	@test -s $@
 
-# conversion logic for ngspice's d_cosim (Icarus)
+# conversion logic for ngspice's d_cosim (Icarus), and the stock flow's work folder
 LOGIC := build/logic
+FLOW_WORK := $(abspath build/flow)
+FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/thumod_ctrl/base
 
 logic: $(LOGIC)/thumod_ctrl.vvp
 
@@ -69,16 +71,13 @@ $(LOGIC)/thumod_ctrl_gates.v: rtl/thumod_ctrl.sv synth/thumod_ctrl.tcl
 $(LOGIC)/thumod_ctrl_gates.spice: $(LOGIC)/thumod_ctrl_gates.v synth/gates_spice.tcl
 	tclsh synth/gates_spice.tcl $< $(KIT_CELLS) $@
 
-# the synthesised logic behind its clock and reset buffers, and the gate-level bench whose activity
-# gives OpenSTA the logic's power (benches/power.tcl)
+# the routed logic's gate-level bench, whose activity gives OpenSTA the logic's power (benches/power.tcl)
 KIT_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/verilog
 
-logic-power: $(LOGIC)/thumod_ctrl_power.v $(LOGIC)/power_logic_tb.vvp
+logic-power: $(LOGIC)/power_logic_tb.vvp
 
-$(LOGIC)/thumod_ctrl_power.v: $(LOGIC)/thumod_ctrl_gates.v synth/power_wrapper.tcl
-	tclsh synth/power_wrapper.tcl $< $@
-
-$(LOGIC)/power_logic_tb.vvp: benches/power_logic_tb.sv $(LOGIC)/thumod_ctrl_power.v $(LOGIC)/thumod_ctrl_gates.v
+$(LOGIC)/power_logic_tb.vvp: benches/power_logic_tb.sv $(FLOW_RESULTS)/6_final.v
+	@mkdir -p $(LOGIC)
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $@ $^ $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
 # the real-number model in Verilator: the logic as written around the analog loop
@@ -117,14 +116,22 @@ RUN ?= build/signoff/thumod/spec
 datasheet-plots:
 	tclsh meas/plots.tcl $(RUN) doc "$(LABEL)"
 
-# stock OpenROAD flow, then slack at the slow and fast corners and route violations
-FLOW_WORK := $(abspath build/flow)
-FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/thumod_ctrl/base
+# the stock OpenROAD flow from scratch: the routed netlist and its extracted parasitics are build products,
+# read by the power bench and by the logic_flow bench
+logic-flow: $(FLOW_RESULTS)/6_final.spef
 
-logic-flow:
-	@mkdir -p $(FLOW_WORK)
+$(FLOW_RESULTS)/6_final.v: $(FLOW_RESULTS)/6_final.spef
+	@test -s $@
+
+$(FLOW_RESULTS)/6_final.spef: rtl/thumod_ctrl.sv flow/config.mk flow/thumod_ctrl.sdc
+	@rm -rf $(FLOW_WORK) && mkdir -p $(FLOW_WORK)
 	$(MAKE) -s -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(FLOW_WORK) \
 		THUMOD_ROOT=$(CURDIR) finish > $(FLOW_WORK).log 2>&1 || (tail -40 $(FLOW_WORK).log; exit 1)
+	@test -s $(FLOW_RESULTS)/6_final.v && test -s $@
+
+# route violations and slack at the slow and fast corners of the routed build; runs no flow
+logic-slack:
+	@test -s $(FLOW_RESULTS)/6_final.odb || { echo "no routed thumod_ctrl in $(FLOW_RESULTS): make logic-flow"; exit 1; }
 	FLOW_RESULTS=$(FLOW_RESULTS) FLOW_REPORTS=$(FLOW_WORK)/reports/sky130hd/thumod_ctrl/base \
 		openroad -no_init -exit flow/slack.tcl
 

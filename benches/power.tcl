@@ -21,7 +21,8 @@ proc logic_share {energy_pj idle_uw} {
     return [list $fast $slow]
 }
 
-# the logic's power at one clock period: activity of eight frames after warm-up, then OpenSTA
+# the logic's power at one clock period: activity of eight frames after warm-up in a gate-level run of the
+# routed netlist, then OpenSTA on that netlist with its parasitics
 proc logic_sta {root folder name period_ns} {
     set logic [file join $root build logic]
     set bench [file join $logic power_logic_tb.vvp]
@@ -33,14 +34,32 @@ proc logic_sta {root folder name period_ns} {
     if {[catch {exec vvp -n $bench +period_ns=$period_ns +frames=8 +vcd=$vcd >& $log} message]} {
         error "the activity run at $period_ns ns failed: $message; see $log"
     }
-    return [sta_logic_power $root $vcd $period_ns $log]
+    set power [sta_logic_power $root $vcd $period_ns $log]
+    # the power by group in each mode, and the routed netlist's cells and wire once
+    set parts {logic_clock_uw logic_sequential_uw logic_combinational_uw}
+    if {$name eq "fast"} {
+        lappend parts logic_cells logic_clock_buffers logic_delay_cells logic_clock_gates logic_flops logic_wire_pf
+    }
+    dict for {part value} [figures [slurp $log] $parts] {
+        puts "[string map [list logic_ logic_${name}_] $part] = $value"
+    }
+    return $power
 }
 
-# OpenSTA's logic power for the activity in a VCD at one clock period; its output is added to the log
-proc sta_logic_power {root vcd period_ns log} {
-    set logic [file join $root build logic]
-    set ::env(POWER_NETLIST) [file join $logic thumod_ctrl_gates.v]
-    set ::env(POWER_WRAPPER) [file join $logic thumod_ctrl_power.v]
+# OpenSTA's logic power for the activity in a VCD at one clock period, on the stock flow's routed netlist
+# and its SPEF under build/flow (or the two files given); its output is added to the log
+proc sta_logic_power {root vcd period_ns log {netlist ""} {spef ""}} {
+    set results [file join $root build flow results sky130hd thumod_ctrl base]
+    if {$netlist eq ""} { set netlist [file join $results 6_final.v] }
+    if {$spef eq ""} { set spef [file join $results 6_final.spef] }
+    foreach file [list $netlist $spef] {
+        if {![file isfile $file]} {
+            error "no routed logic $file: run make logic-flow"
+        }
+    }
+    set ::env(POWER_NETLIST) $netlist
+    set ::env(POWER_SPEF) $spef
+    set ::env(POWER_DRIVERS) [file join $root build netlist switch_drivers.spice]
     set ::env(POWER_VCD) $vcd
     set ::env(POWER_PERIOD_NS) $period_ns
     set script [file join $root benches power_logic.tcl]

@@ -1,8 +1,9 @@
-// Switching activity of the synthesised logic for its power in OpenSTA (benches/power_logic.tcl).
-// The gate netlist behind its clock and reset buffers (thumod_ctrl_power) runs at the clock period
-// given by +period_ns; reset is held 300 ns and released between edges, and the decision q toggles
-// every clock, as in the transistor-level deck benches/power_logic.inc. The VCD (+vcd=FILE) holds
-// +frames=N whole frames from the first rising edge of valid, after the four warm-up frames.
+// Switching activity of the routed logic for its power in OpenSTA (benches/power_logic.tcl).
+// The stock flow's routed thumod_ctrl (6_final.v: clock tree, hold cells and all, kit cells with a unit
+// delay each) runs at the clock period given by +period_ns; reset is held 300 ns and released between
+// edges, and the decision q toggles every clock, as in the transistor-level deck benches/power_logic.inc.
+// The VCD (+vcd=FILE) holds +frames=N whole frames from the first rising edge of valid, after the four
+// warm-up frames; a run whose valid does not rise once a frame in that window fails.
 `timescale 1ns / 1ps
 
 module power_logic_tb;
@@ -16,7 +17,7 @@ module power_logic_tb;
   logic q = 1'b0;
   wire valid;
 
-  thumod_ctrl_power dut (.clk(clk), .rst_n(rst_n), .q(q), .valid(valid));
+  thumod_ctrl dut (.clk(clk), .rst_n(rst_n), .q(q), .valid(valid));
 
   initial begin
     if (!$value$plusargs("period_ns=%f", period_ns) || !$value$plusargs("frames=%d", frames)
@@ -39,6 +40,13 @@ module power_logic_tb;
   end
   always @(posedge clk) #(period_ns / 4.0) q = ~q;
 
+  int conversions = 0;
+  logic counting = 1'b0;
+  always @(posedge valid) begin
+    if (counting) conversions++;
+    counting = 1'b1;
+  end
+
   // the window: whole frames from the first conversion on; a run that never converts fails
   initial begin
     fork
@@ -46,7 +54,17 @@ module power_logic_tb;
         @(posedge valid);
         $dumpfile(vcd);
         $dumpvars(0, dut);
-        #(frames * 8 * period_ns);
+        fork
+          #(frames * 8 * period_ns);
+          // one valid a frame: the first opened the window, so frames - 1 more before its last half frame
+          begin
+            #((frames - 0.5) * 8 * period_ns);
+            if (conversions != frames - 1) begin
+              $display("power_logic_tb: %0d conversions in %0d frames", conversions + 1, frames);
+              $fatal(1);
+            end
+          end
+        join
         $dumpflush;
         $finish;
       end

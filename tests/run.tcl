@@ -97,16 +97,17 @@ foreach file {failed_measure.log no_figure.log} {
     report "power rejects $file" [catch {figures $text analog_uw}] "accepted"
 }
 
-# the logic's power in OpenSTA: the same activity at four times the clock period costs a quarter
-# (leakage is five orders below), and a window or clock the script did not read right must fail
+# the logic's power in OpenSTA on the routed netlist and its SPEF: the same activity at four times the clock
+# period costs a quarter (leakage is five orders below), and a window or clock the script did not read
+# right, or a missing routed netlist or SPEF, must fail
 set logic [file join $root build logic]
 set scratch [file join $root build tests power_logic]
 file mkdir $scratch
-proc logic_power {vcd period} {
+proc logic_power {vcd period args} {
     global root scratch
     set log [file join $scratch [file rootname [file tail $vcd]]_$period.log]
     file delete $log
-    if {[catch {sta_logic_power $root $vcd $period $log} value]} {
+    if {[catch {sta_logic_power $root $vcd $period $log {*}$args} value]} {
         return "failed: $value"
     }
     return $value
@@ -130,6 +131,16 @@ set truncated [file join $scratch truncated.vcd]
 spit $truncated [string range $text 0 [expr {[string first {$enddefinitions} $text] - 1}]]
 report "logic power rejects an activity file cut before its values" \
     [expr {![string is double -strict [logic_power $truncated 125]]}] "accepted"
+set routed [file join $root build flow results sky130hd thumod_ctrl base]
+report "logic power rejects a missing SPEF" [expr {![string is double -strict \
+    [logic_power $vcd(fast) 125 [file join $routed 6_final.v] [file join $scratch no_such.spef]]]}] "accepted"
+report "logic power rejects a missing routed netlist" [expr {![string is double -strict \
+    [logic_power $vcd(fast) 125 [file join $scratch no_such.v] [file join $routed 6_final.spef]]]}] "accepted"
+set text [slurp [file join $routed 6_final.spef]]
+set cut [file join $scratch cut.spef]
+spit $cut [string range $text 0 [expr {[string first {*D_NET} $text] - 1}]]
+report "logic power rejects a SPEF cut before its nets" [expr {![string is double -strict \
+    [logic_power $vcd(fast) 125 [file join $routed 6_final.v] $cut]]}] "accepted"
 
 # spectrum: SNDR, DR, mean code and the worst corner from a code record (meas/spectrum.tcl)
 source [file join $root meas spectrum.tcl]
