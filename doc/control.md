@@ -71,7 +71,8 @@ kicked less far past the rails (doc/design-notes/bootstrap-terminal-stress.md). 
 | `make logic-gates` | Yosys to sky130_fd_sc_hd, then build/logic/thumod_ctrl_gates.spice (subcircuit `thumod_ctrl_gates`) |
 | `make logic-reset`, bench `logic_reset` | Icarus reset test, `unknown_outputs` |
 | `make logic-bench`, bench `logic_bench` | the self-checking bench around the model's ideal loop (Verilator), both modes; `checks`, `failures` |
-| `make logic-flow`, bench `logic_flow` | the stock OpenROAD flow on sky130hd, then route violations and worst slack at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate |
+| `make logic-flow` (in `make all`) | the stock OpenROAD flow on sky130hd: the routed netlist and its SPEF under build/flow, which the power bench costs |
+| `make logic-slack`, bench `logic_flow` | route violations and worst slack of that routed build at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate; runs no flow |
 | bench `control_frame` | `control` through the switch drivers for reset, warm-up and three conversions; `frame_errors`, `worst_edge_ns` |
 | bench `control_gates_frame` | the same checks on `control_gates` |
 
