@@ -4,7 +4,7 @@ The power bench costed `thumod_ctrl` as synthesised, behind one `clkbuf_16` with
 
 ## Fix, step by step
 
-Each row is one run of the stock flow (`make -s -C $FLOW_HOME ... finish` with flow/config.mk, the variables named overridden on the command line, one core), costed by the power bench's own procedure (`sta_logic_power` in benches/power.tcl: a gate-level run of that run's 6_final.v, eight frames after warm-up with the decision toggling every clock, then OpenSTA at tt on 6_final.v and 6_final.spef), and its slack read by flow/slack.tcl. All figures are from the routed netlist with its extracted parasitics, liberty-level estimates, this branch before merge; each row adds its change to the row above.
+Each row is one run of the stock flow (`make -s -C $FLOW_HOME ... finish` with flow/config.mk, the variables named overridden on the command line, one core), costed by the power bench's own procedure (`sta_logic_power` in benches/power.tcl: a gate-level run of that run's 6_final.v, eight frames after warm-up with the decision toggling every clock, then OpenSTA at tt on 6_final.v and 6_final.spef), and its slack read by flow/slack.tcl. The gating row ran this branch's RTL and constraints with `CTS_ARGS= HOLD_SLACK_MARGIN=0.1 DONT_BUFFER_PORTS=0 CORE_UTILIZATION=25 PLACE_DENSITY=0.5` (main's flow settings), each later row drops the first override still left, and the last is the build of `make all`; the first row is main's RTL and flow. All figures are from the routed netlist with its extracted parasitics, liberty-level estimates, this branch before merge; each row adds its change to the row above.
 
 | step | fast | slow | clock network, fast | registers, fast | the rest, fast | cells | clock buffers | delay cells | wire | setup, hold slack |
 |---|---|---|---|---|---|---|---|---|---|---|
