@@ -121,9 +121,11 @@ module thumod_ctrl (
   // start_clk, rising edges: the release synchroniser, running, the warm-up count and rsti settle before
   // the first conversion and then hold until the next reset; the gate is shut from then on.
   // decide_clk, falling edges: the SAR register, mid, hold and the falling-edge halves of strobe, phi2, up
-  // and dn move only at e5 to e13 of a frame (and load their reset levels until the frame runs). A falling edge passes only
-  // if the high half before it was let through, so its enable is formed in the low half before the rising
-  // edge that opens it, from the state that edge will set: cycle_next and go for cycle and running.
+  // and dn move only at e5 to e13 of a frame (and load their reset levels until the frame runs). The kit has
+  // no gate whose output stays high while shut, so these flops sit behind the same gate as the others: a
+  // falling edge passes only if the high half before it was let through, and its enable is formed in the
+  // low half before the rising edge that opens it, from the state that edge will set (cycle_next and go
+  // for cycle and running). The enable is then a whole-clock path from the rising-edge flops.
   logic frame_clk, start_clk, decide_clk;
   logic frame_enable, start_enable, decide_enable;
   logic running_after;
