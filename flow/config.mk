@@ -9,8 +9,8 @@ export SDC_FILE = $(THUMOD_ROOT)/flow/thumod_ctrl.sdc
 
 # denser than the first cut's 25 % and 0.5 (doc/design-notes/logic-flow-routing.md) for shorter wires; it
 # routes clean, and 55 % with 0.8 gave more wire, not less (doc/design-notes/logic-power-routed.md)
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.65
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY = 0.7
 
 # The outputs drive only the switch drivers' inputs (2 to 27 fF) and the inputs come from the modulator's
 # own cells, so the ports need no buffers of their own.

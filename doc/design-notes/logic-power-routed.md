@@ -13,7 +13,8 @@ Each row is one run of the stock flow (`make -s -C $FLOW_HOME ... finish` with f
 | clock trees of `clkbuf_1` and `clkbuf_2`, unbalanced, no dummy loads | 33.75 | 8.44 | 7.64 | 13.92 | 12.19 | 510 | 17 | 91 | 1.754 | 28.71, 0.101 |
 | hold margin 0.05 ns in place of 0.1 | 33.49 | 8.37 | 7.53 | 13.95 | 12.02 | 504 | 17 | 85 | 1.707 | 28.73, 0.045 |
 | no port buffers | 30.64 | 7.66 | 7.59 | 14.51 | 8.54 | 441 | 17 | 25 | 1.689 | 29.03, 0.048 |
-| 40 % utilisation, 0.65 placement density (the build) | 30.13 | 7.53 | 7.09 | 14.50 | 8.55 | 442 | 17 | 27 | 1.552 | 29.13, 0.056 |
+| 40 % utilisation, 0.65 placement density | 30.13 | 7.53 | 7.09 | 14.50 | 8.55 | 442 | 17 | 27 | 1.552 | 29.13, 0.056 |
+| 45 % utilisation, 0.7 placement density (the build) | 29.88 | 7.47 | 7.00 | 14.08 | 8.80 | 443 | 17 | 27 | 1.500 | 29.05, 0.059 |
 
 "Clock buffers" counts the `clkbuf`, `clkinv` and `bufinv` cells (the trees, their dummy loads and the latency-balancing buffers), "delay cells" the `dlygate` and `clkdlybuf` cells (hold repair, and the port buffers, which the flow had made `clkdlybuf4s15_1`). Every run routed with 0 violations.
 
@@ -27,8 +28,10 @@ Each row is one run of the stock flow (`make -s -C $FLOW_HOME ... finish` with f
 
 **No port buffers.** The flow put a buffer on every port and hold repair made the 53 output buffers `clkdlybuf4s15_1`, each switching with its output. The outputs drive only the switch drivers' inputs, 2 to 27 fF, and the inputs come from cells of the modulator, so `DONT_BUFFER_PORTS = 1`: 2.9 µW.
 
-**Denser placement.** 40 % utilisation and 0.65 placement density in place of 25 % and 0.5 routes clean and shortens the wire. 55 % and 0.8 (tried on the first gated RTL, with the tree above) routed clean too but gave more wire (1.60 against 1.49 pF) and 0.3 µW more, so 40 % is kept.
+**Denser placement.** 40 % utilisation and 0.65 placement density in place of 25 % and 0.5 routes clean and shortens the wire by 0.14 pF; 45 % and 0.7 routes clean too and takes another 0.05 pF off. 55 % and 0.8 (tried on the first gated RTL, with the tree above) routed clean but gave more wire than 40 % (1.60 against 1.49 pF) and 0.3 µW more, so 45 % is kept. A tree of `clkbuf_1` alone (on the 40 % build) took 0.5 µW off the clock network but needed seven more hold cells and came to 30.28 µW, so `clkbuf_2` stays in the list.
+
+The build (`make all` on this branch, NUM_CORES = 2) gave the same netlist as its one-core trial: bench `power` at tt (`signoff sim`) printed logic_fast_uw = 29.881 and logic_slow_uw = 7.4719, with the analog part's 66.231 and 28.695 µW a total of 96.11 µW fast and 36.17 µW slow (limits 120 and 40); bench `logic_flow` read 0 route violations, 29.053 ns of setup slack and 0.059 ns of hold slack.
 
 ## What is left
 
-The build's 30.1 µW fast and 7.5 µW slow are twice the share that the budget gives the logic, though the locked limits on the total (120 and 40 µW) are met with the analog part as it stands. Of the fast-mode figure, the registers are 14.5 µW: the 11 flops that take every clock (the frame counter, phi1e, phi2b, cmb and the halves of phi1, cma and strobe) are about 3.6 µW by their clock pins alone, the 47 frame-end flops about 3.9 µW and the three gates about 1 µW. The next saving is in the frame itself: fewer flops that take every clock (a frame counter that drives the outputs' halves more directly), and the 30 DAC selection flops, which pulse for one clock a frame and so take two clocks a frame. The activity is the worst case for the SAR path (the decision toggles every clock).
+The build's 29.9 µW fast and 7.5 µW slow are twice the share that the budget gives the logic, though the locked limits on the total (120 and 40 µW) are met with the analog part as it stands. Of the fast-mode figure, the registers are 14.1 µW: the 11 flops that take every clock (the frame counter, phi1e, phi2b, cmb and the halves of phi1, cma and strobe) are about 3.6 µW by their clock pins alone, the 47 frame-end flops about 3.9 µW and the three gates about 1 µW. The next saving is in the frame itself: fewer flops that take every clock (a frame counter that drives the outputs' halves more directly), and the 30 DAC selection flops, which pulse for one clock a frame and so take two clocks a frame. The activity is the worst case for the SAR path (the decision toggles every clock).
