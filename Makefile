@@ -118,16 +118,13 @@ datasheet-plots:
 
 # the stock OpenROAD flow from scratch: the routed netlist and its extracted parasitics are build products,
 # read by the power bench and by the logic_flow bench
-logic-flow: $(FLOW_RESULTS)/6_final.spef
+logic-flow: $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef
 
-$(FLOW_RESULTS)/6_final.v: $(FLOW_RESULTS)/6_final.spef
-	@test -s $@
-
-$(FLOW_RESULTS)/6_final.spef: rtl/thumod_ctrl.sv flow/config.mk flow/thumod_ctrl.sdc
+$(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef &: rtl/thumod_ctrl.sv flow/config.mk flow/thumod_ctrl.sdc
 	@rm -rf $(FLOW_WORK) && mkdir -p $(FLOW_WORK)
 	$(MAKE) -s -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(FLOW_WORK) \
 		THUMOD_ROOT=$(CURDIR) finish > $(FLOW_WORK).log 2>&1 || (tail -40 $(FLOW_WORK).log; exit 1)
-	@test -s $(FLOW_RESULTS)/6_final.v && test -s $@
+	@test -s $(FLOW_RESULTS)/6_final.v && test -s $(FLOW_RESULTS)/6_final.spef
 
 # route violations and slack at the slow and fast corners of the routed build; runs no flow
 logic-slack:
