@@ -60,6 +60,8 @@ Benches run with it, one `signoff sim` run each, schematic but the drawn core (e
 | `modulator_fast` | ff_hot | loop_code_error, loop_large_code_error | 0.062, 0.132 LSB | 0.0615, 0.1308 LSB | ≤ 0.25 LSB |
 | `modulator_fast` | ff_hot | vcm error | 2.60 mV | 2.70 mV | ≤ 10 mV |
 | `modulator_slow_warmup` | ff_hot | OTA1, OTA2 common mode after warm-up | 3.62, 6.89 mV | 3.57, 7.04 mV | ≤ 20 mV |
+| `quantizer_levels` | tt, ss_cold | code errors (pending row); worst threshold error | 4, 5; 0.050, 0.118 LSB | 4, 5; 0.057, 0.129 LSB | 0 (out of reach, pending) |
+| `model` | ss_cold | SNDR fast, slow; DR fast | 79.96, 80.25; 82.93 dB | 79.94, 80.24; 82.94 dB | ≥ 76; ≥ 81 dB |
 
 The other rows of these runs (DC error, X1 and X2 steps, common modes after warm-up) are in the attempt's record, all met.
 

@@ -76,7 +76,12 @@ Every row of every run is met. `vcm_error` rises by 0.10 to 0.19 mV, the plates'
 
 The miscoded points do not change; the worst threshold error rises by 0.007 and 0.011 LSB, which the model takes as its thresholds. threshold-error-cost.md found twice the measured errors moving SNDR by −0.07 to +0.12 dB.
 
-MODEL_RUN
+`model`, ss_cold (its parameters from the block benches at that corner, the thresholds above among them; model figures):
+
+| row | limit | before | 0.75 µm |
+|---|---|---|---|
+| sndr_fast, sndr_slow | ≥ 76 dB | 79.96, 80.25 | 79.94, 80.24 |
+| dr_fast | ≥ 81 dB | 82.93 | 82.94 |
 
 Not run with this change: `modulator_slow` (the fast ladder is off in slow conversion, so only the hand-over at the end of warm-up bears on it, which `modulator_slow_warmup` covers at ff_hot alone), `modulator_slow_warmup` at the other corners, `bootstrap`, `ota_slew`, `ota1_startup`, `ota2_startup` and `sampling_noise` (which include the ladder), `model` at the other corners and `model_agreement`, `power` at the other corners (the row is at tt only).
 
