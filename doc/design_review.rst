@@ -252,7 +252,17 @@ for the supply cases. Figures in the last column name their run.
        71.0 µW at 8 MHz against 33.8 µW as costed, so fast mode was at least
        145 µW against 120 and slow mode 47 µW against 40.
      - high
-     - D1_FIX
+     - The power bench costs the flow's routed netlist, a build product of
+       ``make all``, with its extracted parasitics and the activity of a
+       gate-level run of that netlist at each mode's clock, its outputs
+       loaded by the switch drivers' inputs. The registers that change on a
+       few edges of a frame are clock-gated with the kit's ``dlclkp``; the
+       reset-time clock selections get no tree; the trees are of
+       ``clkbuf_1`` and ``clkbuf_2``, hold margin 0.05 ns, no port buffers,
+       45 % utilisation. Each block's supply is on its own branch of the
+       power bench. The references are sized by mode and OTA2 runs at half
+       its current. (doc/design-notes/logic-power-routed.md,
+       power-by-block.md, ladder-slow-mode.md, ota2-current.md)
      - D1_COVER
    * - D2
      - The reference ladder and the DAC hang on the supply that the logic
