@@ -263,7 +263,14 @@ for the supply cases. Figures in the last column name their run.
        power bench. The references are sized by mode and OTA2 runs at half
        its current. (doc/design-notes/logic-power-routed.md,
        power-by-block.md, ladder-slow-mode.md, ota2-current.md)
-     - D1_COVER
+     - ``power`` at tt on the routed logic, each block on its own branch
+       (CI run of 7ddb5df): 90.4 µW fast (logic 29.9) and 26.8 µW slow
+       (logic 7.5), limits 120 and 40. Slow mode has its third of margin;
+       fast mode (aim 85 µW) does not after three recorded attempts
+       (doc/attempts/power_fast/, ``power_margin`` in signoff/pending).
+       ``logic_flow`` reads the same build: 0 violations, 29.05 and
+       0.059 ns of setup and hold slack. Tests in tests/run.tcl fail the
+       power bench on a missing routed netlist or SPEF.
    * - D2
      - The reference ladder and the DAC hang on the supply that the logic
        shares, and nothing measures supply rejection: a behavioural loop with

@@ -22,6 +22,40 @@ proc fom::schreier_db {sndr_db band_hz power_uw} {
     return [expr {$sndr_db + 10.0 * log10($band_hz / ($power_uw * 1e-6))}]
 }
 
+# one line of CSV as its fields: a field in double quotes may hold commas, and "" in it stands for one quote;
+# a quote left open fails
+proc fom::split_csv {line} {
+    set fields {}
+    set field ""
+    set quoted 0
+    set length [string length $line]
+    for {set i 0} {$i < $length} {incr i} {
+        set c [string index $line $i]
+        if {$quoted} {
+            if {$c eq "\"" && [string index $line [expr {$i + 1}]] eq "\""} {
+                append field "\""
+                incr i
+            } elseif {$c eq "\""} {
+                set quoted 0
+            } else {
+                append field $c
+            }
+        } elseif {$c eq "\""} {
+            set quoted 1
+        } elseif {$c eq ","} {
+            lappend fields $field
+            set field ""
+        } else {
+            append field $c
+        }
+    }
+    if {$quoted} {
+        error "a quote left open in \"$line\""
+    }
+    lappend fields $field
+    return $fields
+}
+
 # the rows' values at one corner from values.csv files (row,where,value,unit,netlist); a row given twice
 # at that corner, or a line that is not five fields with a number, fails
 proc fom::read_values {paths corner} {
@@ -34,7 +68,7 @@ proc fom::read_values {paths corner} {
             error "$path: not a values.csv (header \"[lindex $lines 0]\")"
         }
         foreach line [lrange $lines 1 end] {
-            set fields [split $line ,]
+            set fields [split_csv $line]
             lassign $fields row where value
             if {[llength $fields] != 5 || ![string is double -strict $value]} {
                 error "$path: garbled line \"$line\""

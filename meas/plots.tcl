@@ -105,7 +105,7 @@ proc power {spec out label} {
     set table [file join $out power_blocks.dat]
     spit $table [join $lines \n]\n
     set script "set terminal pngcairo size 760,420 font ',9' noenhanced\nset output '[file join $out datasheet_power.png]'\n"
-    append script "set title \"Power by block, typical corner, 1.8 V\\n$label\"\nset key left top\n"
+    append script "set title \"Power by block, typical corner, 1.8 V\\n$label\"\nset key center top\nset offsets 0, 0, graph 0.2, 0\n"
     append script "set style data histograms\nset style histogram clustered gap 1\nset style fill solid 0.8 border -1\n"
     append script "set boxwidth 0.9\nset grid ytics\nset ylabel 'power (uW)'\nset yrange \[0:*\]\nset xtics rotate by -30\n"
     append script [format "plot '%s' using 2:xtic(1) title 'fast mode, %.1f uW in all', '' using 3 title 'slow mode, %.1f uW in all'\n" \

@@ -149,6 +149,16 @@ if {[catch {fom::modes [fom::read_values [list [file join $fom_cases values.csv]
     near "fom fast mode" [dict get $result fast] 160.0 1e-9
     near "fom slow mode" [dict get $result slow] 160.0 1e-9
 }
+# the values.csv that signoff writes quotes a field that holds a comma
+if {[catch {fom::modes [fom::read_values [list [file join $fom_cases quoted.csv]] tt]} result]} {
+    report "fom from quoted fields" 0 $result
+} else {
+    near "fom from quoted fields, fast" [dict get $result fast] 160.0 1e-9
+    near "fom from quoted fields, slow" [dict get $result slow] 160.0 1e-9
+}
+report "fom rejects a quote left open" [catch {fom::split_csv {a,"b,c}}] "accepted"
+set fields [fom::split_csv {a,"b, ""c""",d}]
+report "fom splits a quoted field" [expr {[llength $fields] == 3 && [lindex $fields 1] eq {b, "c"}}] $fields
 if {[catch {fom::modes [fom::read_values [list [file join $fom_cases model.csv] [file join $fom_cases power.csv]] tt]} \
         result]} {
     report "fom from two runs" 0 $result

@@ -22,40 +22,40 @@ Key features:
 
 ## Results
 
-The quantizer core's three cells (comparator, adder array, bootstrapped input switches) are drawn in Magic and simulated from their extracted layouts (capacitance only); every other block is simulated from its schematic. The column "netlist" says which: "extracted core" where the bench instantiates a drawn cell, "schematic" where it does not (the OTA AC, noise and offset benches load the first integrator through a stand-in sampling switch, not the core). The figures come from the sign-off run of commit 58fb33c (`signoff run signoff/thumod.toml` from `.ci/run` on a clean clone; the commits after it change documents, the datasheet's plots and their script, signoff/pending, which gains the CI run time, and the model benches' Tcl without a change of figure: `model`, `model_agreement` and `power` at tt gave the same figures afterwards, by hand, not in a whole CI run), at the four corners of the limits file (tt; ss 1.62 V 0 °C; ss 1.62 V 85 °C; ff 1.98 V 85 °C). Worst means the worst corner and mode. Noise figures are estimates from `.noise`, since ngspice has no periodic noise analysis. The previous column gives the schematic figure of the run of a816153, before the core was drawn, where the extracted one differs; every figure that the run of c83da4c also made is the same in the run of 58fb33c.
+The quantizer core's three cells (comparator, adder array, bootstrapped input switches) are drawn in Magic and simulated from their extracted layouts (capacitance only), and the switch drivers' eight kit cells from the kit's own layouts, extracted the same way; every other block is simulated from its schematic. The column "netlist" says which: "extracted core" where the bench instantiates a drawn cell, "schematic" where it does not (the OTA AC, noise and offset benches load the first integrator through a stand-in sampling switch, not the core). The figures come from the sign-off run of commit 7ddb5df (`signoff run signoff/thumod.toml` from `.ci/run` on a clean clone; the commits after it change documents, the datasheet's plots, signoff/pending's text, and the figure-of-merit script's reading of quoted CSV fields, with its tests), at the four corners of the limits file (tt; ss 1.62 V 0 °C; ss 1.62 V 85 °C; ff 1.98 V 85 °C). Worst means the worst corner and mode. Noise figures are estimates from `.noise`, since ngspice has no periodic noise analysis. The column "before" gives the figure of the run of 58fb33c where it differs: since then the logic is clock-gated and costed as routed, the reference ladder is sized by mode, OTA2 runs at half its current, and the switch drivers' kit cells are extracted.
 
-| figure | limit | worst | where | netlist | schematic before | bench |
+| figure | limit | worst | where | netlist | before | bench |
 |---|---|---|---|---|---|---|
 | DC error, fast mode, +150 mV, mean of codes 3 to 12 | ≤ 3 %FS | 1.83 %FS (0.50 at tt) | ff_hot | extracted core | same | `modulator_fast` |
 | DC error, slow mode, +150 mV, typical corner | ≤ 3 %FS | 0.50 %FS | tt | extracted core | same | `modulator_slow` |
-| each code against U + 2·X1 + X2, at +150 mV and after the steps to +450 and −450 mV | ≤ 0.25 LSB | 0.111, 0.245 LSB | ss_cold | extracted core | 0.044, 0.195 | `modulator_fast` |
-| X1 step against U − V, at +150 mV and after the steps | ≤ 4 mV | 1.37, 3.54 mV | ff_hot | extracted core | 1.72, 3.54 | `modulator_fast` |
-| X2 step against X1, at +150 mV and after the steps | ≤ 4 mV | 0.297, 0.233 mV | ff_hot, ss_cold | extracted core | 0.069, 0.169 | `modulator_fast` |
-| OTA1, OTA2 common mode at the end of warm-up, fast | ≤ 20 mV | 5.07, 5.25 mV | ff_hot | extracted core | 3.12, 2.87 | `modulator_fast` |
-| OTA1, OTA2 common mode at the end of warm-up, slow | ≤ 20 mV | 8.39, 12.45 mV | ff_hot | extracted core | 3.03, 5.97 | `modulator_slow_warmup` |
-| vcm against VDD/2 before every clock edge of the fast DC run | ≤ 10 mV | 2.36 mV | ff_hot | extracted core | 2.79 | `modulator_fast` |
-| OTA1, OTA2 unity-gain bandwidth, fast, loaded | ≥ 5 MHz | 9.93, 11.4 MHz | ss_hot | schematic | | `ota1_ac`, `ota2_ac` |
-| OTA1, OTA2 phase margin, lowest switch state, both modes | ≥ 60° | 67.9°, 76.7° | ff_hot slow, ss_hot fast | schematic | | `ota1_ac`, `ota2_ac` |
-| OTA1, OTA2 output common mode 30 frames after power-up | ≤ 20 mV | 4.47, 7.58 mV | ff_hot, slow | extracted switches (OTA1), schematic (OTA2) | 4.86, 7.58 | `ota1_startup`, `ota2_startup` |
-| OTA1 in-band noise referred to U, both modes (estimate) | ≤ 20 µV | 19.0 µV | ff_hot, slow | schematic | | `ota1_noise` |
-| OTA2 in-band noise referred to U (estimate) | ≤ 10 µV | 1.66 µV | ff_hot | schematic | | `ota2_noise` |
-| OTA1 random offset referred to U, 30 samples | ≤ 3 mV σ | 1.87 mV | tt | schematic | | `ota1_mismatch` |
-| OTA1 systematic input-referred offset | ≤ 3 mV | 0.009 mV | ff_hot | schematic | | `ota1_ac` |
-| X1 steps of two equal codes, difference | ≤ 2 mV | 0.022 mV | ff_hot | schematic | | `int1_step` |
-| Cs-to-vcm switch resistance | ≤ 5 kΩ | 1.81 kΩ | ss_cold | schematic | | `switch_ron` |
-| comparator offset sigma, 30 fixed-seed samples | ≤ 8 mV | 3.65 mV | tt | extracted core | 3.76 | `comparator_offset` |
-| DAC, adder unit capacitor mismatch, 30 samples | ≤ 0.5, 0.75 % σ | 0.159, 0.144 % | tt | the bench's own MIM units | | `unit_cap_mismatch` |
-| quantizer core alone, miscoded sweep points | 0 | 5 (not met, out of reach after three attempts) | ss_cold, ff_hot | extracted core | 2 | `quantizer_levels` |
-| charge drawn from the input after phi1 falls, a frame, worst side (not the sampling charge: see the datasheet's input section) | ≤ 0.05 pC | 0.0138 pC | tt | extracted core | 0.011 | `bootstrap` |
-| worst terminal pair of the bootstrapped switches | ≤ 1.98 V | 2.066 V (not met, out of reach after three attempts) | ff_hot | extracted core | 2.006 | `bootstrap` |
-| total power, fast and slow mode | ≤ 120, 40 µW | 108.4, 39.2 µW | tt | extracted core | 103.4, 38.0 | `power` |
-| control drivers off the frame | 0 | 0 | every corner | schematic | | `control_frame` |
-| logic: unknown outputs after reset (Icarus) | 0 | 0 | RTL | | | `logic_reset` |
-| logic: route violations, setup and hold slack (slow and fast, 5 % derate) | 0, ≥ 0, ≥ 0 | 0, 29.1 ns, 0.098 ns | stock flow | | | `logic_flow` |
-| SNDR, 470 Hz at −3 dBFS, fast and slow mode | ≥ 76 dB | 78.76, 78.82 dB | ff_hot, ff_hot | model | | `model` |
-| DR, fast mode (stretch) | ≥ 81 dB | 81.59 dB | ff_hot | model | | `model` |
-| model against transistors, fast DC run, mean of codes 3 to 12 | ≤ 0.3 LSB | 0.20 LSB | ss_cold | model and extracted core | | `model_agreement` |
-| logic: failed checks in the self-checking bench around the model, both modes | 0 | 0 | RTL | | | `logic_bench` |
+| each code against U + 2·X1 + X2, at +150 mV and after the steps to +450 and −450 mV | ≤ 0.25 LSB | 0.104, 0.197 LSB | ss_hot, ss_cold | extracted core | 0.111, 0.245 | `modulator_fast` |
+| X1 step against U − V, at +150 mV and after the steps | ≤ 4 mV | 1.36, 3.51 mV | ff_hot | extracted core | 1.37, 3.54 | `modulator_fast` |
+| X2 step against X1, at +150 mV and after the steps | ≤ 4 mV | 0.942, 0.930 mV | ss_cold | extracted core | 0.297, 0.233 | `modulator_fast` |
+| OTA1, OTA2 common mode at the end of warm-up, fast | ≤ 20 mV | 3.35, 3.42 mV | tt | extracted core | 5.07, 5.25 | `modulator_fast` |
+| OTA1, OTA2 common mode at the end of warm-up, slow | ≤ 20 mV | 3.78, 7.04 mV | tt, ff_hot | extracted core | 8.39, 12.45 | `modulator_slow_warmup` |
+| vcm against VDD/2 before every clock edge of the fast DC run | ≤ 10 mV | 2.70 mV | ff_hot | extracted core | 2.36 | `modulator_fast` |
+| OTA1, OTA2 unity-gain bandwidth, fast, loaded | ≥ 5 MHz | 9.93, 6.34 MHz | ss_hot | schematic | 9.93, 11.4 | `ota1_ac`, `ota2_ac` |
+| OTA1, OTA2 phase margin, lowest switch state, both modes | ≥ 60° | 67.9°, 82.0° | ff_hot slow, ff_hot fast | schematic | 67.9°, 76.7° | `ota1_ac`, `ota2_ac` |
+| OTA1, OTA2 output common mode 30 frames after power-up | ≤ 20 mV | 4.94, 7.37 mV | ff_hot, slow | extracted switches (OTA1), schematic (OTA2) | 4.47, 7.58 | `ota1_startup`, `ota2_startup` |
+| OTA1 in-band noise referred to U, both modes (estimate) | ≤ 20 µV | 19.0 µV | ff_hot, slow | schematic | same | `ota1_noise` |
+| OTA2 in-band noise referred to U (estimate) | ≤ 10 µV | 2.50 µV | ff_hot, fast | schematic | 1.66 | `ota2_noise` |
+| OTA1 random offset referred to U, 30 samples | ≤ 3 mV σ | 1.87 mV | tt | schematic | same | `ota1_mismatch` |
+| OTA1 systematic input-referred offset | ≤ 3 mV | 0.009 mV | ff_hot | schematic | same | `ota1_ac` |
+| X1 steps of two equal codes, difference | ≤ 2 mV | 0.022 mV | ff_hot | schematic | same | `int1_step` |
+| Cs-to-vcm switch resistance | ≤ 5 kΩ | 1.81 kΩ | ss_cold | schematic | same | `switch_ron` |
+| comparator offset sigma, 30 fixed-seed samples | ≤ 8 mV | 3.65 mV | tt | extracted core | same | `comparator_offset` |
+| DAC, adder unit capacitor mismatch, 30 samples | ≤ 0.5, 0.75 % σ | 0.159, 0.144 % | tt | the bench's own MIM units | same | `unit_cap_mismatch` |
+| quantizer core alone, miscoded sweep points | 0 | 5 (not met, out of reach after three attempts) | ss_cold, ff_hot | extracted core | same | `quantizer_levels` |
+| charge drawn from the input after phi1 falls, a frame, worst side (not the sampling charge: see the datasheet's input section) | ≤ 0.05 pC | 0.0142 pC | ff_hot | extracted core | 0.0138 | `bootstrap` |
+| worst terminal pair of the bootstrapped switches | ≤ 1.98 V | 2.063 V (not met, out of reach after three attempts) | ff_hot | extracted core | 2.066 | `bootstrap` |
+| total power, fast and slow mode | ≤ 120, 40 µW | 90.4, 26.8 µW (aim 85, 28: fast not met after three attempts) | tt | extracted core and drivers; routed logic in OpenSTA | 108.4, 39.2 (logic as synthesised) | `power` |
+| control drivers off the frame | 0 | 0 | every corner | extracted drivers | same | `control_frame` |
+| logic: unknown outputs after reset (Icarus) | 0 | 0 | RTL | | same | `logic_reset` |
+| logic: route violations, setup and hold slack (slow and fast, 5 % derate) | 0, ≥ 0, ≥ 0 | 0, 29.05 ns, 0.059 ns | stock flow, routed | | 0, 29.1, 0.098 | `logic_flow` |
+| SNDR, 470 Hz at −3 dBFS, fast and slow mode | ≥ 76 dB | 78.67, 78.79 dB | ff_hot, ff_hot | model | 78.76, 78.82 | `model` |
+| DR, fast mode (stretch) | ≥ 81 dB | 81.60 dB | ff_hot | model | 81.59 | `model` |
+| model against transistors, fast DC run, mean of codes 3 to 12 | ≤ 0.3 LSB | 0.10 LSB | ss_cold, ff_hot | model and extracted core | 0.20 | `model_agreement` |
+| logic: failed checks in the self-checking bench around the model, both modes | 0 | 0 | RTL | | same | `logic_bench` |
 
 The converter's datasheet, [doc/datasheet.md](doc/datasheet.md), gives both modes' output spectra, SNDR against amplitude, the noise budget (an estimate), power, the corner table, ports and timing; the model is described in [doc/model.md](doc/model.md).
 
@@ -63,7 +63,7 @@ The drawn core, `signoff run signoff/quantizer_core.toml` in the same CI run: ze
 
 ![quantizer core layout](doc/quantizer_core_layout.png)
 
-Power is the analog part simulated in ngspice with its logic in d_cosim (66.2 µW fast, 28.7 µW slow; the extracted core's wiring added 5.0 and 1.3 µW, charged by the switch drivers), plus the synthesised logic's own share from OpenSTA at the typical corner, a liberty-level estimate rather than a schematic figure, with the activity of a gate-level run at each mode's clock (42.2 and 10.6 µW); doc/design-notes/logic-power.md has the method and its limits. Every open item is listed with its reason in signoff/pending. The corner crossings are in [doc/crossings.md](doc/crossings.md) (schematic, before the core was drawn) and the noise budget in doc/design-notes/noise-budget.md.
+Power is measured block by block, each block's supply on its own branch of the power bench: the analog blocks in ngspice with the logic in d_cosim (60.6 µW fast, 19.4 µW slow: OTA1 28.5 and 8.8, OTA2 7.2 and 2.2, bias 7.3 and 3.5, ladder 8.5 and 2.6, switch drivers 6.3 and 1.6), plus the logic as routed by the stock flow, its netlist with its extracted parasitics costed by OpenSTA at the typical corner with the activity of a gate-level run of that netlist at each mode's clock, a liberty-level estimate (29.9 and 7.5 µW). The Schreier figure of merit is 159.9 dB fast and 159.4 dB slow. The datasheet's power section has the table and a plot; doc/design-notes/logic-power-routed.md, power-by-block.md and ladder-slow-mode.md have the method and the steps. Slow mode meets the aim of a third of margin under its limit; fast mode (90.4 against 85 µW) does not after three recorded attempts (doc/attempts/power_fast/). Every open item is listed with its reason in signoff/pending. The corner crossings are in [doc/crossings.md](doc/crossings.md) (schematic, before the core was drawn) and the noise budget in doc/design-notes/noise-budget.md.
 
 ## Ports
 
@@ -100,24 +100,27 @@ and the project's own tests with
 make test
 ```
 
-CI (`.ci/run`) installs its packages, builds everything from source with an empty HOME, runs `make test`, and then `signoff run` on every configuration in `signoff/`. The run of 58fb33c on a clean clone took 45 minutes on 8 cores (SIGNOFF PASS for quantizer_core, SIGNOFF OPEN for thumod, everything that failed on the pending list), over the 30 minutes that CI aims at: the comparison of the model with the transistors repeats the fast DC run at every corner, and the model's own benches add their parameter runs (doc/design-notes/ci-runtime.md, `ci_runtime` in signoff/pending). The runs before the model took 22 to 27 minutes. The fast-mode DC runs (`modulator_fast`, about 22 minutes each beside the other benches) and the comparison's (12 to 15 minutes) are the longest part. The datasheet's plots need gnuplot (Debian's `gnuplot-nox`), outside CI.
+CI (`.ci/run`) installs its packages, builds everything from source with an empty HOME (the stock flow's routed logic among it), runs `make test`, and then `signoff run` on every configuration in `signoff/`, and prints its wall and CPU time. The run of 7ddb5df on a clean clone took 23 minutes on 8 cores and 145 minutes of CPU, under the 150 that keep a machine of 2 cores within CI's 120 minutes (SIGNOFF PASS for quantizer_core, SIGNOFF OPEN for thumod, everything that failed on the pending list; doc/design-notes/ci-runtime.md has the CPU bench by bench). The fast-mode DC runs (`modulator_fast`) and the comparison's (`model_agreement`) are the longest part. The datasheet's plots need gnuplot (Debian's `gnuplot-nox`), outside CI.
 
 | target | what it does |
 |---|---|
-| `all` | leaf netlists from xschem, the drawn core, the logic for d_cosim, the logic as kit cells, and the model |
+| `all` | leaf netlists from xschem, the switch drivers' kit cells extracted, the drawn core, the logic for d_cosim, the logic as kit cells, the logic routed by the stock flow, the gate-level power bench and the model |
 | `layout` | the quantizer core's leaf cells and their placement, drawn in Magic by `layout/CELL.tcl`, under `build/layout/CELL/` |
 | `layout-png` | redraws `doc/quantizer_core_layout.png` from the core's GDS (KLayout) |
 | `netlist` | `build/netlist/CELL.spice` from each `xschem/CELL.sch` |
+| `drivers` | the eight kit cells of the switch drivers extracted from the kit's layouts in Magic (capacitance only), and `build/drivers/switch_drivers.spice`, the drivers as every bench simulates them |
 | `logic` | `thumod_ctrl` compiled for ngspice's d_cosim (Icarus) |
 | `logic-gates` | `thumod_ctrl` synthesised to sky130_fd_sc_hd cells, and written as SPICE for the transistor-level logic benches |
-| `logic-power` | the synthesised logic behind its clock and reset buffers, and the gate-level Icarus bench whose activity gives OpenSTA the logic's power |
+| `logic-power` | the gate-level Icarus bench of the routed `thumod_ctrl` whose activity, with the routed netlist's parasitics, gives OpenSTA the logic's power |
 | `logic-reset` | Icarus reset test: no output unknown after reset |
-| `logic-flow` | the stock OpenROAD flow on `thumod_ctrl`, with slack at the slow and fast corners |
+| `logic-flow` | the stock OpenROAD flow on `thumod_ctrl`: the routed netlist and its parasitics under `build/flow/` |
+| `logic-slack` | route violations and slack at the slow and fast corners with the 5 % derate, read from that build (bench `logic_flow`) |
 | `logic-bench` | the self-checking bench of `thumod_ctrl` around the model's ideal loop, in Verilator, both modes |
 | `model` | the real-number model (`model/`) built by Verilator |
 | `datasheet-plots` | redraws the datasheet's plots from a sign-off run's model bench (gnuplot) |
 | `test` | tests of the project's own measurement scripts |
 | `crossings` | each block's shortest bench at the range crossings that the sign-off corners leave out (outside CI, recorded in [doc/crossings.md](doc/crossings.md)) |
+| `threshold-study` | what the SAR thresholds' errors cost in SNDR, from a model run at `CORNER` (outside CI, recorded in doc/design-notes/threshold-error-cost.md) |
 | `clean` | removes `build/` |
 
 ## Layout of the repository

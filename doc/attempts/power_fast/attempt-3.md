@@ -88,3 +88,5 @@ Not run with this change: `modulator_slow` (the fast ladder is off in slow conve
 ## Conclusion
 
 Kept. The fast ladder at 0.75 µm saves 2.72 µW in fast mode at tt (analog 60.56 µW instead of 63.28 µW) and costs nothing in slow mode; every row run is met, the code-error rows within 0.002 LSB of their figures before. The aim of 85 µW is not reached: about 90.4 µW with the routed logic of attempt 1. Since the code-error rows do not follow the ladder's resistance at this size, a further step (fewer units or narrower still) is open, held by `vcm_error` and by the intra-frame droop estimate, which grows with the resistance; not tried here.
+
+The whole CI run of 7ddb5df, with this ladder, the routed logic of attempt 1 and the changes of attempt 2, ran every row at every corner: all met but the two out-of-reach rows; `power` 90.44 µW fast (analog 60.56, logic 29.88) and 26.84 µW slow at tt. After three attempts the fast-mode aim of 85 µW stands unmet in signoff/pending as `power_margin`; a further narrowing of the fast ladder looked possible (the code-error rows hardly moved) and was not tried.
