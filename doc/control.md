@@ -78,8 +78,8 @@ kicked less far past the rails (doc/design-notes/bootstrap-terminal-stress.md). 
 
 Both frame benches are a title, the assembly and the instance around one include, benches/control_frame.inc, which holds the stimulus, the analog blocks' gate loads and the frame table they are checked against, the reset levels included.
 
-`control_gates` holds 4,218 transistors: 3,718 in the synthesised logic (345 cells, 81 of them flops),
-62 in its clock and reset buffers and 438 in the switch drivers. It sets `.options trtol=1`, without which
+`control_gates` holds the synthesised logic (377 kit cells of `make logic-gates` at 5e6afe4, 81 of them
+flops and three of them clock gates), its clock and reset buffers and the switch drivers (438 transistors). It sets `.options trtol=1`, without which
 ngspice steps across clock edges and the flops race (doc/design-notes/gate-level-trtol.md).
 
 `frame_errors` counts driver outputs (of 103: every NAME, NAME_b, code bit and valid) whose level 15 ns after
