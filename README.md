@@ -22,7 +22,7 @@ Key features:
 
 ## Results
 
-The quantizer core's three cells (comparator, adder array, bootstrapped input switches) are drawn in Magic and simulated from their extracted layouts (capacitance only), and the switch drivers' eight kit cells from the kit's own layouts, extracted the same way; every other block is simulated from its schematic. The column "netlist" says which: "extracted core" where the bench instantiates a drawn cell, "schematic" where it does not (the OTA AC, noise and offset benches load the first integrator through a stand-in sampling switch, not the core). The figures come from the sign-off run of commit 7ddb5df (`signoff run signoff/thumod.toml` from `.ci/run` on a clean clone; the commits after it change documents, the datasheet's plots, signoff/pending's text, and the figure-of-merit script's reading of quoted CSV fields, with its tests), at the four corners of the limits file (tt; ss 1.62 V 0 °C; ss 1.62 V 85 °C; ff 1.98 V 85 °C). Worst means the worst corner and mode. Noise figures are estimates from `.noise`, since ngspice has no periodic noise analysis. The column "before" gives the figure of the run of 58fb33c where it differs: since then the logic is clock-gated and costed as routed, the reference ladder is sized by mode, OTA2 runs at half its current, and the switch drivers' kit cells are extracted.
+The quantizer core's three cells (comparator, adder array, bootstrapped input switches) are drawn in Magic and simulated from their extracted layouts (capacitance only), and the switch drivers' eight kit cells from the kit's own layouts, extracted the same way; every other block is simulated from its schematic. The column "netlist" says which: "extracted core" where the bench instantiates a drawn cell, "schematic" where it does not (the OTA AC, noise and offset benches load the first integrator through a stand-in sampling switch, not the core). The figures come from the sign-off run of commit 7ddb5df (`signoff run signoff/thumod.toml` from `.ci/run` on a clean clone; the commits after it change documents, the datasheet's plots, signoff/pending's text, and the figure-of-merit script's reading of quoted CSV fields, with its tests; a second whole CI run, of 84e9612, gave the same power, SNDR, DR, model comparison and bootstrap stress figures to the printed digit, these being the ones compared), at the four corners of the limits file (tt; ss 1.62 V 0 °C; ss 1.62 V 85 °C; ff 1.98 V 85 °C). Worst means the worst corner and mode. Noise figures are estimates from `.noise`, since ngspice has no periodic noise analysis. The column "before" gives the figure of the run of 58fb33c where it differs: since then the logic is clock-gated and costed as routed, the reference ladder is sized by mode, OTA2 runs at half its current, and the switch drivers' kit cells are extracted.
 
 | figure | limit | worst | where | netlist | before | bench |
 |---|---|---|---|---|---|---|
@@ -100,7 +100,7 @@ and the project's own tests with
 make test
 ```
 
-CI (`.ci/run`) installs its packages, builds everything from source with an empty HOME (the stock flow's routed logic among it), runs `make test`, and then `signoff run` on every configuration in `signoff/`, and prints its wall and CPU time. The run of 7ddb5df on a clean clone took 23 minutes on 8 cores and 145 minutes of CPU, under the 150 that keep a machine of 2 cores within CI's 120 minutes (SIGNOFF PASS for quantizer_core, SIGNOFF OPEN for thumod, everything that failed on the pending list; doc/design-notes/ci-runtime.md has the CPU bench by bench). The fast-mode DC runs (`modulator_fast`) and the comparison's (`model_agreement`) are the longest part. The datasheet's plots need gnuplot (Debian's `gnuplot-nox`), outside CI.
+CI (`.ci/run`) installs its packages, builds everything from source with an empty HOME (the stock flow's routed logic among it), runs `make test`, and then `signoff run` on every configuration in `signoff/`, and prints its wall and CPU time. The run of 7ddb5df on a clean clone took 23 minutes on 8 cores and 145 minutes of CPU, and a second run of the same circuits and benches (84e9612) 25 minutes and 159 minutes of CPU, against the 150 that keep a machine of 2 cores within CI's 120 minutes, so that budget is not met with margin (`ci_runtime` in signoff/pending) (SIGNOFF PASS for quantizer_core, SIGNOFF OPEN for thumod, everything that failed on the pending list; doc/design-notes/ci-runtime.md has the CPU bench by bench). The fast-mode DC runs (`modulator_fast`) and the comparison's (`model_agreement`) are the longest part. The datasheet's plots need gnuplot (Debian's `gnuplot-nox`), outside CI.
 
 | target | what it does |
 |---|---|

@@ -1,6 +1,6 @@
-# CI run time with the model: 45 minutes against an aim of 30, then 23 minutes and 145 CPU-minutes
+# CI run time with the model: 45 minutes against an aim of 30, then 23 to 25 minutes and 145 to 159 CPU-minutes
 
-**Now:** the whole `.ci/run` on a clean clone of 7ddb5df with an empty HOME took 23 minutes of wall time on 8 cores and 145 minutes of CPU (user plus system of every process, as `.ci/run` prints it), under the 150 that a machine of 2 cores needs to finish within CI's 120 minutes; `signoff run signoff/thumod.toml` spent 1028 s on its rows and 154 s on its three planted faults. That revision has the cuts below, and also the flow's routed logic built by `make all` (about 3.5 minutes on 2 cores) and the switch drivers' kit cells extracted there. The estimate of 169 minutes below, made bench by bench on a loaded machine, was high by about 15 %; the table stays as the record of where the CPU goes. `ci_runtime` has left signoff/pending. The history follows.
+**Now:** the whole `.ci/run` on a clean clone of 7ddb5df with an empty HOME took 23 minutes of wall time on 8 cores and 145 minutes of CPU (user plus system of every process, as `.ci/run` prints it); `signoff run signoff/thumod.toml` spent 1028 s on its rows and 154 s on its three planted faults. A second run, on a clean clone of 84e9612 (the same circuits, benches and build; documents, the figure-of-merit script and its tests changed), took 25 minutes and 159 minutes of CPU, with 1137 s on the rows and 177 s on the faults: the same work cost about 10 % more. So the total sits at the 150 minutes that a machine of 2 cores needs to finish within CI's 120, not under it with margin, and `ci_runtime` stays in signoff/pending with both figures. Those revisions have the cuts below, and also the flow's routed logic built by `make all` (about 3.5 minutes on 2 cores) and the switch drivers' kit cells extracted there. The estimate of 169 minutes below, made bench by bench on a loaded machine, lies above both runs; the table stays as the record of where the CPU goes. The history follows.
 
 
 The whole `.ci/run` on a clean clone of 58fb33c with an empty HOME took 45 minutes on 8 cores, where the run before the model (5662d93) took 26. `signoff run signoff/thumod.toml` spent 2367 s on its rows and 274 s on its three planted faults.
