@@ -84,23 +84,17 @@ proc sweep {spec out label} {
 # power by block in both modes at the typical corner, from the power bench's figures
 proc power {spec out label} {
     set log [file join $spec power tt command.log]
-    set text [slurp $log]
     set blocks {ota1 ota2 bias_mirror ref_ladder comparator switch_rails bootstrap switch_drivers logic}
+    set wanted {fast_uw slow_uw}
+    foreach block $blocks {
+        lappend wanted ${block}_fast_uw ${block}_slow_uw
+    }
+    if {[catch {figures [slurp $log] $wanted} found]} {
+        error "$found in $log"
+    }
     set lines {}
     foreach block $blocks {
-        set row [list $block]
-        foreach mode {fast slow} {
-            if {![regexp -line "^${block}_${mode}_uw = (\\S+)$" $text -> value] || ![string is double -strict $value]} {
-                error "no ${block}_${mode}_uw in $log"
-            }
-            lappend row $value
-        }
-        lappend lines [join $row " "]
-    }
-    foreach mode {fast slow} {
-        if {![regexp -line "^${mode}_uw = (\\S+)$" $text -> total($mode)] || ![string is double -strict $total($mode)]} {
-            error "no ${mode}_uw in $log"
-        }
+        lappend lines "$block [dict get $found ${block}_fast_uw] [dict get $found ${block}_slow_uw]"
     }
     set table [file join $out power_blocks.dat]
     spit $table [join $lines \n]\n
@@ -109,7 +103,7 @@ proc power {spec out label} {
     append script "set style data histograms\nset style histogram clustered gap 1\nset style fill solid 0.8 border -1\n"
     append script "set boxwidth 0.9\nset grid ytics\nset ylabel 'power (uW)'\nset yrange \[0:*\]\nset xtics rotate by -30\n"
     append script [format "plot '%s' using 2:xtic(1) title 'fast mode, %.1f uW in all', '' using 3 title 'slow mode, %.1f uW in all'\n" \
-        $table $total(fast) $total(slow)]
+        $table [dict get $found fast_uw] [dict get $found slow_uw]]
     gnuplot $script
     file delete $table
 }
