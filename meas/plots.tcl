@@ -89,7 +89,8 @@ proc power {spec out label} {
     foreach block $blocks {
         lappend wanted ${block}_fast_uw ${block}_slow_uw
     }
-    if {[catch {figures [slurp $log] $wanted} found]} {
+    set text [slurp $log]
+    if {[catch {figures $text $wanted} found]} {
         error "$found in $log"
     }
     set lines {}
