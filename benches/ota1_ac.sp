@@ -208,9 +208,18 @@ xnetwork vdd vss csp csn x1p x1n vcm vcmi vbn sump sumn vcmc phi1 phi1_b phi1e p
 + dac_dn11_b dac_dn12 dac_dn12_b dac_dn13 dac_dn13_b dac_dn14 dac_dn14_b integrator1_network
 xota vdd vss gn gp x1p x1n vcmc vbn vbp vbpc vbnc ota1
 
-* next stage: Cs2 and the adder's 8C, taken off by alter where the frame leaves them off
-c_load_p x1p vss 0.36p
-c_load_n x1n vss 0.36p
+* next stage: Cs2 (0.2 pF and its bottom plate's 14 fF, as integrator2 estimates it), taken off by
+* alter where the frame leaves it off, and the adder array (its X1 sub-array of 8C with their switches
+* and wiring), connected by alter in each state as in phi1e and set as the frame sets it where the
+* frame leaves it off
+c_cs2_p x1p vss 214f
+c_cs2_n x1n vss 214f
+* X2 from ota2 at rest
+v_x2p x2p_src 0 dc {vdd/2}
+r_x2p x2p_src x2p 1k
+v_x2n x2n_src 0 dc {vdd/2}
+r_x2n x2n_src x2n 1k
+.include adder_load.inc
 
 * loop probe, differential: voltage and current injection at the OTA inputs
 v_prp gp sump dc 0 ac 0
@@ -338,6 +347,10 @@ set pmmin = 1000
 set ugmin = 1e12
 set fcmin = 1e12
 set gainmin = 1e9
+* the adder's controls: in each state's loaded run the adder is connected as in phi1e (X1, X2 and U
+* on their sub-arrays, top plates on vcm), in its frame run as the frame sets it in that state; in phi1
+* the frame connects it, with the top plates left free once phi1e has fallen
+set adder_controls = ( v_a_phi1 v_a_phi1e v_a_hold v_a_mid2 v_a_mid1 v_a_mid0 v_a_up2 v_a_dn1 v_a_up0 )
 
 * state idle
 alter v_phi1 dc = 0
@@ -425,8 +438,13 @@ alter v_hold_x1n dc = $h_x1n_idle
 alter v_hold_gp dc = $h_gp_idle
 alter v_hold_gn dc = $h_gn_idle
 alter v_hold_vcmc dc = $h_vcmc_idle
-alter c_load_p = 0.36p
-alter c_load_n = 0.36p
+alter c_cs2_p = 214f
+alter c_cs2_n = 214f
+foreach s $adder_controls
+alter $s dc = 0
+end
+alter v_a_phi1 dc = $&vdd
+alter v_a_phi1e dc = $&vdd
 alter v_prp acmag = 1
 alter v_prn acmag = 1
 alter i_prp acmag = 0
@@ -464,8 +482,11 @@ end
 if $gain_s < $gainmin
 set gainmin = $gain_s
 end
-alter c_load_p = 1f
-alter c_load_n = 1f
+alter c_cs2_p = 1f
+alter c_cs2_n = 1f
+foreach s $adder_controls
+alter $s dc = 0
+end
 alter v_prp acmag = 1
 alter v_prn acmag = 1
 alter i_prp acmag = 0
@@ -503,8 +524,13 @@ alter v_hold_x1n dc = $h_x1n_phi1e
 alter v_hold_gp dc = $h_gp_phi1e
 alter v_hold_gn dc = $h_gn_phi1e
 alter v_hold_vcmc dc = $h_vcmc_phi1e
-alter c_load_p = 0.36p
-alter c_load_n = 0.36p
+alter c_cs2_p = 214f
+alter c_cs2_n = 214f
+foreach s $adder_controls
+alter $s dc = 0
+end
+alter v_a_phi1 dc = $&vdd
+alter v_a_phi1e dc = $&vdd
 alter v_prp acmag = 1
 alter v_prn acmag = 1
 alter i_prp acmag = 0
@@ -551,8 +577,12 @@ alter v_hold_x1n dc = $h_x1n_phi1
 alter v_hold_gp dc = $h_gp_phi1
 alter v_hold_gn dc = $h_gn_phi1
 alter v_hold_vcmc dc = $h_vcmc_phi1
-alter c_load_p = 0.36p
-alter c_load_n = 0.36p
+alter c_cs2_p = 214f
+alter c_cs2_n = 214f
+foreach s $adder_controls
+alter $s dc = 0
+end
+alter v_a_phi1 dc = $&vdd
 alter v_prp acmag = 1
 alter v_prn acmag = 1
 alter i_prp acmag = 0
@@ -607,8 +637,13 @@ alter v_hold_x1n dc = $h_x1n_cmb
 alter v_hold_gp dc = $h_gp_cmb
 alter v_hold_gn dc = $h_gn_cmb
 alter v_hold_vcmc dc = $h_vcmc_cmb
-alter c_load_p = 0.36p
-alter c_load_n = 0.36p
+alter c_cs2_p = 214f
+alter c_cs2_n = 214f
+foreach s $adder_controls
+alter $s dc = 0
+end
+alter v_a_phi1 dc = $&vdd
+alter v_a_phi1e dc = $&vdd
 alter v_prp acmag = 1
 alter v_prn acmag = 1
 alter i_prp acmag = 0
@@ -646,8 +681,15 @@ end
 if $gain_s < $gainmin
 set gainmin = $gain_s
 end
-alter c_load_p = 1f
-alter c_load_n = 1f
+alter c_cs2_p = 1f
+alter c_cs2_n = 1f
+foreach s $adder_controls
+alter $s dc = 0
+end
+alter v_a_hold dc = $&vdd
+alter v_a_up2 dc = $&vdd
+alter v_a_dn1 dc = $&vdd
+alter v_a_up0 dc = $&vdd
 alter v_prp acmag = 1
 alter v_prn acmag = 1
 alter i_prp acmag = 0
@@ -685,8 +727,13 @@ alter v_hold_x1n dc = $h_x1n_phi2
 alter v_hold_gp dc = $h_gp_phi2
 alter v_hold_gn dc = $h_gn_phi2
 alter v_hold_vcmc dc = $h_vcmc_phi2
-alter c_load_p = 0.36p
-alter c_load_n = 0.36p
+alter c_cs2_p = 214f
+alter c_cs2_n = 214f
+foreach s $adder_controls
+alter $s dc = 0
+end
+alter v_a_phi1 dc = $&vdd
+alter v_a_phi1e dc = $&vdd
 alter v_prp acmag = 1
 alter v_prn acmag = 1
 alter i_prp acmag = 0
@@ -724,8 +771,14 @@ end
 if $gain_s < $gainmin
 set gainmin = $gain_s
 end
-alter c_load_p = 1f
-alter c_load_n = 1f
+alter c_cs2_p = 1f
+alter c_cs2_n = 1f
+foreach s $adder_controls
+alter $s dc = 0
+end
+alter v_a_up2 dc = $&vdd
+alter v_a_dn1 dc = $&vdd
+alter v_a_up0 dc = $&vdd
 alter v_prp acmag = 1
 alter v_prn acmag = 1
 alter i_prp acmag = 0
@@ -789,8 +842,13 @@ alter v_hold_x1n dc = $h_x1n_phi2d
 alter v_hold_gp dc = $h_gp_phi2d
 alter v_hold_gn dc = $h_gn_phi2d
 alter v_hold_vcmc dc = $h_vcmc_phi2d
-alter c_load_p = 0.36p
-alter c_load_n = 0.36p
+alter c_cs2_p = 214f
+alter c_cs2_n = 214f
+foreach s $adder_controls
+alter $s dc = 0
+end
+alter v_a_phi1 dc = $&vdd
+alter v_a_phi1e dc = $&vdd
 alter v_prp acmag = 1
 alter v_prn acmag = 1
 alter i_prp acmag = 0
@@ -828,8 +886,14 @@ end
 if $gain_s < $gainmin
 set gainmin = $gain_s
 end
-alter c_load_p = 1f
-alter c_load_n = 1f
+alter c_cs2_p = 1f
+alter c_cs2_n = 1f
+foreach s $adder_controls
+alter $s dc = 0
+end
+alter v_a_up2 dc = $&vdd
+alter v_a_dn1 dc = $&vdd
+alter v_a_up0 dc = $&vdd
 alter v_prp acmag = 1
 alter v_prn acmag = 1
 alter i_prp acmag = 0

@@ -75,9 +75,9 @@ xnetwork vdd vss x1p x1n x2p x2n vcm vcmi vbn sump sumn vcmc phi1 phi1_b phi1e p
 + phi2b phi2b_b phi2 phi2_b phi2d phi2d_b cma cma_b cmb cmb_b rsti rsti_b integrator2_network
 xota vdd vss gn gp x2p x2n vcmc vbn vbp vbpc vbnc ota2
 
-* next stage: the adder's 2C + C + C, taken off by alter where the frame leaves them off
-c_load_p x2p vss 80f
-c_load_n x2n vss 80f
+* next stage: the adder array (its X2 sub-array of 2C + C + C with their switches and wiring), connected
+* by alter in each state as in phi1e, and set as the frame sets it where the frame leaves it off
+.include adder_load.inc
 
 * loop probe, differential: voltage and current injection at the OTA inputs
 v_prp gp sump dc 0 ac 0
@@ -194,6 +194,10 @@ set pmmin = 1000
 set ugmin = 1e12
 set fcmin = 1e12
 set gainmin = 1e9
+* the adder's controls: in each state's loaded run the adder is connected as in phi1e (X1, X2 and U
+* on their sub-arrays, top plates on vcm), in its frame run as the frame sets it in that state; in phi1
+* the frame connects it, with the top plates left free once phi1e has fallen
+set adder_controls = ( v_a_phi1 v_a_phi1e v_a_hold v_a_mid2 v_a_mid1 v_a_mid0 v_a_up2 v_a_dn1 v_a_up0 )
 
 * state idle
 alter v_phi1 dc = 0
@@ -221,8 +225,11 @@ alter v_hold_x2n dc = $h_x2n_idle
 alter v_hold_gp dc = $h_gp_idle
 alter v_hold_gn dc = $h_gn_idle
 alter v_hold_vcmc dc = $h_vcmc_idle
-alter c_load_p = 80f
-alter c_load_n = 80f
+foreach s $adder_controls
+alter $s dc = 0
+end
+alter v_a_phi1 dc = $&vdd
+alter v_a_phi1e dc = $&vdd
 alter v_prp acmag = 1
 alter v_prn acmag = 1
 alter i_prp acmag = 0
@@ -260,8 +267,9 @@ end
 if $gain_s < $gainmin
 set gainmin = $gain_s
 end
-alter c_load_p = 1f
-alter c_load_n = 1f
+foreach s $adder_controls
+alter $s dc = 0
+end
 alter v_prp acmag = 1
 alter v_prn acmag = 1
 alter i_prp acmag = 0
@@ -303,8 +311,11 @@ alter v_hold_x2n dc = $h_x2n_phi1e
 alter v_hold_gp dc = $h_gp_phi1e
 alter v_hold_gn dc = $h_gn_phi1e
 alter v_hold_vcmc dc = $h_vcmc_phi1e
-alter c_load_p = 80f
-alter c_load_n = 80f
+foreach s $adder_controls
+alter $s dc = 0
+end
+alter v_a_phi1 dc = $&vdd
+alter v_a_phi1e dc = $&vdd
 alter v_prp acmag = 1
 alter v_prn acmag = 1
 alter i_prp acmag = 0
@@ -351,8 +362,10 @@ alter v_hold_x2n dc = $h_x2n_phi1
 alter v_hold_gp dc = $h_gp_phi1
 alter v_hold_gn dc = $h_gn_phi1
 alter v_hold_vcmc dc = $h_vcmc_phi1
-alter c_load_p = 80f
-alter c_load_n = 80f
+foreach s $adder_controls
+alter $s dc = 0
+end
+alter v_a_phi1 dc = $&vdd
 alter v_prp acmag = 1
 alter v_prn acmag = 1
 alter i_prp acmag = 0
@@ -405,8 +418,11 @@ alter v_hold_x2n dc = $h_x2n_phi2b
 alter v_hold_gp dc = $h_gp_phi2b
 alter v_hold_gn dc = $h_gn_phi2b
 alter v_hold_vcmc dc = $h_vcmc_phi2b
-alter c_load_p = 80f
-alter c_load_n = 80f
+foreach s $adder_controls
+alter $s dc = 0
+end
+alter v_a_phi1 dc = $&vdd
+alter v_a_phi1e dc = $&vdd
 alter v_prp acmag = 1
 alter v_prn acmag = 1
 alter i_prp acmag = 0
@@ -444,8 +460,13 @@ end
 if $gain_s < $gainmin
 set gainmin = $gain_s
 end
-alter c_load_p = 1f
-alter c_load_n = 1f
+foreach s $adder_controls
+alter $s dc = 0
+end
+alter v_a_hold dc = $&vdd
+alter v_a_mid2 dc = $&vdd
+alter v_a_mid1 dc = $&vdd
+alter v_a_mid0 dc = $&vdd
 alter v_prp acmag = 1
 alter v_prn acmag = 1
 alter i_prp acmag = 0
@@ -483,8 +504,11 @@ alter v_hold_x2n dc = $h_x2n_phi2bcmb
 alter v_hold_gp dc = $h_gp_phi2bcmb
 alter v_hold_gn dc = $h_gn_phi2bcmb
 alter v_hold_vcmc dc = $h_vcmc_phi2bcmb
-alter c_load_p = 80f
-alter c_load_n = 80f
+foreach s $adder_controls
+alter $s dc = 0
+end
+alter v_a_phi1 dc = $&vdd
+alter v_a_phi1e dc = $&vdd
 alter v_prp acmag = 1
 alter v_prn acmag = 1
 alter i_prp acmag = 0
@@ -522,8 +546,13 @@ end
 if $gain_s < $gainmin
 set gainmin = $gain_s
 end
-alter c_load_p = 1f
-alter c_load_n = 1f
+foreach s $adder_controls
+alter $s dc = 0
+end
+alter v_a_hold dc = $&vdd
+alter v_a_up2 dc = $&vdd
+alter v_a_dn1 dc = $&vdd
+alter v_a_up0 dc = $&vdd
 alter v_prp acmag = 1
 alter v_prn acmag = 1
 alter i_prp acmag = 0
