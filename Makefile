@@ -8,7 +8,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEM_HOME := $(abspath build/xschem-home)
 
 .PHONY: all netlist drivers layout layout-png logic logic-reset logic-gates logic-power logic-flow logic-slack model \
-	logic-bench datasheet-plots test crossings threshold-study clean
+	logic-bench datasheet-plots test crossings ota-crossings threshold-study clean
 
 all: netlist drivers layout logic logic-gates logic-flow logic-power model
 
@@ -159,6 +159,14 @@ CROSSING_BENCHES := ota1_ac ota2_ac ota1_noise ota1_startup int1_step switch_ron
 
 crossings: all
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/signoff/crossings
+
+# the OTAs' loop-gain benches at every crossing of 1.62 and 1.98 V with 0 and 85 degC for tt, ss and ff
+# transistors (the sign-off corners among them) and at the two passive crossings; recorded in doc/crossings.md
+OTA_GRID := tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high,ss_hot_high,ff_cold_low,ff_cold_high
+OTA_CROSSINGS := tt,ss_cold,ss_hot,ff_hot,$(CROSSINGS),$(OTA_GRID)
+
+ota-crossings: netlist layout
+	signoff sim sweeps/crossings.toml ota1_ac ota2_ac --corner $(OTA_CROSSINGS) -j 8 --out build/signoff/ota-crossings
 
 # what the SAR thresholds' errors cost in SNDR, from the parameters of a model run at a corner (not in CI;
 # recorded in doc/design-notes/threshold-error-cost.md): make threshold-study CORNER=ss_cold

@@ -47,7 +47,7 @@ Integrator 1 has Cs = Ci = 45 units and the DAC has 15 units a side, all `cap_mi
 
 ## Benches
 
-Each bench drives the frame of `doc/blocks.md` from pulse sources with 100 ps edges, through 200 Ω a net. The reset frame, four warm-up frames with `rsti` high, and the normal frames follow. vcm = VDD/2 and vcmi = 0.306 · VDD come from sources through 1 kΩ, as from a resistor ladder. The bootstrapped switch is stood in for by a kit NMOS whose gate a bench source lifts to VDD above the input. X1 is loaded by 0.36 pF a side (Cs2 and the adder's 8C) and X2 by 80 fF.
+Each bench drives the frame of `doc/blocks.md` from pulse sources with 100 ps edges, through 200 Ω a net. The reset frame, four warm-up frames with `rsti` high, and the normal frames follow. vcm = VDD/2 and vcmi = 0.306 · VDD come from sources through 1 kΩ, as from a resistor ladder. The bootstrapped switch is stood in for by a kit NMOS whose gate a bench source lifts to VDD above the input. In `ota1_ac` and `ota2_ac` the next stage is the adder array itself (extracted, benches/adder_load.inc), with Cs2 as 214 fF a side on X1; the startup, step and noise benches load X1 by 0.36 pF a side (Cs2 and the adder's 8C) and X2 by 80 fF (ota2-drawn-load.md).
 
 - `ota1_ac`, `ota2_ac` run 12 frames, take the OTA inputs, outputs and vcmc at the end of each switch state of the last frame, and hold them through 1 GH inductors for an .ac run in that state. The loop gain comes from Tian's method with a differential voltage and current probe at the OTA inputs. `pm_deg` is the worst over the states, with the next-stage load connected only in phi1 as in the frame, and also with it connected throughout. `ugbw_mhz` and `loop_crossover_mhz` are the lowest over the states with the load on throughout. `ugbw_mhz` is the unity-gain frequency of the OTA's own gain (output over input at its pins, in the voltage-injection run), so it includes the next stage and Ci in series with the summing node. `gain_db` is that gain at 10 Hz. `offset_mv` is the drift of X1 per frame with zero input and codes 7 and 8 alternating, referred to U. In slow mode the bandwidth figures carry `_slow` in their names.
 - `ota1_startup`, `ota2_startup` start the outputs at a rail by `.ic` and print the common-mode error 30 frames later, at the end of warm-up, and the first frame after which it stays within 20 mV.

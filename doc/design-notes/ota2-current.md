@@ -75,3 +75,7 @@ The X2 step error rose at ss_cold (0.23 to 0.93 mV after the large steps), as OT
 | this branch, with the ladder by mode and OTA2 at half current | 63.3 µW | 19.4 µW | 105.5 µW | 29.9 µW |
 
 From the blocks' operating points: the ladder saves 8.3 µW in slow mode and costs 0.25 µW in fast mode, OTA2 saves 3.6 and 0.9 µW; together 3.35 µW fast and 9.2 µW slow, against 3.37 and 9.4 µW measured by `power`. The extracted drivers cost 0.4 and 0.1 µW.
+
+## Undone
+
+The bandwidth margin above was read on the 80 fF that stood for the adder. On the drawn adder array OTA2 at 2 µA reads 4.89 MHz at ss_hot, under its 5 MHz row, and its tail is back at 4 units with 3 sink units a side (ota2-drawn-load.md).
