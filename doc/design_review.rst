@@ -260,11 +260,11 @@ for the supply cases. Figures in the last column name their run.
        reset-time clock selections get no tree; the trees are of
        ``clkbuf_1`` and ``clkbuf_2``, hold margin 0.05 ns, no port buffers,
        45 % utilisation. Each block's supply is on its own branch of the
-       power bench. The references are sized by mode and OTA2 runs at half
-       its current. (doc/design-notes/logic-power-routed.md,
+       power bench. The references are sized by mode; OTA2, halved here,
+       is back at its 4 µA tail (D6). (doc/design-notes/logic-power-routed.md,
        power-by-block.md, ladder-slow-mode.md, ota2-current.md)
      - ``power`` at tt on the routed logic, each block on its own branch
-       (CI run of 7ddb5df): 90.4 µW fast (logic 29.9) and 26.8 µW slow
+       (CI run of 058da5e): 94.1 µW fast (logic 29.9) and 27.9 µW slow
        (logic 7.5), limits 120 and 40. Slow mode has its third of margin;
        fast mode (aim 85 µW) does not after three recorded attempts
        (doc/attempts/power_fast/, ``power_margin`` in signoff/pending).
@@ -312,3 +312,9 @@ for the supply cases. Figures in the last column name their run.
        drives through.
      - doc/datasheet.md, section Input (arithmetic on the drawn capacitors);
        row ``bootstrap_input_charge`` for the charge after the sample.
+   * - D6
+     - Found later: the OTA benches stood 80 fF for the adder's 201 fF on
+       X2; OTA2 read 4.89 MHz at ss_hot.
+     - medium
+     - Extracted adder in the benches; OTA2's tail back at 4 µA.
+     - ``ota2_ugbw``, every corner; ``make ota-crossings``.

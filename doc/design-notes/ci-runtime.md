@@ -1,6 +1,8 @@
-# CI run time with the model: 45 minutes against an aim of 30, then 23 to 25 minutes and 145 to 159 CPU-minutes
+# CI run time with the model: 45 minutes against an aim of 30, then 23 to 25 minutes and 145 to 159 CPU-minutes, then 56 minutes and 362 CPU-minutes on a slower day
 
-**Now:** the whole `.ci/run` on a clean clone of 7ddb5df with an empty HOME took 23 minutes of wall time on 8 cores and 145 minutes of CPU (user plus system of every process, as `.ci/run` prints it); `signoff run signoff/thumod.toml` spent 1028 s on its rows and 154 s on its three planted faults. A second run, on a clean clone of 84e9612 (the same circuits, benches and build; documents, the figure-of-merit script and its tests changed), took 25 minutes and 159 minutes of CPU, with 1137 s on the rows and 177 s on the faults: the same work cost about 10 % more. So the total sits at the 150 minutes that a machine of 2 cores needs to finish within CI's 120, not under it with margin, and `ci_runtime` stays in signoff/pending with both figures. Those revisions have the cuts below, and also the flow's routed logic built by `make all` (about 3.5 minutes on 2 cores) and the switch drivers' kit cells extracted there. The estimate of 169 minutes below, made bench by bench on a loaded machine, lies above both runs; the table stays as the record of where the CPU goes. The history follows.
+**Now:** the whole `.ci/run` on a clean clone of 058da5e with an empty HOME took 56 minutes of wall time on 8 cores and 362 minutes of CPU; `signoff run signoff/thumod.toml` spent 2666 s on its rows and 344 s on its three planted faults. Two things changed since the runs below. The machine ran 1.4 to 2.2 times as slow that day: `modulator_fast` at tt, timed with `/usr/bin/time` two runs at once, took 931 s of CPU on 058da5e and 942 s on the tree before OTA2's change (8f1afbd), against 427 s on record in the table below; `ota1_noise` at tt took 29 s against 19 s, `switch_ron` 14 s against 10 s. And the OTA loop-gain benches now load each OTA with the extracted adder array (ota2-drawn-load.md): at tt `ota2_ac` took 28 s of CPU a run and `ota1_ac` 58 s, against 6.5 and 19 s on record, two to three times what the machine's speed alone explains; with their repeats in the model's parameter runs (both modes at four corners), in its planted fault and in `model_agreement`'s fast-mode parameters, that is about 20 minutes of CPU at that speed. OTA2's own change (a 4 µA tail) cost nothing measurable: the two `modulator_fast` runs above. `ci_runtime` stays in signoff/pending.
+
+Before: the whole `.ci/run` on a clean clone of 7ddb5df with an empty HOME took 23 minutes of wall time on 8 cores and 145 minutes of CPU (user plus system of every process, as `.ci/run` prints it); `signoff run signoff/thumod.toml` spent 1028 s on its rows and 154 s on its three planted faults. A second run, on a clean clone of 84e9612 (the same circuits, benches and build; documents, the figure-of-merit script and its tests changed), took 25 minutes and 159 minutes of CPU, with 1137 s on the rows and 177 s on the faults: the same work cost about 10 % more. So the total sits at the 150 minutes that a machine of 2 cores needs to finish within CI's 120, not under it with margin, and `ci_runtime` stays in signoff/pending with both figures. Those revisions have the cuts below, and also the flow's routed logic built by `make all` (about 3.5 minutes on 2 cores) and the switch drivers' kit cells extracted there. The estimate of 169 minutes below, made bench by bench on a loaded machine, lies above both runs; the table stays as the record of where the CPU goes. The history follows.
 
 
 The whole `.ci/run` on a clean clone of 58fb33c with an empty HOME took 45 minutes on 8 cores, where the run before the model (5662d93) took 26. `signoff run signoff/thumod.toml` spent 2367 s on its rows and 274 s on its three planted faults.
